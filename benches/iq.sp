@@ -1,0 +1,35 @@
+* iq.sp  enabled VIN current at zero load, without the clock
+* ------------------------------------------------------------------------------
+* The enables come from bench sources in the sequencer's order and timing,
+* with real edges and a source resistance; no clocked logic runs.
+.include ip/ldo_top.spice
+.param vdd=1.8
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* enables: bias at 1 us, amplifier 2 us later, pass devices 4 us after that
+VEB   ebs   0 PWL(0 0 1u 0 1.02u {vdd})
+VEA   eas   0 PWL(0 0 3u 0 3.02u {vdd})
+VEP   eps   0 PWL(0 0 7u 0 7.02u {vdd})
+REB   ebs   en_bias 1k
+REA   eas   en_amp  1k
+REP   eps   en_pass 1k
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+
+.control
+save v(vout) i(vin)
+tran 5n 40u
+meas tran ivin avg i(vin) from=30u to=40u
+meas tran vout_settled avg v(vout) from=30u to=40u
+let ivin_ua = -1e6*ivin
+print ivin_ua vout_settled
+.endc
+.end

@@ -1,0 +1,49 @@
+* loadstep.sp  load step with 1 us edges after settling at 0 mA
+* ------------------------------------------------------------------------------
+.include ip/ldo_top.spice
+.param vdd=1.8 istep=10m
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* enables held high through a source resistance
+VEN   ens   0 {vdd}
+REB   ens   en_bias 1k
+REA   ens   en_amp  1k
+REP   ens   en_pass 1k
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+
+* step at 5 us, 1 us edge; positive is sourced
+IL    vout 0 PWL(0 0 5u 0 6u {istep})
+
+.control
+save v(vout) v(xtop.gp) v(xtop.gn) @m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[id]
+tran 2n 25u
+meas tran v_before avg v(vout) from=4u to=5u
+meas tran v_final avg v(vout) from=24u to=25u
+let dev = abs(v(vout) - v_before)
+let after = time ge 5u
+let dev_mv = 1000*vecmax(dev*after)
+let outside = abs(v(vout) - v_final) gt 0.01
+let settle_us = (vecmax(outside*after*time) - 5u)*1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+
+* peak currents of the amplifier's output branch: source into GP, sink from GN
+let gp_source_ua = 1e6*@m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id]
+let gn_sink_ua = 3e6*@m.xtop.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[id]
+let gp_source_peak_ua = vecmax(abs(gp_source_ua))
+let gp_source_rest_ua = abs(gp_source_ua[0])
+let gn_sink_peak_ua = vecmax(abs(gn_sink_ua))
+let gn_sink_rest_ua = abs(gn_sink_ua[0])
+print dev_mv settle_us v_before v_final gp_source_peak_ua gp_source_rest_ua gn_sink_peak_ua gn_sink_rest_ua
+.endc
+.end

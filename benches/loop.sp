@@ -1,0 +1,86 @@
+* loop.sp  regulation loop gain by Middlebrook's double injection
+* ------------------------------------------------------------------------------
+* The loop is broken between the ladder's FB tap and the amplifier's INP, so
+* the ladder still loads the amplifier's gate. Tv from a voltage injection, Ti
+* from a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
+.include ip/ldo_top.spice
+.param vdd=1.8 iload=0
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* enables held high through a source resistance
+VEN   ens   0 {vdd}
+REB   ens   en_bias 1k
+REA   ens   en_amp  1k
+REP   ens   en_pass 1k
+
+* the macro's blocks, wired as in ldo_top, with the probe in the FB net
+XBIAS vin 0 ibias en_bias bias_ok nb pb ldo_bias
+XCORE vin 0 vout inp vref gp gn en_amp nb pb ldo_core
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov ldo_pass
+XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
+CwNB  nb  0 30f
+CwPB  pb  0 30f
+CwFB  fb  0 10f
+CwUV  uv  0 10f
+CwOV  ov  0 10f
+CwOK  bias_ok 0 10f
+CwGP  gp  0 20f
+CwGN  gn  0 20f
+Vinj  inp fb  DC 0 AC 1
+Iinj  0   fb  DC 0 AC 0
+
+* loads
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+IL    vout 0 {iload}
+
+.control
+op
+let vout_v = v(vout)
+let gp_driver_margin_mv = 1000*(v(vin) - v(gp) - abs(@m.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let gn_driver_margin_mv = 1000*(v(gn) - @m.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[vdsat])
+let gp_v = v(gp)
+let gn_v = v(gn)
+print vout_v gp_v gn_v gp_driver_margin_mv gn_driver_margin_mv
+
+* voltage injection
+ac dec 40 10 1g
+let tv = -v(fb)/v(inp)
+set vplot = $curplot
+
+* current injection
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let iamp = -i(vinj)
+let ti = (1 - iamp)/iamp
+let tv = {$vplot}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* figures; a loop whose DC gain is not positive has no margin
+let dc_gain_db = loop_db[0]
+let dc_gain_sign = 1
+if real(loop[0]) < 0
+  let dc_gain_sign = -1
+end
+meas ac ugb_hz when loop_db=0 fall=1
+meas ac phase_at_ugb find loop_deg at=ugb_hz
+let pm_deg = 180 + phase_at_ugb
+if dc_gain_sign < 1
+  let pm_deg = 0
+end
+let ugb_khz = ugb_hz/1000
+meas ac f180_hz when loop_deg=-180 fall=1
+meas ac gain_at_f180 find loop_db at=f180_hz
+let gain_margin_db = -gain_at_f180
+print dc_gain_db dc_gain_sign ugb_khz pm_deg gain_margin_db
+.endc
+.end

@@ -1,0 +1,100 @@
+* ------------------------------------------------------------------------------
+* ldo_bias.spice  buffered bias mirrors with bias-present flag
+* ------------------------------------------------------------------------------
+* All currents are mirrored from IBIAS (no self-biased loop, no start-up
+* circuit). Unit sink: nfet W=1 L=4 at 250 nA; unit source: pfet W=2 L=4 at
+* 250 nA. NB and PB are driven by two regulation loops through isolation
+* resistors, so 20 consumer gates per line settle within 1 us.
+* Hazard: IBIAS sits at 1.04-1.33 V; the reference needs that compliance.
+*
+* VIN VSS  supply, ground
+* IBIAS    500 nA reference input, shorted to VSS while disabled
+* EN_BIAS  enable (logic), high = on
+* BIAS_OK  flag (logic): enabled and IBIAS above about 60 % of nominal
+* NB PB    unit-sink and unit-source gate lines
+
+.subckt ldo_bias VIN VSS IBIAS EN_BIAS BIAS_OK NB PB
+
+* enable complement
+XMdisable_p disable EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdisable_n disable EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- NB loop ----
+* reference: two units, drain near 1.2 V like the loads
+XMreference_a IBIAS nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreference_b IBIAS nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt follower: lower IBIAS compliance, fast wake-up
+XMfollower VIN IBIAS nb_core VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower bias: one unit
+XMfollower_bias nb_core nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dominant pole: 54 deg margin
+XCreference IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* isolation: 50 k x 0.45 pF of gates
+XRnb nb_core NB VSS sky130_fd_pr__res_high_po w=0.35 l=54
+
+* ---- PB loop ----
+* reference sinks: two units, 500 nA
+XMpb_sink_a pb_drain nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb_sink_b pb_drain nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference: two units, drain near VIN-0.9 V like the loads
+XMpb_reference_a pb_drain pb_core VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpb_reference_b pb_drain pb_core VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* error stage: 60 nA, drain to a mirror
+XMpb_error pb_drive pb_drain VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb_mirror_in pb_drive pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down: 4x mirror, strong on wake-up
+XMpb_pull_a pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb_pull_b pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb_pull_c pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb_pull_d pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up bias: one unit
+XMpb_pull_up pb_core pb_core VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller cap with zero resistor: 61 deg margin. Hazard: pb_core is high
+* impedance (one diode), so the load pole is low and needs this zero; a cap
+* to ground would have to slew 0.9 V on wake-up, this one moves only 0.2 V
+XCpb_miller pb_core pb_zero sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRpb_zero pb_zero pb_drain VSS sky130_fd_pr__res_high_po w=0.35 l=400
+* isolation: 50 k x 0.8 pF of gates
+XRpb pb_core PB VSS sky130_fd_pr__res_high_po w=0.35 l=54
+
+* ---- bias-present detector ----
+* one unit source against four degenerated unit sinks; trips where
+* I_unit * R = n*UT*ln(4), about 150 nA per unit (57-63 % of nominal)
+XMsense_source sense PB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsense_sink_a sense NB sense_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_sink_b sense NB sense_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_sink_c sense NB sense_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_sink_d sense NB sense_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 370 k: sets the trip current
+XRsense sense_tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400
+
+* ---- flag: EN_BIAS and sense ----
+* nand
+XMflag_nand_pa flag_inverted EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMflag_nand_pb flag_inverted sense VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMflag_nand_na flag_inverted EN_BIAS flag_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long L: sense sits mid-rail near the trip
+XMflag_nand_nb flag_stack sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output: 20 fF of gates
+XMflag_out_p BIAS_OK flag_inverted VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMflag_out_n BIAS_OK flag_inverted VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- power-down switches ----
+* L=0.5 throughout: low leakage when off
+XMoff_ibias IBIAS disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_nb_core nb_core disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_nb NB disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_pb_drain pb_drain EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_pb_core pb_core EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_pb PB EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_sense sense disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads
+Cwnb_core nb_core VSS 3f
+Cwpb_core pb_core VSS 3f
+Cwpb_drain pb_drain VSS 2f
+Cwpb_drive pb_drive VSS 2f
+Cwsense sense VSS 2f
+Cwdisable disable VSS 3f
+
+.ends ldo_bias

@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------------------
+* ldo_pass.spice  complementary pass devices, clamps, output cap
+* ------------------------------------------------------------------------------
+
+.subckt ldo_pass VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV
+
+* pass devices: 10 mA with 30% margin at ss, -40 C, 1.62 V (GP 0.36 V,
+* GN 1.26 V); no wider, since width lowers the zero-load gate drive.
+* 40 fingers each, matching one-finger replicas: 10 uA quiescent
+XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=62 pd=410 ps=435
+XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=13 pd=90 ps=96
+
+* on-chip output capacitor, 10 pF
+XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+
+* divider and feed-forward across its upper leg against the FB pole
+XLAD VOUT VSS UV FB OV ldo_ladder
+XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* release only with EN_PASS and BIAS_OK both high
+XNA1 ENPB EN_PASS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA2 ENPB BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA3 ENPB EN_PASS NAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA4 NAS  BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIV1 ENP  ENPB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIV2 ENP  ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate clamps: GP to VIN, GN to VSS, about 0.5 mA each against 3 pF
+XCLP GP   ENP  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLN GN   ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+CwGP GP   VSS 20f
+CwGN GN   VSS 10f
+CwFB FB   VSS 5f
+.ends ldo_pass

@@ -1,0 +1,109 @@
+* ------------------------------------------------------------------------------
+* ldo_pg.spice  power-good window comparator with hysteresis
+* ------------------------------------------------------------------------------
+* PG = (UV > VREF) and (OV < VREF) and EN_AMP and BIAS_OK.
+* Taps UV = 84/117 VOUT, OV = 73/117 VOUT: trips at 92.9 % and 106.8 % of 0.9 V.
+* Hysteresis only while a comparator reports bad, so the rising trip sits
+* about 1 % inside the window and the falling trip stays on the nominal one.
+* Supply current: 2 x (250 nA tail + 250 nA second stage) = 1.0 uA enabled.
+* Known limitation: VOUT is judged against 1.5 x VREF; a wrong VREF is not seen.
+* NB is not used (no sink needed); the pin stays on the bias bus.
+
+* comparator
+* GOOD high while PLUS > MINUS; threshold +6 mV while GOOD is low
+.subckt ldo_pg_comparator VIN VSS PLUS MINUS PB ENABLE ENABLE_BAR GOOD
+
+* tail current
+XMtail_switch tail_supply ENABLE_BAR VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail tail PB tail_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit source of the bias: 250 nA
+
+* input pair
+* lvt: CM 0.6 V at 1.62 V, -40 C; W*L = 64 um2: sigma(dVt) 1.9 mV
+XMplus diode PLUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMminus stage1 MINUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L 4: gm/I ~ 19 /V at 125 nA (moderate inversion)
+
+* mirror load
+* five units a side; W*L = 20 um2: sigma(dVt) 1.1 mV
+* mult=5 with m=5: kit mismatch of five averaged units
+XMdiode diode diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMmirror stage1 diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hysteresis
+* half unit (two in series) on while bad: ratio 1.1, ln(1.1)/(gm/I) ~ 6 mV
+XMhysteresis_switch stage1 bad hysteresis VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhysteresis_top hysteresis diode hysteresis_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhysteresis_bottom hysteresis_stack diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* hazard: a switch at the source end kicks the diode node and the
+* comparator relaxes at the trip; keep it at the drain end
+
+* regenerative kick
+* GOOD edge pushes stage1 the same way (~0.15 V); beats the switch gate kick
+XCkick GOOD stage1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
+* 4.5 fF against ~45 fF on stage1
+
+* second stage
+XMstage2_switch stage2_supply ENABLE_BAR VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstage2_load stage2 PB stage2_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit source: 250 nA
+XMstage2 stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* W/L 0.75: near the load current density, small gate cap
+
+* reset while disabled: stage1 low, stage2 high, GOOD low
+XMreset_stage1 stage1 ENABLE_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMreset_stage2 stage2 ENABLE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output Schmitt trigger
+* clean GOOD edge from the slow stage2 slew; long L limits crowbar
+XMgood_p1 good_p_stack stage2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgood_p2 GOOD stage2 good_p_stack VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgood_p_feedback good_p_stack GOOD VSS VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgood_n1 good_n_stack stage2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgood_n2 GOOD stage2 good_n_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgood_n_feedback good_n_stack GOOD VIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hysteresis switch drive
+XMbad_p bad GOOD VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbad_n bad GOOD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+Cw_tail tail VSS 2f
+Cw_diode diode VSS 2f
+Cw_stage1 stage1 VSS 2f
+Cw_stage2 stage2 VSS 2f
+Cw_good GOOD VSS 2f
+Cw_bad bad VSS 1f
+.ends ldo_pg_comparator
+
+* power-good block
+.subckt ldo_pg VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB
+
+* enable: NAND2 and inverter
+XMenable_bar_p1 enable_bar EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenable_bar_p2 enable_bar BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenable_bar_n1 enable_bar EN_AMP enable_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenable_bar_n2 enable_stack BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenable_p enable enable_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenable_n enable enable_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* undervoltage: good while UV > VREF
+Xundervoltage VIN VSS UV VREF PB enable enable_bar uv_good ldo_pg_comparator
+* overvoltage: good while VREF > OV
+Xovervoltage VIN VSS VREF OV PB enable enable_bar ov_good ldo_pg_comparator
+
+* output: NAND3 and inverter
+XMpg_bar_p1 pg_bar uv_good VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_p2 pg_bar ov_good VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_p3 pg_bar enable VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_n1 pg_bar uv_good pg_stack1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_n2 pg_stack1 ov_good pg_stack2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_n3 pg_stack2 enable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_p PG pg_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpg_n PG pg_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L=0.25: W=1 L=0.15 leaked 52 nA at ff_hot
+
+* wire loads
+Cw_enable enable VSS 3f
+Cw_enable_bar enable_bar VSS 3f
+Cw_pg_bar pg_bar VSS 1f
+.ends ldo_pg
