@@ -1,0 +1,65 @@
+* function.sp  wake-up, +10 mA, 0, -10 mA, 0 and power-down, sequencer-driven
+* ------------------------------------------------------------------------------
+* The load schedule and the power-down are timed from ready: node tr counts
+* microseconds since ready rose (1 V/us), and the load and en follow it.
+.include ip/ldo_top.spice
+.include benches/ldo_seq_cosim.spice
+.param vdd=1.8
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VDD   vdd   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* time since ready
+BTR   0 tr  I = v(ready) > 0.9 ? 1u : 0
+CTR   tr 0  1p
+
+* 10 MHz clock and controls, 5 ns edges through 1 kOhm
+VCLK  clks  0 PULSE(0 {vdd} 50n 5n 5n 45n 100n)
+RCLK  clks  clk 1k
+VRST  rsts  0 PWL(0 0 300n 0 305n {vdd})
+RRST  rsts  rst_n 1k
+BENS  ensi  0 V = (time > 1u) && (v(tr) < 56) ? {vdd} : 0
+RENI  ensi  ens 1k
+CENI  ens   0 5p
+RENS  ens   en 1k
+
+XSEQ  vdd 0 clk rst_n en pg en_bias en_amp en_pass ready fault ldo_seq_cosim
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vdd vdd pgbuf sky130_fd_sc_hd__buf_1
+
+* load with 1 us edges: +10 mA from 8 us after ready, 0 from 20, -10 mA from 32, 0 from 44
+BIL   vout 0 I = pwl(v(tr), 0,0, 8,0, 9,10m, 20,10m, 21,0, 32,0, 33,-10m, 44,-10m, 45,0, 100,0)
+CL    vout 0 5p
+
+.control
+save v(vout) v(tr) v(ready) v(en_pass) v(en)
+tran 10n 75u
+meas tran t_ready when v(ready)=0.9 rise=1
+meas tran t0 when v(tr)=5
+meas tran t1 when v(tr)=18
+meas tran t2 when v(tr)=30
+meas tran t3 when v(tr)=42
+meas tran t4 when v(tr)=54
+meas tran v0 find v(vout) at=t0
+meas tran v1 find v(vout) at=t1
+meas tran v2 find v(vout) at=t2
+meas tran v3 find v(vout) at=t3
+meas tran v4 find v(vout) at=t4
+let t_off = t4 + 4u
+meas tran pass_after_off find v(en_pass) at=$&t_off
+let vout_error_mv = 0
+foreach vk $&v0 $&v1 $&v2 $&v3 $&v4
+  let ek = 1000*abs($vk - 0.9)
+  if ek gt vout_error_mv
+    let vout_error_mv = ek
+  end
+end
+let t_ready_us = t_ready*1e6
+print vout_error_mv v0 v1 v2 v3 v4 t_ready_us pass_after_off
+.endc
+.end

@@ -1,0 +1,29 @@
+* psr.sp  rejection from VIN to VOUT at zero load
+* ------------------------------------------------------------------------------
+.include ip/ldo_top.spice
+.param vdd=1.8
+
+* supplies and bench references; the enables and the bias rail stay clean
+VIN   vin   0 {vdd} AC 1
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+VEN   ens   0 {vdd}
+REB   ens   en_bias 1k
+REA   ens   en_amp  1k
+REP   ens   en_pass 1k
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 ens ens pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+
+.control
+ac dec 20 1k 10meg
+meas ac gain_100k find vdb(vout) at=100k
+meas ac gain_1k find vdb(vout) at=1k
+let psr_db = -gain_100k
+let psr_1k_db = -gain_1k
+print psr_db psr_1k_db
+.endc
+.end

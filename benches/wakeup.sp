@@ -1,0 +1,52 @@
+* wakeup.sp  sequencer-driven wake-up into 90 ohm to a termination rail
+* ------------------------------------------------------------------------------
+* The sequencer RTL runs in d_cosim and drives the enables through kit
+* buffers on VDD, the same rail as VIN on a separate source.
+.include ip/ldo_top.spice
+.include benches/ldo_seq_cosim.spice
+.param vdd=1.8 vterm=0
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VDD   vdd   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+VTERM vterm 0 {vterm}
+
+* 10 MHz clock and controls, 5 ns edges through 1 kOhm
+VCLK  clks  0 PULSE(0 {vdd} 50n 5n 5n 45n 100n)
+RCLK  clks  clk 1k
+VRST  rsts  0 PWL(0 0 300n 0 305n {vdd})
+RRST  rsts  rst_n 1k
+VENS  ens   0 PWL(0 0 1u 0 1.005u {vdd})
+RENS  ens   en 1k
+
+XSEQ  vdd 0 clk rst_n en pg en_bias en_amp en_pass ready fault ldo_seq_cosim
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vdd vdd pgbuf sky130_fd_sc_hd__buf_1
+
+* line termination and bench load
+RT    vout vterm 90
+CL    vout 0 5p
+
+.control
+save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd)
+tran 10n 30u
+meas tran t_en when v(en)=0.9 rise=1
+meas tran v_final avg v(vout) from=28u to=30u
+let after = time ge t_en
+let outside = abs(v(vout) - v_final) gt 0.02*v_final
+let t_settle_us = (vecmax(outside*after*time) - t_en)*1e6
+let pg_low = v(pg) lt 0.5*v(vdd)
+let t_pg_us = (vecmax(pg_low*after*time) - t_en)*1e6
+if t_pg_us gt 28
+  let t_pg_us = 1000
+end
+meas tran t_ready when v(ready)=0.9 rise=1
+meas tran fault_v find v(fault) at=29.9u
+let t_ready_us = (t_ready - t_en)*1e6
+print t_settle_us t_pg_us t_ready_us v_final fault_v
+.endc
+.end
