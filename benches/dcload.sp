@@ -23,12 +23,10 @@ IL    vout 0 0
 
 .control
 dc IL -10m 10m 0.5m
-let verr = abs(v(vout) - 0.9)
-let vout_error_mv = 1000*vecmax(verr)
-let vout_span_mv = 1000*(vecmax(v(vout)) - vecmin(v(vout)))
 let mid = length(v(vout))/2
 let vout_zero_load = v(vout)[mid]
 let vout_over_vref = vout_zero_load/0.6
-print vout_error_mv vout_span_mv vout_zero_load vout_over_vref
+print vout_zero_load vout_over_vref
 .endc
+.include benches/measure/dcload.inc
 .end

@@ -40,26 +40,11 @@ CL    vout 0 5p
 save v(vout) v(tr) v(ready) v(en_pass) v(en)
 tran 10n 75u
 meas tran t_ready when v(ready)=0.9 rise=1
-meas tran t0 when v(tr)=5
-meas tran t1 when v(tr)=18
-meas tran t2 when v(tr)=30
-meas tran t3 when v(tr)=42
-meas tran t4 when v(tr)=54
-meas tran v0 find v(vout) at=t0
-meas tran v1 find v(vout) at=t1
-meas tran v2 find v(vout) at=t2
-meas tran v3 find v(vout) at=t3
-meas tran v4 find v(vout) at=t4
-let t_off = t4 + 4u
+meas tran t_last when v(tr)=54
+let t_off = t_last + 4u
 meas tran pass_after_off find v(en_pass) at=$&t_off
-let vout_error_mv = 0
-foreach vk $&v0 $&v1 $&v2 $&v3 $&v4
-  let ek = 1000*abs($vk - 0.9)
-  if ek gt vout_error_mv
-    let vout_error_mv = ek
-  end
-end
 let t_ready_us = t_ready*1e6
-print vout_error_mv v0 v1 v2 v3 v4 t_ready_us pass_after_off
+print t_ready_us pass_after_off
 .endc
+.include benches/measure/checkpoints.inc
 .end

@@ -27,9 +27,10 @@ CL    vout 0 5p
 .control
 save v(vout) i(vin)
 tran 5n 40u
-meas tran ivin avg i(vin) from=30u to=40u
+let avg_from = 30u
+let avg_to = 40u
 meas tran vout_settled avg v(vout) from=30u to=40u
-let ivin_ua = -1e6*ivin
-print ivin_ua vout_settled
+print vout_settled
 .endc
+.include benches/measure/average_current.inc
 .end

@@ -26,16 +26,8 @@ IL    vout 0 PWL(0 0 5u 0 6u {istep})
 .control
 save v(vout) v(xtop.gp) v(xtop.gn) @m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[id]
 tran 2n 25u
-meas tran v_before avg v(vout) from=4u to=5u
-meas tran v_final avg v(vout) from=24u to=25u
-let dev = abs(v(vout) - v_before)
-let after = time ge 5u
-let dev_mv = 1000*vecmax(dev*after)
-let outside = abs(v(vout) - v_final) gt 0.01
-let settle_us = (vecmax(outside*after*time) - 5u)*1e6
-if settle_us lt 0
-  let settle_us = 0
-end
+let step_at = 5u
+let run_end = 25u
 
 * peak currents of the amplifier's output branch: source into GP, sink from GN
 let gp_source_ua = 1e6*@m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -44,6 +36,7 @@ let gp_source_peak_ua = vecmax(abs(gp_source_ua))
 let gp_source_rest_ua = abs(gp_source_ua[0])
 let gn_sink_peak_ua = vecmax(abs(gn_sink_ua))
 let gn_sink_rest_ua = abs(gn_sink_ua[0])
-print dev_mv settle_us v_before v_final gp_source_peak_ua gp_source_rest_ua gn_sink_peak_ua gn_sink_rest_ua
+print gp_source_peak_ua gp_source_rest_ua gn_sink_peak_ua gn_sink_rest_ua
 .endc
+.include benches/measure/loadstep.inc
 .end

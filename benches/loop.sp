@@ -32,7 +32,7 @@ CwOV  ov  0 10f
 CwOK  bias_ok 0 10f
 CwGP  gp  0 20f
 CwGN  gn  0 20f
-Vinj  inp fb  DC 0 AC 1
+Vinj  inp fb  DC 0 AC 0
 Iinj  0   fb  DC 0 AC 0
 
 * loads
@@ -49,38 +49,6 @@ let gp_v = v(gp)
 let gn_v = v(gn)
 print vout_v gp_v gn_v gp_driver_margin_mv gn_driver_margin_mv
 
-* voltage injection
-ac dec 40 10 1g
-let tv = -v(fb)/v(inp)
-set vplot = $curplot
-
-* current injection
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 10 1g
-let iamp = -i(vinj)
-let ti = (1 - iamp)/iamp
-let tv = {$vplot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-
-* figures; a loop whose DC gain is not positive has no margin
-let dc_gain_db = loop_db[0]
-let dc_gain_sign = 1
-if real(loop[0]) < 0
-  let dc_gain_sign = -1
-end
-meas ac ugb_hz when loop_db=0 fall=1
-meas ac phase_at_ugb find loop_deg at=ugb_hz
-let pm_deg = 180 + phase_at_ugb
-if dc_gain_sign < 1
-  let pm_deg = 0
-end
-let ugb_khz = ugb_hz/1000
-meas ac f180_hz when loop_deg=-180 fall=1
-meas ac gain_at_f180 find loop_db at=f180_hz
-let gain_margin_db = -gain_at_f180
-print dc_gain_db dc_gain_sign ugb_khz pm_deg gain_margin_db
 .endc
+.include benches/measure/loop.inc
 .end

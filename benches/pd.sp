@@ -31,10 +31,11 @@ CL    vout 0 5p
 .control
 save v(vout) i(vin) v(ready) v(en_bias)
 tran 10n 40u
-meas tran ivin avg i(vin) from=30u to=40u
+let avg_from = 30u
+let avg_to = 40u
 meas tran ready_before find v(ready) at=15.9u
 meas tran bias_after find v(en_bias) at=30u
-let ivin_na = -1e9*ivin
-print ivin_na ready_before bias_after
+print ready_before bias_after
 .endc
+.include benches/measure/average_current.inc
 .end

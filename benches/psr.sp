@@ -20,10 +20,9 @@ CL    vout 0 5p
 
 .control
 ac dec 20 1k 10meg
-meas ac gain_100k find vdb(vout) at=100k
 meas ac gain_1k find vdb(vout) at=1k
-let psr_db = -gain_100k
 let psr_1k_db = -gain_1k
-print psr_db psr_1k_db
+print psr_1k_db
 .endc
+.include benches/measure/psr.inc
 .end

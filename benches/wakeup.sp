@@ -34,19 +34,11 @@ CL    vout 0 5p
 .control
 save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd)
 tran 10n 30u
-meas tran t_en when v(en)=0.9 rise=1
-meas tran v_final avg v(vout) from=28u to=30u
-let after = time ge t_en
-let outside = abs(v(vout) - v_final) gt 0.02*v_final
-let t_settle_us = (vecmax(outside*after*time) - t_en)*1e6
-let pg_low = v(pg) lt 0.5*v(vdd)
-let t_pg_us = (vecmax(pg_low*after*time) - t_en)*1e6
-if t_pg_us gt 28
-  let t_pg_us = 1000
-end
-meas tran t_ready when v(ready)=0.9 rise=1
+let run_end = 30u
+let half_vdd = 0.5*v(vdd)[0]
+meas tran t_ready when v(ready)=$&half_vdd rise=1
 meas tran fault_v find v(fault) at=29.9u
-let t_ready_us = (t_ready - t_en)*1e6
-print t_settle_us t_pg_us t_ready_us v_final fault_v
+print t_ready fault_v
 .endc
+.include benches/measure/wakeup.inc
 .end

@@ -35,9 +35,10 @@ XRP  DP   AP   VIN VIN sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.6
 XCP  VBFP VCP  DP  VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XIEP VBFP NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* copy of VOUT minus one cascode Vsg, for the cascode gate
-XDP  VCP  VCP  VOUT VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XIDP VCP  NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of VOUT minus one cascode Vsg, for the cascode gate: half the
+* cascode's width at half its current (an L = 8 um half unit)
+XDP  VCP  VCP  VOUT VIN sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.73 as=0.73 pd=5.6 ps=5.6
+XIDP VCP  NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS stack: replica of MN (1 of its 40 fingers), its cascode, replica of MFN
 XIB  BN   NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,9 +47,9 @@ XRN  DN   BN   VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XCN  VBFN VCN  DN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEN VBFN PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* copy of VOUT plus one cascode Vgs
-XDN  VCN  VCN  VOUT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIDN VCN  PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy of VOUT plus one cascode Vgs, at half width and half current
+XDN  VCN  VCN  VOUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIDN VCN  PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate filters: keep GP and GN from pumping the floating gates
 XCFP VBFP VIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -12,8 +12,8 @@ XPBN PB   EN_AMP PBA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XPBP PB   ENB    PBA VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBU PBA  EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail: 8 bias units, 2 uA; unit width kept, since Vth moves with W
-XMT  TAIL PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* tail: 10 bias units, 2.5 uA; unit width kept, since Vth moves with W
+XMT  TAIL PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
 
 * input halves: lvt for the 0.6 V common mode; W*L = 16 um2 for offset
 XM1A XL  INP SPA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -38,9 +38,10 @@ XMR2 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=
 XMR3 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode of the left branch: its gate two diodes up, so XL sits near GN's
-* zero-load level and both recycling sinks see the same Vds
+* zero-load level and both recycling sinks see the same Vds; a half unit
+* (L = 8 um) feeds it
 XMC  Y   VCN XL  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMCB VCN PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB VCN PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD VCN VCN VCS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCE VCS VCS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 

@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, typical-corner run and tests of the regulator macro
+# ------------------------------------------------------------------------------
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test unit measure-test signoff ladder-check
+all: seq-build ladder-check
+
+include rtl/seq.mk
+
+# the output divider is generated; the committed netlist must match its script
+ladder-check:
+	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
+	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
+
+# the whole macro doing its job at the typical corner
+sim: all
+	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
+
+unit: seq-test measure-test
+
+measure-test:
+	$(PYTHON) tests/measure_cases.py
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: all unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
