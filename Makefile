@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test signoff ladder-check
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check
 all: seq-build ladder-check
 
 include rtl/seq.mk
@@ -19,7 +19,15 @@ ladder-check:
 sim: all
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 
-unit: seq-test measure-test
+unit: seq-test seq-figure-test measure-test
+
+# the sequencer test's figure: a known count, and a log with no closing line
+seq-figure-test:
+	@bash tests/seq/failures.sh tests/cases/seq/two_failed.log | grep -qx 'failures = 2' \
+	  && echo "pass  failures.sh reads 2 failures" || { echo "FAIL  failures.sh misread a log"; exit 1; }
+	@if bash tests/seq/failures.sh tests/cases/seq/no_summary.log > /dev/null 2>&1; then \
+	  echo "FAIL  failures.sh accepted a log with no closing line"; exit 1; \
+	else echo "pass  failures.sh refuses a log with no closing line"; fi
 
 measure-test:
 	$(PYTHON) tests/measure_cases.py

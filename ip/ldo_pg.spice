@@ -2,7 +2,7 @@
 * ldo_pg.spice  power-good window comparator with hysteresis
 * ------------------------------------------------------------------------------
 * PG = (UV > VREF) and (OV < VREF) and EN_AMP and BIAS_OK.
-* Taps UV = 84/117 VOUT, OV = 73/117 VOUT: trips at 92.9 % and 106.8 % of 0.9 V.
+* Taps UV = 105/147 VOUT, OV = 92/147 VOUT: trips at 93.3 % and 106.5 % of 0.9 V.
 * Hysteresis only while a comparator reports bad, so the rising trip sits
 * about 1 % inside the window and the falling trip stays on the nominal one.
 * Supply current: 2 x (250 nA tail + 250 nA second stage) = 1.0 uA enabled.

@@ -25,8 +25,8 @@ tb_ldo_pg power-good window comparator bench
 * stimulus levels
 .param vref=0.6
 * 20 mV overdrive at the comparator inputs
-.param vout_uv_overdrive={(vref-0.02)*117/84}
-.param vout_ov_overdrive={(vref+0.02)*117/73}
+.param vout_uv_overdrive={(vref-0.02)*147/105}
+.param vout_ov_overdrive={(vref+0.02)*147/92}
 
 * supply and current sense
 Vsupply supply 0 {supply}
@@ -54,10 +54,10 @@ Vout vout 0 PWL(0 0.9 60u 0.9 60.01u {vout_uv_overdrive} 70u {vout_uv_overdrive}
 + 70.01u 0.9 80u 0.9 80.01u {vout_ov_overdrive} 90u {vout_ov_overdrive}
 + 90.01u 0.9 100u 0.9 160u 0.78 1120u 1.02 2080u 0.78 2090u 0.78)
 
-* output ladder stand-in: 117 units of 7.7 kOhm, UV at 84, OV at 73
-Rladder_top vout UV {33*7.7k}
-Rladder_mid UV OV {11*7.7k}
-Rladder_bottom OV 0 {73*7.7k}
+* output ladder stand-in: 147 units of 12.2 kOhm, UV at 105, OV at 92
+Rladder_top vout UV {42*12.2k}
+Rladder_mid UV OV {13*12.2k}
+Rladder_bottom OV 0 {92*12.2k}
 
 * device under test
 Xdut vin_block 0 UV OV VREF EN_AMP BIAS_OK PG NB PB ldo_pg

@@ -1,0 +1,22 @@
+* power-good window measure: PG rises at 0.84 V and falls at 0.96 V going up,
+* rises at 0.95 V and falls at 0.83 V coming down
+* expect uv_rise_pct 93.333 0.01
+* expect ov_rise_pct 106.667 0.01
+* expect ov_fall_pct 105.556 0.01
+* expect uv_fall_pct 92.222 0.01
+* expect uv_hysteresis_pct 1.111 0.01
+* expect ov_hysteresis_pct 1.111 0.01
+* expect pg_low_outside 1 0
+* expect pg_edges_in_order 1 0
+VDD  vdd  0 1.8
+VO   vout 0 PWL(0 0.78 1m 1.02 2m 0.78)
+BPG  pg   0 V = 1.8*((time < 1m) ? (v(vout) > 0.84)*(v(vout) < 0.96) : (v(vout) < 0.95)*(v(vout) > 0.83))
+.control
+tran 0.1u 2m
+let half_vdd = 0.9
+let up_from = 1u
+let down_from = 1m
+let run_end = 2m
+.endc
+.include benches/measure/pgwin.inc
+.end
