@@ -12,8 +12,8 @@
 XRZP VOUT ZP VSS sky130_fd_pr__res_high_po w=0.35 l=1
 XCCP ZP   GP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* GN branch: 2.5 pF, a little more than GP's, since this branch also carries
+* GN branch: 3.5 pF, more than GP's, since this branch also carries
 * the source step's early current
 XRZN VOUT ZN VSS sky130_fd_pr__res_high_po w=0.35 l=1
-XCCN ZN   GN sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+XCCN ZN   GN sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 .ends ldo_comp

@@ -6,9 +6,11 @@
 
 * pass devices: 10 mA with 30% margin at ss, -40 C, 1.62 V (GP 0.36 V,
 * GN 1.26 V); no wider, since width lowers the zero-load gate drive.
-* 40 fingers each, matching one-finger replicas: 10 uA quiescent
+* MN is 120 um, not 80: at ff, 85 C a 10 mA sink then needs GN below 1 V,
+* under the source of the amplifier's input half that drives GN.
+* 40 fingers each, matching one-finger replicas
 XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=62 pd=410 ps=435
-XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=13 pd=90 ps=96
+XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=40 ad=17.4 as=19 pd=130 ps=136
 
 * on-chip output capacitor, 10 pF
 XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
