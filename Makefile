@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs clean-build
 all: seq-build ladder-check
 
 include rtl/seq.mk
@@ -41,3 +41,15 @@ signoff: all
 test: all unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# recorded runs of the design review, outside CI; logs in build/review
+review-runs: all
+	@mkdir -p build/review
+	-$(SIGNOFF) sim signoff/ldo.toml iq --corner tt --samples 0 --at vdd=1.62,1.98 > build/review/iq_vin_spread.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot --at iref=0 > build/review/wakeup_no_ibias.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot > build/review/vin_ramp.log 2>&1
+	@tail -n 4 build/review/*.log
+
+clean-build:
+	rm -rf build

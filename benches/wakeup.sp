@@ -4,14 +4,14 @@
 * buffers on VDD, the same rail as VIN on a separate source.
 .include ip/ldo_top.spice
 .include benches/ldo_seq_cosim.spice
-.param vdd=1.8 vterm=0
+.param vdd=1.8 vterm=0 iref=500n vref_v=0.6
 
 * supplies and bench references
 VIN   vin   0 {vdd}
 VDD   vdd   0 {vdd}
 VBR   vbr   0 1.8
-IB    vbr   ibias 500n
-VREF  vrefs 0 0.6
+IB    vbr   ibias {iref}
+VREF  vrefs 0 {vref_v}
 RREF  vrefs vref 1k
 VTERM vterm 0 {vterm}
 
@@ -36,6 +36,7 @@ save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd)
 tran 10n 30u
 let run_end = 30u
 let half_vdd = 0.5*v(vdd)[0]
+let t_ready = -1
 meas tran t_ready when v(ready)=$&half_vdd rise=1
 meas tran fault_v find v(fault) at=29.9u
 print t_ready fault_v

@@ -1,0 +1,42 @@
+* vin_ramp.sp  VIN and VDD ramp together with en already high
+* ------------------------------------------------------------------------------
+* A recorded run, not a row: VOUT must stay high-impedance or within 108%
+* until power-good, and power-good low until the rail regulates.
+.include ip/ldo_top.spice
+.include benches/ldo_seq_cosim.spice
+.param vdd=1.8
+
+* one rail for VIN and VDD, ramped over 20 us; the bench rails stay up
+VIN   vin   0 PWL(0 0 20u {vdd})
+VDD   vdd   0 PWL(0 0 20u {vdd})
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* clock and controls follow the rail through 1 kOhm; en high from the start
+BCLK  clki  0 V = v(vdd)*(sin(2*3.14159265*10e6*time) > 0 ? 1 : 0)
+RCLK  clki  clk 1k
+CCLK  clk   0 5f
+RRST  vdd   rst_n 1k
+RENS  vdd   en 1k
+
+XSEQ  vdd 0 clk rst_n en pg en_bias en_amp en_pass ready fault ldo_seq_cosim
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vdd vdd pgbuf sky130_fd_sc_hd__buf_1
+RT    vout 0 90
+CL    vout 0 5p
+
+.control
+save v(vout) v(pg) v(vin) v(vdd) v(ready)
+tran 10n 60u
+let pg_high = v(pg) gt 0.5*v(vdd)
+let before_pg = 1 - pg_high
+let vout_max_before_pg = vecmax(before_pg*v(vout))
+let over = v(vout) gt 0.972
+let pg_while_over = vecmax(over*pg_high)
+meas tran t_pg when v(pg)=0.9 rise=1
+meas tran vout_end avg v(vout) from=55u to=60u
+print vout_max_before_pg pg_while_over t_pg vout_end
+.endc
+.end
