@@ -20,6 +20,9 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 IL    vout 0 0
+* more iterations per sweep point: the default left a few points to the
+* transient fallback
+.options itl1=500 itl2=500
 
 .control
 dc IL -10m 10m 0.5m

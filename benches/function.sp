@@ -5,6 +5,7 @@
 .include ip/ldo_top.spice
 .include benches/ldo_seq_cosim.spice
 .param vdd=1.8
+.options itl1=500 itl2=500
 
 * supplies and bench references
 VIN   vin   0 {vdd}

@@ -5,6 +5,7 @@
 * from a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
 .include ip/ldo_top.spice
 .param vdd=1.8 iload=0
+.options itl1=500 itl2=500
 
 * supplies and bench references
 VIN   vin   0 {vdd}

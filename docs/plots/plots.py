@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plots.py  draws the datasheet's curves from fresh bench runs
+# ------------------------------------------------------------------------------
+# Runs each bench once through `signoff sim` (schematic, no mismatch), then
+# reruns the deck that signoff wrote with a wrdata line added, and plots the
+# waveforms into docs/plots/*.png. Needs matplotlib and numpy.
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "docs" / "plots"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def bench(name, corners, at=None):
+    command = ["signoff", "sim", "signoff/ldo.toml", name, "--corner", ",".join(corners), "--samples", "0"]
+    if at:
+        command += ["--at", at]
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+    return ROOT / "build" / "signoff" / f"ldo.sim.{name}" / "spec" / name
+
+
+def waveforms(run_folder, vectors):
+    """Rerun signoff's deck in its folder with the vectors written out; columns of x, y pairs."""
+    deck = (run_folder / "run.sp").read_text()
+    data = run_folder / "plot.dat"
+    extra = f".control\nset wr_singlescale\nwrdata {data} {' '.join(vectors)}\n.endc\n"
+    deck = deck[:deck.rstrip().rfind(".end")] + extra + ".end\n"
+    (run_folder / "plot.sp").write_text(deck)
+    with tempfile.TemporaryDirectory() as init:
+        Path(init, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        subprocess.run(["ngspice", "-b", "plot.sp"], cwd=run_folder, check=True, capture_output=True,
+                       env=dict(os.environ, SPICE_USERINIT_DIR=init))
+    return np.loadtxt(data)
+
+
+def load_regulation():
+    folder = bench("dcload", CORNERS)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = waveforms(folder / corner, ["v(vout)"])
+        axis.plot(data[:, 0] * 1e3, data[:, 1] * 1e3, label=corner)
+    axis.axhline(936, color="grey", lw=0.6)
+    axis.axhline(864, color="grey", lw=0.6)
+    axis.set(xlabel="load current (mA, positive sourced)", ylabel="VOUT (mV)", title="DC load regulation")
+    axis.legend(fontsize=8)
+    save(figure, "load_regulation.png")
+
+
+def load_step():
+    folder = bench("loadstep", ["tt"])
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for step, label in (("10m", "0 to +10 mA"), ("-10m", "0 to -10 mA")):
+        data = waveforms(folder / f"tt_istep_{step}", ["v(vout)"])
+        axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e3, label=label)
+    axis.set(xlabel="time (us)", ylabel="VOUT (mV)", title="Load steps, 1 us edges, tt", xlim=(3, 15))
+    axis.legend(fontsize=8)
+    save(figure, "load_step.png")
+
+
+def loop_gain():
+    folder = bench("loop", ["tt"])
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for load in ("-10m", "0", "10m"):
+        data = waveforms(folder / f"tt_iload_{load}", ["loop_db", "loop_deg"])
+        gain.semilogx(data[:, 0], data[:, 1], label=f"{load}A".replace("mA", " mA").replace("0A", "0 mA"))
+        phase.semilogx(data[:, 0], data[:, 2])
+    gain.axhline(0, color="grey", lw=0.6)
+    gain.set(ylabel="loop gain (dB)", title="Regulation loop, tt", ylim=(-40, 80))
+    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-270, 30))
+    gain.legend(fontsize=8)
+    save(figure, "loop_gain.png")
+
+
+def wake_up():
+    folder = bench("wakeup", ["tt"])
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for vterm in ("0", "1.8"):
+        data = waveforms(folder / f"tt_vterm_{vterm}", ["v(vout)", "v(pg)"])
+        line, = axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"VOUT, 90 ohm to {vterm} V")
+        axis.plot(data[:, 0] * 1e6, data[:, 2] / 2, ls=":", color=line.get_color(), label="PG / 2")
+    axis.set(xlabel="time from reset (us)", ylabel="V", title="Sequencer-driven wake-up, tt")
+    axis.legend(fontsize=7)
+    save(figure, "wake_up.png")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+    plt.close(figure)
+    print(f"wrote {OUT / name}")
+
+
+if __name__ == "__main__":
+    for draw in (load_regulation, load_step, loop_gain, wake_up):
+        draw()
+    sys.exit(0)
