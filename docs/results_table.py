@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results_table.py  the results table from a sign-off run's values
+# ------------------------------------------------------------------------------
+# Reads the rows of signoff/ldo.toml and its locked limits, and the values that
+# `signoff run` left in build/signoff/ldo/spec/values.csv, and prints a Markdown
+# table with each row's worst figure at each corner (over samples and loads).
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def rows():
+    config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def pending():
+    path = ROOT / "signoff" / "pending"
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.count(":") == 2}
+
+
+def values(path):
+    found = {}
+    with open(path, newline="") as file:
+        for record in csv.DictReader(file):
+            corner = record["where"].split()[0]
+            found.setdefault((record["row"], corner), []).append(float(record["value"]))
+    return found
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def worst(row, numbers):
+    return max(numbers) if "max" in row else min(numbers)
+
+
+def within(row, number):
+    return ("max" not in row or number <= row["max"]) and ("min" not in row or number >= row["min"])
+
+
+def main(path):
+    found, open_rows = values(path), pending()
+    print("| row | limit | tt | ss_cold | ff_hot | status |")
+    print("|---|---|---|---|---|---|")
+    for row in rows():
+        cells, good = [], True
+        for corner in CORNERS:
+            numbers = found.get((row["name"], corner))
+            if numbers:
+                figure = worst(row, numbers)
+                good &= within(row, figure)
+                cells.append(f"{figure:.4g}" + (f" ({len(numbers)})" if len(numbers) > 1 else ""))
+            else:
+                cells.append("–")
+        measured = any(cell != "–" for cell in cells)
+        if not measured:
+            status = "pending: not built"
+        elif row.get("stretch"):
+            status = "stretch, met" if good else "stretch, missed"
+        elif row["name"] in open_rows:
+            status = "pending" if not good else "met, still listed"
+        else:
+            status = "met" if good else "MISSED"
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "ldo" / "spec" / "values.csv")
