@@ -31,8 +31,10 @@ table of the design documentation (section "Review findings").
      - In RELEASE the synchronised power-good is ignored for 40 cycles after en_pass
        rises, then must be high on four consecutive clocks.
      - The sequencer's own test (power-good high on entering RELEASE: ready comes 44
-       clocks after en_pass), gated as the row sequencer_rtl_cases. A balanced
-       termination case of the wakeup bench is not built yet.
+       clocks after en_pass), gated as sequencer_rtl_cases; on transistors, the
+       wakeup_balanced bench (90 ohm to 1.8 V and to ground, power-good high 3.4 us
+       before release, a 10 mA load from 0.1 us after ready), gated as the rows
+       ready_step_deviation and ready_step_settling at every corner.
    * - No bench checks the power-good window: a comparator stuck at good, or an
        overvoltage trip at 125%, passes every row and reports a good rail at 1.1 V.
      - Serious: a wrong power-good escapes sign-off.

@@ -6,12 +6,7 @@
 * 250 nA. NB and PB are driven by two regulation loops through isolation
 * resistors, so 20 consumer gates per line settle within 1 us.
 * Hazard: IBIAS sits at 1.04-1.33 V; the reference needs that compliance.
-*
-* VIN VSS  supply, ground
-* IBIAS    500 nA reference input, shorted to VSS while disabled
-* EN_BIAS  enable (logic), high = on
-* BIAS_OK  flag (logic): enabled and IBIAS above about 60 % of nominal
-* NB PB    unit-sink and unit-source gate lines
+* BIAS_OK rises only with IBIAS above about 60% of nominal.
 
 .subckt ldo_bias VIN VSS IBIAS EN_BIAS BIAS_OK NB PB
 
