@@ -1,0 +1,157 @@
+# RAVLO termination-rail regulator, SKY130: datasheet
+
+## 1. Description
+
+RAVLO holds a 0.9 V termination rail (VOUT) from a 1.62 to 1.98 V supply (VIN) while
+on-chip line terminations source or sink up to 10 mA, with 10 pF of MIM capacitance on
+chip and no external capacitor. A pfet_01v8 of 400/0.15 um sources and an nfet_01v8 of
+120/0.15 um sinks. A recycling folded-cascode amplifier drives the PMOS gate (GP), and a
+floating class-AB pair carries the signal to the NMOS gate (GN). The pair's gates are held
+by replica stacks of the pass devices, cascoded so that the replicas see the pass devices'
+drain voltage, which fixes the quiescent current of the pass devices whatever the supply.
+A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports power-good.
+A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
+
+Every figure in this datasheet is tagged by its source. "Schematic" figures come from
+transistor-level ngspice runs of the hand-written netlists with estimated wire loads; no
+block is drawn yet, so there are no "extracted" figures, and the real-number model is not
+built, so there are no "model" figures.
+
+## 2. Pins
+
+The macro has the following pins.
+
+| pin | direction | function |
+|---|---|---|
+| VIN | supply | analog and pass supply, 1.62 to 1.98 V |
+| VDD | supply | sequencer logic supply; the same rail as VIN, on its own pin so that its current is measured apart |
+| VSS | ground | |
+| VOUT | output | 0.9 V rail, and its own sense point |
+| VREF | input | 0.6 V reference |
+| IBIAS | input | 500 nA reference current, pushed in from outside; the pin sits at 1.04 to 1.33 V |
+| clk | input | 10 MHz sequencer clock |
+| rst_n | input | asynchronous reset, active low |
+| en | input | wake request, asynchronous |
+| ready | output | VOUT is qualified |
+| fault | output | power-good did not come 200 cycles after release |
+| PG | output | power-good, from the window comparator |
+
+## 3. Operating conditions
+
+The macro is specified over the following conditions.
+
+| quantity | range |
+|---|---|
+| VIN (= VDD) | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| load | -10 to +10 mA, positive sourced, with 5 pF |
+| VREF | 0.6 V |
+| IBIAS | 500 nA |
+| clock | 10 MHz |
+
+## 4. Electrical characteristics
+
+The characteristics below are schematic figures. The table below was written by docs/results_table.py from the values of the sign-off run of commit 61f7c6c on 2026-12-23 (`.ci/run` on a clean clone, which runs `make test`: 834 s on 8 cores, last line SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| vout_accuracy | ≤ 36 mV | 20.52 (30) | 24.75 (30) | 24.65 (30) | met |
+| load_regulation | ≤ 20 mV | 12.62 | 17.61 | 19 | met |
+| step_source_deviation | ≤ 200 mV | 184.3 | 184.6 | 197.2 | met |
+| step_sink_deviation | ≤ 200 mV | 187.2 | 183.1 | 189.8 | met |
+| step_source_settling | ≤ 10 us | 2.325 | 3.087 | 2.047 | met |
+| step_sink_settling | ≤ 10 us | 2.563 | 3.107 | 2.163 | met |
+| phase_margin | ≥ 45 deg | 78.95 (5) | 80.86 (5) | 79.07 (5) | met |
+| iq_typical | ≤ 20 uA | 19.18 | – | – | met |
+| iq_corners | ≤ 60 uA | 22.28 (30) | 19.77 (30) | 39.76 (30) | met |
+| pd_current | ≤ 200 nA | 44.27 | – | – | met |
+| wakeup_settle | ≤ 20 us | 9.385 (2) | 10.64 (2) | 8.785 (2) | met |
+| wakeup_pg | ≤ 20 us | 9.68 (2) | 10.83 (2) | 9.307 (2) | met |
+| function_typical | ≤ 36 mV | 7.427 | – | – | met |
+| function_corners | ≤ 36 mV | 7.427 | 9.107 | 12.81 | met |
+| model_agreement | ≤ 25 mV | – | – | – | pending: not built |
+| seq_bench | ≤ 0 | – | – | – | pending: not built |
+| seq_reset | ≤ 0 | – | – | – | pending: not built |
+| seq_route | ≤ 0 | – | – | – | pending: not built |
+| seq_setup_slack | ≥ 0 ns | – | – | – | pending: not built |
+| seq_hold_slack | ≥ 0 ns | – | – | – | pending: not built |
+| psr_100k | ≥ 30 dB | 20.16 | 19.5 | 20.54 | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.18 | – | – | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 77.51 (30) | 78.92 (30) | 78.71 (30) | met |
+| ready_step_deviation | ≤ 200 mV | 96.82 | 143.9 | 109.7 | met |
+| ready_step_settling | ≤ 10 us | 2.634 | 3.924 | 2.424 | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | met |
+| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | met |
+| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.9038 (30) | 0.7925 (30) | 0.9817 (30) | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 0.996 (30) | 0.8832 (30) | 1.099 (30) | met |
+| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
+| sequencer_rtl_cases | ≤ 0 | 0 | – | – | met |
+
+The rows not met are the stretch rows: rejection from VIN at 100 kHz is at best 20.5 dB
+(ff_hot) against 30 dB, and the enabled current at tt is 19.2 uA against 10 uA. The rows
+that stand open are not built yet (model, sequencer bench, reset bench and flow). At
+VIN = 1.98 V and tt the enabled current is 20.1 uA (recorded run); the specification's
+20 uA bound is at the typical supply of 1.8 V.
+
+## 5. Typical curves
+
+The curves below are schematic figures, drawn by docs/plots/plots.py from `signoff sim`
+runs without mismatch on the tree of commit 59723f2, whose circuits differ from those of
+61f7c6c only in comments.
+
+![DC load regulation at the three corners](plots/load_regulation.png)
+
+![Load steps of 0 to +10 mA and 0 to -10 mA with 1 us edges at tt](plots/load_step.png)
+
+![Loop gain and phase at -10, 0 and +10 mA at tt](plots/loop_gain.png)
+
+![Sequencer-driven wake-up into 90 ohm to ground and to 1.8 V at tt](plots/wake_up.png)
+
+## 6. Sequencing
+
+The sequencer runs on the 10 MHz clock. Its steps are given in the table below.
+
+| step | timing |
+|---|---|
+| en rises | en_bias on the third clock edge (two-flop synchroniser) |
+| bias | 20 cycles, then en_amp |
+| amplifier | 40 cycles, then en_pass |
+| release | power-good is ignored for 40 cycles, then must be high on 4 consecutive clocks; ready follows |
+| no power-good | fault 200 cycles after en_pass; the sequencer keeps waiting |
+| en falls | en_pass and ready clear at once, without a clock; en_amp falls on the next edge, en_bias on the one after |
+
+Power-down needs two clock edges after en falls, or three if en falls within a flop's
+setup or hold window. Without the clock the output is already high-impedance, with both
+gates clamped off, but the bias and amplifier stay on. Any low pulse on en, however short,
+runs the whole power-down before a new wake-up. A drop of power-good in READY does not
+change the state.
+
+## 7. Power-good
+
+PG is high while VOUT lies between two trips of the divider: it falls below 93.3% and
+above 106.5% of 0.9 V, nominally, and rises again about 1% inside. The trips move with
+VREF, because the comparators judge VOUT against 1.5 x VREF: a wrong VREF is not seen.
+
+## 8. Faults of the references
+
+With IBIAS missing, BIAS_OK holds the gate clamps on and PG low, so the output stays
+high-impedance and fault rises 200 cycles after release. With VREF at 0 V the loop
+regulates towards 0 V: PG stays low and fault rises, and with 90 ohm to 1.8 V the sink
+device draws 15 to 17 mA (recorded runs of the design review, schematic).
+
+## 9. Supplies
+
+VDD and VIN are one rail by definition. With VIN and VDD ramped together over 20 us and
+en already high, VOUT stays below 102% until power-good, and power-good is never high
+while VOUT is above 108% (recorded run, every corner, schematic). A separate logic supply
+that comes up before VIN is not supported; an undervoltage lock-out on VIN is later work.
+
+## 10. Area
+
+The core is not drawn yet, so no area is reported. The MIM capacitors alone take about
+8,470 um2, the sum of w x l over every cap_mim_m3_1 in the netlists (10 pF output, 2 and
+3.5 pF compensation, 0.5 pF feed-forward, two 0.46 pF gate filters and the bias and
+power-good blocks' small ones). That is a lower bound on the macro's area.
