@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 * Translinear loops: Vsg(MP) + Vsg(MFP) = Vsg(MRP) + Vsg(MRFP) and
 * Vgs(MN) + Vgs(MFN) = Vgs(MRN) + Vgs(MRFN), so the pass quiescent current is
-* 40 x 250 nA whatever VIN. MRP and MRN are cascoded to a copy of VOUT so that
+* a fixed multiple of the 250 nA replica current whatever VIN: 40 for the
+* finger ratio, times the replicas' current density over the floating pair's
+* (about 11 uA at tt). MRP and MRN are cascoded to a copy of VOUT so that
 * they see the pass devices' Vds: at L = 0.15 um, DIBL would otherwise move the
 * quiescent current with VIN.
 

@@ -21,7 +21,7 @@ XM1B DR  INP SPB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6
 XM2A GN  INN SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM2B DL  INN SNB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* source degeneration: gm of each half near 3 uS, so Cc stays small
+* source degeneration: gm of each half near 4 uS, so Cc stays small
 XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XRPB TAIL SPB VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XRNA TAIL SNA VSS sky130_fd_pr__res_high_po w=0.35 l=180
