@@ -1,0 +1,43 @@
+* inner_loops.sp  overshoot of the four inner loops on a 2% step of IBIAS
+* ------------------------------------------------------------------------------
+* The bias block's NB and PB loops and the class-AB block's VBFP and VBFN
+* replica loops, at zero load. The bench reaches no inner net, so the step
+* comes in at the IBIAS pin, up at 1 us and down at 7 us, each with a 5 ns
+* edge; each loop is watched at its own node: nb_core, pb_core, VBFP, VBFN.
+* A 2% step keeps the loops linear: at tt, 1% and 4% read within half a point.
+.include ip/ldo_top.spice
+.param vdd=1.8 ibias=500n dibias=10n edge=5n
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias PWL(0 {ibias} 1u {ibias} {1u+edge} {ibias+dibias} 7u {ibias+dibias} {7u+edge} {ibias})
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* enables held high through a source resistance
+VEN   ens   0 {vdd}
+REB   ens   en_bias 1k
+REA   ens   en_amp  1k
+REP   ens   en_pass 1k
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+
+.control
+set num_threads=1
+save v(xtop.xbias.nb_core) v(xtop.xbias.pb_core) v(xtop.xcore.xab.vbfp) v(xtop.xcore.xab.vbfn)
+* 1 ns steps: the NB loop rings at about 13 MHz
+tran 1n 13u 0 1n
+let nb = v(xtop.xbias.nb_core)
+let pb = v(xtop.xbias.pb_core)
+let vbfp = v(xtop.xcore.xab.vbfp)
+let vbfn = v(xtop.xcore.xab.vbfn)
+set overshoot_of = ( nb pb vbfp vbfn )
+compose steps values 1u 7u
+let run_end = 13u
+let level_span = 1u
+.endc
+.include benches/measure/overshoot.inc
+.end
