@@ -19,6 +19,9 @@ RREF  vrefs vref 1k
 * time since ready
 BTR   0 tr  I = v(ready) > 0.9 ? 1u : 0
 CTR   tr 0  1p
+* a DC path for the operating point, where tr is otherwise a floating node;
+* its 1 s time constant moves the count by less than 0.01 %
+RTR   tr 0  1T
 
 * 10 MHz clock and controls, 5 ns edges through 1 kOhm
 VCLK  clks  0 PULSE(0 {vdd} 50n 5n 5n 45n 100n)
