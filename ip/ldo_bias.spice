@@ -4,7 +4,8 @@
 * All currents are mirrored from IBIAS (no self-biased loop, no start-up
 * circuit). Unit sink: nfet W=1 L=4 at 250 nA; unit source: pfet W=2 L=4 at
 * 250 nA. NB and PB are driven by two regulation loops through isolation
-* resistors, so 20 consumer gates per line settle within 1 us.
+* resistors; the lines settle to 1 mV within 1 us of EN_BIAS and within
+* 1.2 us of the consumers' enable (wakeup bench, four corners).
 * Hazard: IBIAS sits at 1.04-1.33 V; the reference needs that compliance.
 * BIAS_OK rises only with IBIAS above about 60% of nominal.
 
@@ -22,10 +23,12 @@ XMreference_b IBIAS nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0
 XMfollower VIN IBIAS nb_core VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * follower bias: one unit
 XMfollower_bias nb_core nb_core VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole: 54 deg margin
-XCreference IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* isolation: 50 k x 0.45 pF of gates
-XRnb nb_core NB VSS sky130_fd_pr__res_high_po w=0.35 l=54
+* dominant pole, 88 fF: 55 deg at ff_hot, 58-61 deg elsewhere (double
+* injection at the follower gate); with 20 fF it had 36 deg at ff_hot
+XCreference IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* isolation: 108 k x 0.45 pF of gates, hides the line from nb_core at the
+* 4.4-5.6 MHz crossover; behind 54 k the loop had 50 deg at ff_hot
+XRnb nb_core NB VSS sky130_fd_pr__res_high_po w=0.35 l=108
 
 * ---- PB loop ----
 * reference sinks: two units, 500 nA
@@ -44,13 +47,15 @@ XMpb_pull_c pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 a
 XMpb_pull_d pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-up bias: one unit
 XMpb_pull_up pb_core pb_core VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller cap with zero resistor: 61 deg margin. Hazard: pb_core is high
+* Miller cap, 167 fF, with zero resistor, 400 k: 69 deg at ff_hot, 79-95
+* deg elsewhere (double injection at the error gate). Hazard: pb_core is high
 * impedance (one diode), so the load pole is low and needs this zero; a cap
 * to ground would have to slew 0.9 V on wake-up, this one moves only 0.2 V
-XCpb_miller pb_core pb_zero sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCpb_miller pb_core pb_zero sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XRpb_zero pb_zero pb_drain VSS sky130_fd_pr__res_high_po w=0.35 l=400
-* isolation: 50 k x 0.8 pF of gates
-XRpb pb_core PB VSS sky130_fd_pr__res_high_po w=0.35 l=54
+* isolation: 108 k x 0.8 pF of gates; the step overshoot follows this more
+* than the margin: behind 54 k, 23% at ff_hot with 59 deg
+XRpb pb_core PB VSS sky130_fd_pr__res_high_po w=0.35 l=108
 
 * ---- bias-present detector ----
 * one unit source against four degenerated unit sinks; trips where
