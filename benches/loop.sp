@@ -22,8 +22,8 @@ REP   ens   en_pass 1k
 
 * the macro's blocks, wired as in ldo_top, with the probe in the FB net
 XBIAS vin 0 ibias en_bias bias_ok nb pb ldo_bias
-XCORE vin 0 vout inp vref gp gn en_amp nb pb ldo_core
-XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov ldo_pass
+XCORE vin 0 vout inp vref gp gn en_amp release nb pb ldo_core
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release ldo_pass
 XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
 CwNB  nb  0 30f
 CwPB  pb  0 30f
@@ -31,6 +31,7 @@ CwFB  fb  0 10f
 CwUV  uv  0 10f
 CwOV  ov  0 10f
 CwOK  bias_ok 0 10f
+CwRL  release 0 10f
 CwGP  gp  0 20f
 CwGN  gn  0 20f
 Vinj  inp fb  DC 0 AC 0

@@ -20,7 +20,7 @@ REA   eas   en_amp  1k
 REP   0     en_pass 1k
 
 XBIAS vin 0 ibias en_bias bias_ok nb pb ldo_bias
-XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov ldo_pass
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release ldo_pass
 XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CwGP  gp  0 20f

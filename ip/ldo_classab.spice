@@ -4,12 +4,16 @@
 * Translinear loops: Vsg(MP) + Vsg(MFP) = Vsg(MRP) + Vsg(MRFP) and
 * Vgs(MN) + Vgs(MFN) = Vgs(MRN) + Vgs(MRFN), so the pass quiescent current is
 * a fixed multiple of the 250 nA replica current whatever VIN: 40 for the
-* finger ratio, times the replicas' current density over the floating pair's
-* (about 11 uA at tt). MRP and MRN are cascoded to a copy of VOUT so that
-* they see the pass devices' Vds: at L = 0.15 um, DIBL would otherwise move the
-* quiescent current with VIN.
+* finger ratio, times the floating pair's width over its current against the
+* replicas' (about 10 uA at tt).
+* MRP's drain is held at a copy of VOUT, so it sees the pass device's Vds at
+* every supply: at L = 0.15 um DIBL would otherwise move the quiescent current
+* with VIN. Its current is turned around twice before it reaches VBFP, because
+* VBFP sits above VOUT at ff, 85 C and 1.98 V.
+* While RELEASE is low the gates are clamped to the rails, and the floating
+* pair is held open, or it would conduct between the clamps.
 
-.subckt ldo_classab VIN VSS GP GN VOUT EN_AMP NB PB
+.subckt ldo_classab VIN VSS GP GN VOUT EN_AMP RELEASE NB PB
 
 * enable gating of the bias lines
 XIP  ENB  EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,20 +25,38 @@ XNBN NB   EN_AMP NBA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XNBP NB   ENB    NBA VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBD NBA  ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating pair: three copies of each replica at 3x its current; lvt so
-* that both stacks fit under 1.62 V at -40 C; L = 1 um against DIBL
-XMFP1 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFP2 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFP3 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFN1 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFN2 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFN3 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release complement; L = 0.5 um, as 0.15 um leaked 50 nA at ff, 85 C
+XRLP RLB  RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLN RLB  RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* floating pair: six copies of each replica, 2.5 uA from the amplifier; lvt
+* so that both stacks fit under 1.62 V at -40 C. L = 0.5 um: the wider pair
+* moves the early step current between the gates faster than at L = 1 um
+XMFP1 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP2 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP3 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP4 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP5 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP6 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN1 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN2 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN3 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN4 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN5 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN6 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS stack: replica of MP (1 of its 40 fingers), its cascode, replica of MFP
 XIA  AP   PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRFP VSS  VBFP AP  VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP  DP   AP   VIN VIN sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XCP  VBFP VCP  DP  VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XRFP VSS  VBFP AP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP  DP   AP   VIN VIN sky130_fd_pr__pfet_01v8 W=12.0 L=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCP  SP   VCP  DP  VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* MRP's current into VBFP: lvt sense mirror well below the VOUT copy, then a
+* unit PMOS mirror; VBFP balances it against one unit sink
+XSP0 SP   SP   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP1 QP   SP   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQP0 QP   QP   VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQP1 VBFP QP   VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEP VBFP NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy of VOUT minus one cascode Vsg, for the cascode gate: half the
@@ -44,7 +66,7 @@ XIDP VCP  NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 
 * NMOS stack: replica of MN (1 of its 40 fingers), its cascode, replica of MFN
 XIB  BN   NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFN VIN  VBFN BN  VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRFN VIN  VBFN BN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN  DN   BN   VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCN  VBFN VCN  DN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEN VBFN PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,13 +79,17 @@ XIDN VCN  PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 p
 XCFP VBFP VIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCFN VBFN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* off: floating pair open, stacks at rest
-XOFP VBFP EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* floating pair open while the amplifier is off or the gates are clamped
+XOFP VBFP EN_AMP  VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XORP VBFP RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XOFN VBFN ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XORN VBFN RLB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * wire loads
 CwAP AP  VSS 3f
 CwBN BN  VSS 3f
 CwDP DP  VSS 2f
 CwDN DN  VSS 2f
+CwSP SP  VSS 2f
+CwQP QP  VSS 2f
 .ends ldo_classab

@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 * The one cell to be drawn. FB goes to the amplifier's non-inverting input.
 
-.subckt ldo_core VIN VSS VOUT FB VREF GP GN EN_AMP NB PB
+.subckt ldo_core VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB
 XEA  VIN VSS FB VREF GP GN EN_AMP PB ldo_ea
-XAB  VIN VSS GP GN VOUT EN_AMP NB PB ldo_classab
+XAB  VIN VSS GP GN VOUT EN_AMP RELEASE NB PB ldo_classab
 XCC  VOUT GP GN VSS ldo_comp
 
 * wire loads

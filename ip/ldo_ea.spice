@@ -2,6 +2,8 @@
 * ldo_ea.spice  recycling folded-cascode error amplifier
 * ------------------------------------------------------------------------------
 * INP rises -> GP and GN rise. FB goes to INP because the pass stage inverts.
+* No input drain sits on GN: both INN halves feed the left diode, so GN can
+* rise to within a floating-pair Vds of GP for a 10 mA sink at 1.62 V, 85 C.
 
 .subckt ldo_ea VIN VSS INP INN GP GN EN_AMP PB
 
@@ -18,24 +20,26 @@ XMT  TAIL PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps
 * input halves: lvt for the 0.6 V common mode; W*L = 16 um2 for offset
 XM1A XL  INP SPA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM1B DR  INP SPB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XM2A GN  INN SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM2A DL  INN SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM2B DL  INN SNB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* source degeneration: gm of each half near 4 uS, so Cc stays small
-XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=180
-XRPB TAIL SPB VSS sky130_fd_pr__res_high_po w=0.35 l=180
-XRNA TAIL SNA VSS sky130_fd_pr__res_high_po w=0.35 l=180
-XRNB TAIL SNB VSS sky130_fd_pr__res_high_po w=0.35 l=180
+* source degeneration: 18 kOhm, about half of 1/gm, for linear range
+XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRPB TAIL SPB VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRNA TAIL SNA VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRNB TAIL SNB VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
-* recycling mirrors 1:3; L = 8 um for the output resistance at GN
-XML0 DL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1 XL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML2 XL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML3 XL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR0 DR  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR1 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* recycling mirrors: left 2:2, right 1:4. L = 2 um keeps their poles near
+* 7 MHz; at L = 8 um the mirrors' 100 ns delay let the step dip 20 mV more
+XML0 DL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1 DL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 XL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3 XL  DL  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR0 DR  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 GN  DR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode of the left branch: its gate two diodes up, so XL sits near GN's
 * zero-load level and both recycling sinks see the same Vds; a half unit
@@ -45,10 +49,13 @@ XMCB VCN PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMCD VCN VCN VCS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCE VCS VCS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* output mirror: deep weak inversion, so it still sources with GP 4 UT from
-* VIN (zero load at ff, 85 C); lvt leaves the cascode room at 1.62 V
-XMP6 Y   Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XMP7 GP  Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* output mirror 1:4, 0.6 uA in and 2.5 uA into GP at rest, up to 10 uA on a
+* sink step; lvt in weak inversion, so it still sources with GP 4 UT from VIN
+XMP6 Y   Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7 GP  Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8 GP  Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP9 GP  Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP10 GP Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off: the mirror gates at their rails
 XOFY Y   EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

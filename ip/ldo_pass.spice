@@ -2,14 +2,15 @@
 * ldo_pass.spice  complementary pass devices, clamps, output cap
 * ------------------------------------------------------------------------------
 
-.subckt ldo_pass VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV
+.subckt ldo_pass VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE
 
 * pass devices: 10 mA with 30% margin at ss, -40 C, 1.62 V (GP 0.36 V,
 * GN 1.26 V); no wider, since width lowers the zero-load gate drive.
-* MN is 120 um, not 80: at ff, 85 C a 10 mA sink then needs GN below 1 V,
-* under the source of the amplifier's input half that drives GN.
+* MP at L = 0.18 um: at 0.15 um its threshold rolls off at ff, 85 C, 1.98 V,
+* GP sat 0.13 V from VIN at zero load and a sink step left no room to push it.
+* MN is 120 um, not 80: at ff, 85 C a 10 mA sink then needs GN below 1 V.
 * 40 fingers each, matching one-finger replicas
-XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=62 pd=410 ps=435
+XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=480 L=0.18 nf=40 ad=69.6 as=74.4 pd=492 ps=522
 XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=40 ad=17.4 as=19 pd=130 ps=136
 
 * on-chip output capacitor, 10 pF
@@ -19,16 +20,17 @@ XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 XLAD VOUT VSS UV FB OV ldo_ladder
 XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* release only with EN_PASS and BIAS_OK both high
+* release only with EN_PASS and BIAS_OK both high; RELEASE also opens the
+* floating pair in ldo_classab while the gates are clamped
 XNA1 ENPB EN_PASS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA2 ENPB BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA3 ENPB EN_PASS NAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA4 NAS  BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIV1 ENP  ENPB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIV2 ENP  ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIV1 RELEASE ENPB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIV2 RELEASE ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate clamps: GP to VIN, GN to VSS, about 0.5 mA each against 3 pF
-XCLP GP   ENP  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLP GP   RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLN GN   ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads

@@ -6,8 +6,8 @@
 
 .subckt ldo_top VIN VSS VOUT VREF IBIAS EN_BIAS EN_AMP EN_PASS PG
 XBIAS VIN VSS IBIAS EN_BIAS BIAS_OK NB PB ldo_bias
-XCORE VIN VSS VOUT FB VREF GP GN EN_AMP NB PB ldo_core
-XPASS VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV ldo_pass
+XCORE VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB ldo_core
+XPASS VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE ldo_pass
 XPG   VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB ldo_pg
 
 * wire loads between blocks
@@ -17,6 +17,7 @@ CwFB  FB  VSS 10f
 CwUV  UV  VSS 10f
 CwOV  OV  VSS 10f
 CwOK  BIAS_OK VSS 10f
+CwRL  RELEASE VSS 10f
 CwGP  GP  VSS 20f
 CwGN  GN  VSS 20f
 .ends ldo_top

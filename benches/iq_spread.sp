@@ -1,0 +1,47 @@
+* iq_spread.sp  enabled VIN current at 1.62 V and at 1.98 V, zero load
+* ------------------------------------------------------------------------------
+* The iq bench twice, at both ends of the supply range, at the corner's
+* process and temperature. The replica stacks must hold the pass devices'
+* quiescent current whatever VIN, so the two currents should nearly agree.
+.include ip/ldo_top.spice
+.param vdd=1.8
+
+* supplies and bench references
+VIN   vin   0 1.62
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* enables follow VIN: bias at 1 us, amplifier 2 us later, pass 4 us after that
+BEB   ebs   0 V = v(vin)*(time > 1u ? 1 : 0)
+BEA   eas   0 V = v(vin)*(time > 3u ? 1 : 0)
+BEP   eps   0 V = v(vin)*(time > 7u ? 1 : 0)
+REB   ebs   en_bias 1k
+REA   eas   en_amp  1k
+REP   eps   en_pass 1k
+CEB   en_bias 0 20f
+CEA   en_amp  0 20f
+CEP   en_pass 0 20f
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+CL    vout 0 5p
+
+.control
+save v(vout) i(vin)
+tran 5n 40u
+let i_low = 1
+meas tran i_low avg i(vin) from=30u to=40u
+let i_low_ua = -1e6*i_low
+set low_plot = $curplot
+alter vin dc = 1.98
+tran 5n 40u
+let i_high = 1
+meas tran i_high avg i(vin) from=30u to=40u
+let i_high_ua = -1e6*i_high
+let i_low_ua = {$low_plot}.i_low_ua
+print i_low_ua i_high_ua
+.endc
+.include benches/measure/spread.inc
+.end

@@ -1,0 +1,11 @@
+* spread measure: the high supply's run drew nothing, which must fail
+* expect fail
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+let i_low_ua = 10
+let i_high_ua = 0
+.endc
+.include benches/measure/spread.inc
+.end
