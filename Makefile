@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch clean-build
 all: seq-build ladder-check
 
 include rtl/seq.mk
@@ -50,6 +50,24 @@ review-runs: all
 	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot > build/review/vin_ramp.log 2>&1
 	@tail -n 4 build/review/*.log
+
+# crossings of the specified ranges, outside CI; logs in build/review
+CROSSINGS := ss_hot_low,sf_hot_low,fs_hot_low,tt_hot_low,ff_cold_high,ss_cold_low_passives,ff_hot_high_passives,ss_hot_high
+crossings: all
+	@mkdir -p build/review
+	-$(SIGNOFF) sim signoff/ldo_crossings.toml loadstep --corner $(CROSSINGS) --at istep=10m,-10m > build/review/crossings_loadstep.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo_crossings.toml loop --corner $(CROSSINGS) --at iload=0 > build/review/crossings_loop.log 2>&1
+	-for bench in dcload iq inner_loops pgwin; do \
+	  $(SIGNOFF) sim signoff/ldo_crossings.toml $$bench --corner $(CROSSINGS) > build/review/crossings_$$bench.log 2>&1; \
+	done
+	-$(SIGNOFF) sim signoff/ldo_crossings.toml wakeup --corner $(CROSSINGS) --at vterm=0,1.8 > build/review/crossings_wakeup.log 2>&1
+	@grep -h "^row\|Error" build/review/crossings_*.log
+
+# both load steps with 30 mismatch samples at the worst corner, outside CI
+step-mismatch: all
+	@mkdir -p build/review
+	-$(SIGNOFF) sim signoff/ldo.toml loadstep --corner ff_hot_low --samples 30 > build/review/step_mismatch.log 2>&1
+	@grep "^row" build/review/step_mismatch.log
 
 clean-build:
 	rm -rf build

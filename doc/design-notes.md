@@ -1,7 +1,9 @@
 # Design notes
 
-Each design failure met while building the first cut, with its cause and its fix. Figures
-are from `signoff sim` runs of one bench at one corner on the schematic, unless said.
+Each design failure met while building the macro, with its cause and its fix. Figures are
+from `signoff sim` runs of one bench on the schematic without mismatch, unless said. Sections
+1 to 6 cover the first cut; section 7 covers the work that brought every row to the four
+corners (tt, ss_cold, ff_hot and ff_hot_low) and the crossings between them.
 
 ## 1. Amplifier and class-AB control
 
@@ -33,8 +35,7 @@ deep weak inversion (W=32 L=4).
 but at ff, 85 C and 1.98 V the stack puts VBFP at 1.5 V, above the copy, so the cascode is
 in triode and the replica sees 0.45 V of Vds against the pass device's 1.06 V. DIBL then
 raises the pass quiescent current to about 2.5 times its tt value (VIN current 37.6 uA at
-ff_hot, under the 60 uA bound). Left as it is in the first cut; a level shift that keeps
-the replica's drain at VOUT over the whole supply range is later work.
+ff_hot, under the 60 uA bound). Left as it is in the first cut and mended later (section 7).
 
 **Sink regulation at ff, 85 C.** With MN at 80 um, a 10 mA sink at ff, 85 C needed GN at
 1.07 V, above the source of the amplifier's input half that drives GN, whose drain then left
@@ -113,3 +114,70 @@ reset to values that fail before each `meas`.
 **A window past the run.** ngspice averages over the part of a window that exists. Fix: the
 measures that take a window from a vector stop with an error when the window ends after the
 run.
+
+## 7. Four corners and crossings
+
+**Load step at 85 C and 1.62 V.** The first cut missed the 200 mV step rows at ff_hot_low
+(source 208.4 mV, sink 223.5 mV). The dip formed in the first 35 ns of the 1 us edge, before
+MP conducted the first 0.4 mA. At ff, 85 C the kit's pfet_01v8 needs about 80 mV of gate swing
+for each factor e of current in weak inversion (50 mV for the nfet), so from the 10 uA
+quiescent current GP must fall about 0.27 V. Cc alone moves GP by no more than VOUT, and the
+amplifier's mirrors, at L = 8 um, took about 100 ns to act. The attempts, each measured with
+`signoff sim` on the loadstep bench (ff_hot_low, source/sink):
+
+| attempt | change | source / sink (mV) |
+|---|---|---|
+| 1 | loop bandwidth alone: degeneration 180 to 45 um (UGB 154 to 312 kHz); Cc 1 or 4 pF to GP | 207.6 / 207.4; 214 to 234 / 194 to 214 |
+| 2 | with the replica fix below, which lowered the quiescent current at ff from about 2.5 times its design value to it: floating pair current doubled (output mirror 1:4, six copies of the floating devices); MP at L = 0.18 um | 216.9 / 236.6 before, 209.9 / 206.9 after |
+| 3 | mirrors at L = 2 um (their poles from about 1.7 to 7 MHz); floating pair W = 2, L = 0.5 um; Rz 9.6 kOhm on the GP branch with 1.6 kOhm kept on the GN branch; degeneration 20 um | 201 / 183, then 190.6 / 174.8, then 170.1 / 178.0, then 168.9 / 174.6 |
+
+The third attempt met the aim of 180 mV at every corner: source 146.8, 117.9, 172.7 and
+169.3 mV, sink 143.6, 123.1, 173.5 and 174.8 mV at tt, ss_cold, ff_hot and ff_hot_low, with
+phase margin 65.9 deg at worst (ff_hot, 0 mA) and 18.80 uA at tt. With 30 mismatch samples at
+ff_hot_low (`make step-mismatch`) the worst samples are 189.8 mV (source) and 186.5 mV (sink).
+The floating pair's wider, shorter devices carry the step's early current from one gate to
+the other faster: the GN branch's coupling pulls GN down and MFN then pulls GP down harder
+than Cc alone does.
+
+**Replica's Vds at high VIN.** At ff, 85 C the PMOS stack puts VBFP 0.6 V above VOUT, so the
+cascode that should hold MRP's drain at the VOUT copy left saturation and the VIN current rose
+51% from 1.62 to 1.98 V. MRP's current cannot flow into a node above its drain, so it now goes
+through the cascode into an lvt NMOS diode near 0.36 V and returns to VBFP through an NMOS and a
+PMOS mirror. The spread is now 1.6% at tt and at ff, 6.8% at ss_cold (row iq_vin_spread). At
+ss_cold VBFP sits near 0.08 V and the reference sink XIEP is in triode, so that loop has little
+gain there and the pass quiescent current is lower than designed; the step rows hold there
+with the widest margins, so it is left as it is.
+
+**GP near VIN at ff, 85 C, 1.98 V.** With the quiescent current at its design value, MP at
+L = 0.15 um sat with Vsg 0.13 V at zero load: its threshold rolls off at that length and DIBL
+lowers it further at 1.08 V of Vds. The GP driver then had 17 mV of compliance, load
+regulation at ff_hot was 29 mV, and a sink step could not push GP up. Fix: MP at L = 0.18 um,
+480 um wide: GP 0.35 V below VIN at zero load, and the GP driver 207 mV above its Vdsat at 0 mA and 141 mV at -10 mA (loop bench, ff_hot).
+
+**GN driven from an input drain.** At ff_hot_low a 10 mA sink needs GN near 0.96 V, but GN was
+the drain of an input half whose source sat near 1.04 V. Fix: both INN halves feed the left
+recycling diode, and GN is driven only by the right mirror and the floating pair. Load
+regulation at ff_hot_low went from 26.8 to 13.3 mV.
+
+**Floating pair across the clamps.** While EN_AMP was high and EN_PASS low the floating pair
+conducted between the clamped gates: 105 uA from VIN at tt. Fix: RELEASE (EN_PASS and
+BIAS_OK) from ldo_pass also pulls VBFP to VIN and VBFN to VSS, so the pair is open whenever the
+gates are clamped: 4.9 to 6.1 uA in that state (row clamped_ivin).
+
+**NB loop short of margin.** The 20 fF reference capacitor gave the NB loop 36 to 43 deg
+(double injection at the follower gate, in a scratch copy), and nb_core overshot 27 to 35% on
+the inner-loop bench's 2% IBIAS step. The second pole is nb_core, where the 0.45 pF line shows
+through 55 kOhm. Fix: 88 fF and 108 kOhm isolation: 55 to 61 deg, 9.9 to 14.8%.
+
+**PB overshoot set by the line.** With the PB line behind 55 kOhm, more PB margin did not bring
+the overshoot down (23.4% at ff_hot with 59 deg). Fix: 108 kOhm isolation with a 167 fF Miller
+capacitor, 14.3% at ff_hot. A first cure, a 250 fF Miller capacitor with an 800 kOhm zero,
+met the step but let PB settle only 0.35 us before EN_AMP at ss_cold.
+
+**A DC sweep that restarts at every point.** signoff runs ngspice in HSPICE mode, in which
+each point of a `dc` sweep is solved from a cold start; the enabled macro reaches its
+operating point only through gmin stepping, so each of the 41 points took as long as an
+operating point. Fix: one operating point at -10 mA, then a staircase of 41 load levels in a
+transient, each held 100 us, VOUT read at the end of each level (0.04 mV from the dc value).
+The function and wakeup_balanced decks had a node without a DC path (the time counter), which
+sent their operating point to the transient fallback; a 1 TOhm resistor gives it one.
