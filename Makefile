@@ -46,9 +46,9 @@ test: all unit signoff
 review-runs: all
 	@mkdir -p build/review
 	-$(SIGNOFF) sim signoff/ldo.toml iq --corner tt --samples 0 --at vdd=1.62,1.98 > build/review/iq_vin_spread.log 2>&1
-	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot --at iref=0 > build/review/wakeup_no_ibias.log 2>&1
-	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
-	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot > build/review/vin_ramp.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at iref=0 > build/review/wakeup_no_ibias.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot,ff_hot_low > build/review/vin_ramp.log 2>&1
 	@tail -n 4 build/review/*.log
 
 # crossings of the specified ranges, outside CI; logs in build/review

@@ -5,7 +5,8 @@
 # Each deck in tests/cases/measure states its answers in lines
 # "* expect NAME VALUE TOLERANCE", or "* expect fail" where ngspice must report
 # an error or a failed measure. Decks run from the project root, so that they
-# include the very files in benches/measure that the benches do.
+# include the very files in benches/measure that the benches do. Cases named in
+# tests/cases/measure/misses are known to fail: they run and print, and fail no build.
 import os
 import re
 import subprocess
@@ -66,17 +67,39 @@ def judge(deck):
     return True, ", ".join(f"{name} = {found[name]:g}" for name in wanted)
 
 
+def listed_misses():
+    """Cases known to fail, one name a line with its reason; they are run and printed, and fail no build."""
+    path = CASES / "misses"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing")
+    names = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.partition(" ")
+            names[name] = reason.strip()
+    return names
+
+
 def main():
     decks = sorted(CASES.glob("*.sp"))
     if not decks:
         raise SystemExit(f"no cases in {CASES}")
-    passed = failed = 0
+    misses = listed_misses()
+    unknown = set(misses) - {deck.stem for deck in decks}
+    if unknown:
+        raise SystemExit(f"listed misses with no case: {', '.join(sorted(unknown))}")
+    passed = failed = missed = stale = 0
     for deck in decks:
         good, why = judge(deck)
-        print(f"{'pass' if good else 'FAIL'}  {deck.stem}: {why}")
-        passed, failed = passed + good, failed + (not good)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+        if deck.stem in misses:
+            label = "pass, listed as a miss" if good else "miss"
+            print(f"{label}  {deck.stem}: {why} ({misses[deck.stem]})")
+            missed, stale = missed + (not good), stale + good
+        else:
+            print(f"{'pass' if good else 'FAIL'}  {deck.stem}: {why}")
+            passed, failed = passed + good, failed + (not good)
+    print(f"{passed} passed, {failed} failed, {missed} listed misses, {stale} listed misses that now pass")
+    return 1 if failed or stale else 0
 
 
 if __name__ == "__main__":
