@@ -11,7 +11,8 @@
 * with VIN. Its current is turned around twice before it reaches VBFP, because
 * VBFP sits above VOUT at ff, 85 C and 1.98 V.
 * While RELEASE is low the gates are clamped to the rails, and the floating
-* pair is held open, or it would conduct between the clamps.
+* pair's drains are held open, or it would conduct between the clamps. Its
+* gates stay biased, so it conducts at once on release.
 
 .subckt ldo_classab VIN VSS GP GN VOUT EN_AMP RELEASE NB PB
 
@@ -32,18 +33,18 @@ XRLN RLB  RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd
 * floating pair: six copies of each replica, 2.5 uA from the amplifier; lvt
 * so that both stacks fit under 1.62 V at -40 C. L = 0.5 um: the wider pair
 * moves the early step current between the gates faster than at L = 1 um
-XMFP1 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP2 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP3 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP4 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP5 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP6 GN  VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN1 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN2 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN3 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN4 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN5 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN6 GP  VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP1 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP2 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP3 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP4 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP5 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP6 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN1 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN2 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN3 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN4 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN5 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFN6 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS stack: replica of MP (1 of its 40 fingers), its cascode, replica of MFP
 XIA  AP   PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,15 +76,22 @@ XIEN VBFN PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 p
 XDN  VCN  VCN  VOUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIDN VCN  PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* floating pair's drains: open while the gates are clamped; in the drains,
+* so their resistance does not enter the translinear loops
+XSPN FPD  RELEASE GN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPP FPD  RLB     GN  VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNN FND  RELEASE GP  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNP FND  RLB     GP  VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * gate filters: keep GP and GN from pumping the floating gates
 XCFP VBFP VIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCFN VBFN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* floating pair open while the amplifier is off or the gates are clamped
+* floating pair's gates at rest while the amplifier is off; MRP's gate too,
+* or it passes 25 nA through the sense mirrors in power-down
 XOFP VBFP EN_AMP  VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XORP VBFP RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XOFA AP   EN_AMP  VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XOFN VBFN ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XORN VBFN RLB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * wire loads
 CwAP AP  VSS 3f

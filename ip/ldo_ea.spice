@@ -5,7 +5,7 @@
 * No input drain sits on GN: both INN halves feed the left diode, so GN can
 * rise to within a floating-pair Vds of GP for a 10 mA sink at 1.62 V, 85 C.
 
-.subckt ldo_ea VIN VSS INP INN GP GN EN_AMP PB
+.subckt ldo_ea VIN VSS INP INN GP GN EN_AMP RELEASE PB
 
 * enable gating of the bias lines
 XIP  ENB  EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,14 +14,24 @@ XPBN PB   EN_AMP PBA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XPBP PB   ENB    PBA VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBU PBA  EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* soft start: VREF through 350 kOhm into 2 pF, held at VSS and cut from VREF
+* while the gates are clamped, so VOUT rises with a 0.7 us time constant after
+* release and VREF carries no current before it
+XSSA INN  RELEASE INR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSS INR  INS VSS sky130_fd_pr__res_high_po w=0.35 l=383
+XCSS INS  VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRLP RLB  RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLN RLB  RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSSD INS  RLB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail: 10 bias units, 2.5 uA; unit width kept, since Vth moves with W
 XMT  TAIL PBA VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
 
 * input halves: lvt for the 0.6 V common mode; W*L = 16 um2 for offset
 XM1A XL  INP SPA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM1B DR  INP SPB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XM2A DL  INN SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XM2B DL  INN SNB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM2A DL  INS SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM2B DL  INS SNB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * source degeneration: 18 kOhm, about half of 1/gm, for linear range
 XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=20

@@ -162,7 +162,17 @@ regulation at ff_hot_low went from 26.8 to 13.3 mV.
 **Floating pair across the clamps.** While EN_AMP was high and EN_PASS low the floating pair
 conducted between the clamped gates: 105 uA from VIN at tt. Fix: RELEASE (EN_PASS and
 BIAS_OK) from ldo_pass also pulls VBFP to VIN and VBFN to VSS, so the pair is open whenever the
-gates are clamped: 4.9 to 6.1 uA in that state (row clamped_ivin).
+gates are clamped: 4.9 to 6.1 uA in that state (row clamped_ivin). That first fix moved VBFP
+and VBFN a full volt at each release, at 0.5 V/us, and VOUT overshot to 111.7% of 0.9 V on
+wake-up into 90 ohm to ground at tt (108.1% with VBFP and VBFN left biased). Fix: the floating
+pair's drains are switched instead, so its gates stay biased, and a soft start feeds VREF to
+the amplifier through 350 kOhm into 2 pF, held at VSS until release: the peak is 99.1 to 99.4%
+of 0.9 V at the four corners, and the wake-up takes 9.5 us at tt. In that state the stacks stay
+biased, so the VIN current is 7.2 to 8.3 uA.
+
+**Power-down leakage through the sense mirror.** MRP's gate floated to 0.4 V below VIN in
+power-down, and 25 nA flowed through the new sense mirrors: pd_current 54.7 nA at tt. Fix: a
+switch holds MRP's gate at VIN while EN_AMP is low: 2.1 nA.
 
 **NB loop short of margin.** The 20 fF reference capacitor gave the NB loop 36 to 43 deg
 (double injection at the follower gate, in a scratch copy), and nb_core overshot 27 to 35% on
