@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch plots layout clean-build
 all: seq-build ladder-check
 
 include rtl/seq.mk
@@ -68,6 +68,15 @@ step-mismatch: all
 	@mkdir -p build/review
 	-$(SIGNOFF) sim signoff/ldo.toml loadstep --corner ff_hot_low --samples 30 > build/review/step_mismatch.log 2>&1
 	@grep "^row" build/review/step_mismatch.log
+
+# the datasheet's curves, from fresh bench runs; matplotlib in a venv under build/
+PLOT_PYTHON := build/venv/bin/python
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/venv
+	$(PLOT_PYTHON) -m pip install -q matplotlib numpy
+
+plots: all $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots/plots.py
 
 clean-build:
 	rm -rf build

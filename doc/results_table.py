@@ -4,14 +4,15 @@
 # ------------------------------------------------------------------------------
 # Reads the rows of signoff/ldo.toml and its locked limits, and the values that
 # `signoff run` left in build/signoff/ldo/spec/values.csv, and prints a Markdown
-# table with each row's worst figure at each corner (over samples and loads).
+# table with each row's worst figure at each corner (over samples and loads)
+# and the netlist it was judged on (schematic or extracted).
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 
 
 def rows():
@@ -32,6 +33,7 @@ def values(path):
         for record in csv.DictReader(file):
             corner = record["where"].split()[0]
             found.setdefault((record["row"], corner), []).append(float(record["value"]))
+            found.setdefault((record["row"], "netlist"), set()).add(record["netlist"])
     return found
 
 
@@ -55,8 +57,8 @@ def within(row, number):
 
 def main(path):
     found, open_rows = values(path), pending()
-    print("| row | limit | tt | ss_cold | ff_hot | status |")
-    print("|---|---|---|---|---|---|")
+    print("| row | limit | " + " | ".join(CORNERS) + " | netlist | status |")
+    print("|---" * (len(CORNERS) + 4) + "|")
     for row in rows():
         cells, good = [], True
         for corner in CORNERS:
@@ -76,7 +78,8 @@ def main(path):
             status = "pending" if not good else "met, still listed"
         else:
             status = "met" if good else "MISSED"
-        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+        netlist = ", ".join(sorted(found.get((row["name"], "netlist"), {"–"})))
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
 
 
 if __name__ == "__main__":

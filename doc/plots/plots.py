@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 # Runs each bench once through `signoff sim` (schematic, no mismatch), then
 # reruns the deck that signoff wrote with a wrdata line added, and plots the
-# waveforms into docs/plots/*.png. Needs matplotlib and numpy.
+# waveforms into doc/plots/*.png. Needs matplotlib and numpy. The figures are
+# those of the netlists that signoff/ldo.toml simulates (extracted where a block
+# has its layout key).
 import os
 import subprocess
 import sys
@@ -18,8 +20,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "docs" / "plots"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+OUT = ROOT / "doc" / "plots"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 
 
 def bench(name, corners, at=None):
@@ -48,7 +50,7 @@ def load_regulation():
     folder = bench("dcload", CORNERS)
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        data = waveforms(folder / corner, ["v(vout)"])
+        data = waveforms(folder / corner, ["vout"])
         axis.plot(data[:, 0] * 1e3, data[:, 1] * 1e3, label=corner)
     axis.axhline(936, color="grey", lw=0.6)
     axis.axhline(864, color="grey", lw=0.6)
@@ -58,12 +60,12 @@ def load_regulation():
 
 
 def load_step():
-    folder = bench("loadstep", ["tt"])
+    folder = bench("loadstep", ["ff_hot_low"], at="istep=10m,-10m")
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for step, label in (("10m", "0 to +10 mA"), ("-10m", "0 to -10 mA")):
-        data = waveforms(folder / f"tt_istep_{step}", ["v(vout)"])
+        data = waveforms(folder / f"ff_hot_low_istep_{step}", ["v(vout)"])
         axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e3, label=label)
-    axis.set(xlabel="time (us)", ylabel="VOUT (mV)", title="Load steps, 1 us edges, tt", xlim=(3, 15))
+    axis.set(xlabel="time (us)", ylabel="VOUT (mV)", title="Load steps, 1 us edges, ff_hot_low", xlim=(3, 15))
     axis.legend(fontsize=8)
     save(figure, "load_step.png")
 
@@ -83,11 +85,11 @@ def loop_gain():
 
 
 def wake_up():
-    folder = bench("wakeup", ["tt"])
+    folder = bench("wakeup", ["tt"], at="vterm=0,1.8")
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for vterm in ("0", "1.8"):
+    for vterm in ("0.0", "1.8"):
         data = waveforms(folder / f"tt_vterm_{vterm}", ["v(vout)", "v(pg)"])
-        line, = axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"VOUT, 90 ohm to {vterm} V")
+        line, = axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"VOUT, 90 ohm to {float(vterm):g} V")
         axis.plot(data[:, 0] * 1e6, data[:, 2] / 2, ls=":", color=line.get_color(), label="PG / 2")
     axis.set(xlabel="time from reset (us)", ylabel="V", title="Sequencer-driven wake-up, tt")
     axis.legend(fontsize=7)
