@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs clean-build layout
 all: seq-build ladder-check
 
 include rtl/seq.mk
@@ -14,6 +15,17 @@ include rtl/seq.mk
 ladder-check:
 	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
 	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
+
+# the drawn core: Magic in batch, from build/layout, writes ldo_core.mag and
+# ldo_core.gds there; always remade, since a planted fault patches the script
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ldo_core.gds build/layout/ldo_core.mag
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ldo_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@grep -q '^ldo_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep '^ldo_core: ' build/layout/magic.log
 
 # the whole macro doing its job at the typical corner
 sim: all

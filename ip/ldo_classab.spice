@@ -85,11 +85,4 @@ XORP VBFP RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 p
 XOFN VBFN ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XORN VBFN RLB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* wire loads
-CwAP AP  VSS 3f
-CwBN BN  VSS 3f
-CwDP DP  VSS 2f
-CwDN DN  VSS 2f
-CwSP SP  VSS 2f
-CwQP QP  VSS 2f
 .ends ldo_classab

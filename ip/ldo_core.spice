@@ -8,7 +8,4 @@ XEA  VIN VSS FB VREF GP GN EN_AMP PB ldo_ea
 XAB  VIN VSS GP GN VOUT EN_AMP RELEASE NB PB ldo_classab
 XCC  VOUT GP GN VSS ldo_comp
 
-* wire loads
-CwGP GP VSS 15f
-CwGN GN VSS 15f
 .ends ldo_core

@@ -61,10 +61,4 @@ XMP10 GP Y   VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58
 XOFY Y   EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XOFC VCN ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* wire loads
-CwT  TAIL VSS 5f
-CwX  XL   VSS 3f
-CwY  Y    VSS 3f
-CwL  DL   VSS 2f
-CwR  DR   VSS 2f
 .ends ldo_ea
