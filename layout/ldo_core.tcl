@@ -1,64 +1,63 @@
 # ------------------------------------------------------------------------------
-# ldo_core.tcl  the core cell, drawn from the kit's device generators
+# ldo_core.tcl  the core cell from the kit's device generators
 # ------------------------------------------------------------------------------
-# Run in build/layout (make layout); writes ldo_core.mag and ldo_core.gds there.
-# Devices stand in rows of one type, each in its own guard ring; the rings of a
-# row share a metal1 strap along their bottom edge. Every terminal rises on its
-# own metal3 column to a metal2 track in the channel above its row. Nets that
-# leave a row run on metal4 trunks in a bay right of the rows; the MIM
-# capacitors stand right of the bay, since no metal3 may pass under them.
+# Run in build/layout by make layout; writes ldo_core.mag and ldo_core.gds.
+# Devices stand in rows of one type, each in its own guard ring, and the rings
+# of a row share a metal1 strap along their bottom edge. Every terminal rises
+# on its own metal3 column to a metal2 track in the channel above its row.
+# Nets that leave a row run on metal4 trunks in a bay right of the rows. The
+# MIM capacitors stand right of the bay: no other metal3 may pass under them.
 
 # units
 set scale 200.0
-proc on_grid {v} { return [format %.3f [expr {round($v * $::scale) / $::scale}]] }
-proc rect {layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * $::scale) / $::scale}]]
+}
+proc paint_box {layer left bottom right top} {
+    box [on_grid $left]um [on_grid $bottom]um [on_grid $right]um [on_grid $top]um
     paint $layer
 }
-proc bbox_um {} {
-    return [lmap v [box values] {expr {$v / $::scale}}]
+proc square {layer x y half} {
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc placed_box {} {
+    return [lmap value [box values] {expr {$value / $::scale}}]
 }
 
-# via stacks
-proc stack13 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# vias
+proc via_metal1_metal3 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.19
+    square via1 $x $y 0.13
+    square via2 $x $y 0.14
 }
-proc via23 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc via_metal2_metal3 {x y} {
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.19
+    square via2 $x $y 0.14
 }
-proc via34 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc stack24 {x y} {
-    via23 $x $y
-    via34 $x $y
-}
-proc stack14 {x y} {
-    stack13 $x $y
-    via34 $x $y
+proc via_metal3_metal4 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
 }
 
-# the devices, row by row from the bottom
-# MOS: name kind W L left-net gate-net right-net (left and right are the two
-# diffusions); resistor: name r l top-net bottom-net. Nets of ldo_ea and
+# devices
+# A MOS is: name kind W L left-net gate-net right-net, its two diffusions left
+# and right; a resistor: name r l top-net bottom-net. Nets of ldo_ea and
 # ldo_classab that share a name are told apart by ea_ and ab_.
-set kinds {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
-           p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt
-           r sky130_fd_pr__res_high_po_0p35}
+set generators {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
+                p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt
+                r sky130_fd_pr__res_high_po_0p35}
 set rows {}
 
-# recycling mirrors, interdigitated: XML at 2 4 6 8, XMR at 1 3 5 7 9, both
-# centred on XMR0; dummies at the ends
+# recycling mirrors, interdigitated
+# Within the nine units XML sit at 2 4 6 8 and XMR at 1 3 5 7 9, both centred
+# on the diode XMR0.
 lappend rows {VSS {
-    {mirror_dummy_l n 1 2 VSS VSS VSS}
+    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
+    {mirror_dummy_left n 1 2 VSS VSS VSS}
     {ea_XMR1 n 1 2 VSS ea_DR GN}
     {ea_XML2 n 1 2 VSS ea_DL ea_XL}
     {ea_XMR2 n 1 2 VSS ea_DR GN}
@@ -68,11 +67,11 @@ lappend rows {VSS {
     {ea_XMR3 n 1 2 VSS ea_DR GN}
     {ea_XML3 n 1 2 VSS ea_DL ea_XL}
     {ea_XMR4 n 1 2 VSS ea_DR GN}
-    {mirror_dummy_r n 1 2 VSS VSS VSS}
-    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
+    {mirror_dummy_right n 1 2 VSS VSS VSS}
 }}
 
-# class-AB NMOS: XRFN amid the six floating-pair copies, XRN stack beside
+# class-AB NMOS
+# XRFN stands amid its six floating-pair copies, the XRN stack beside them.
 lappend rows {VSS {
     {ab_XSP0 nl 4 2 VSS ab_SP ab_SP}
     {ab_XSP1 nl 4 2 VSS ab_SP ab_QP}
@@ -91,8 +90,8 @@ lappend rows {VSS {
     {ab_XMFN6 nl 2 0.5 GN VBFN GP}
 }}
 
-# switches, cascode bias, degeneration and zero resistors; the four
-# degeneration resistors in the order of the input pair above, dummies at the ends
+# NMOS switches and resistors
+# The degeneration resistors follow the pair's order, dummies at the ends.
 lappend rows {VSS {
     {ea_XIN n 0.5 0.15 VSS EN_AMP ea_ENB}
     {ea_XPBN n 1 0.15 ea_PBA EN_AMP PB}
@@ -104,31 +103,32 @@ lappend rows {VSS {
     {ab_XRLN n 0.5 0.5 VSS RELEASE ab_RLB}
     {ab_XOFN n 0.5 0.15 VSS ab_ENB VBFN}
     {ab_XORN n 0.5 0.15 VSS ab_RLB VBFN}
-    {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
-    {ea_XMC nl 8 0.5 ea_XL ea_VCN ea_Y}
-    {degeneration_dummy_l r 20 VSS VSS}
+    {degeneration_dummy_left r 20 VSS VSS}
     {ea_XRPA r 20 ea_TAIL ea_SPA}
     {ea_XRNA r 20 ea_TAIL ea_SNA}
     {ea_XRNB r 20 ea_TAIL ea_SNB}
     {ea_XRPB r 20 ea_TAIL ea_SPB}
-    {degeneration_dummy_r r 20 VSS VSS}
+    {degeneration_dummy_right r 20 VSS VSS}
+    {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
+    {ea_XMC nl 8 0.5 ea_XL ea_VCN ea_Y}
     {cc_XRZN r 1 VOUT cc_ZN}
     {cc_XRZP r 6 VOUT cc_ZP}
 }}
 
-# input pair in common centroid, INP halves outside, with dummies; output
-# mirror with its diode in the middle; the PMOS replica stack
+# input pair and output mirror
+# The pair in common centroid, INP halves outside, dummies at the ends; the
+# output mirror with its diode XMP6 in the middle; the XRP stack to the left.
 lappend rows {VIN {
     {ab_XIA p 2 4 VIN ab_PBA ab_AP}
     {ab_XRP p 12 0.18 VIN ab_AP ab_DP}
     {ab_XCP pl 5 0.5 ab_DP ab_VCP ab_SP}
     {ab_XDP pl 2.5 0.5 VOUT ab_VCP ab_VCP}
-    {pair_dummy_l pl 8 2 VIN VIN VIN}
+    {pair_dummy_left pl 8 2 VIN VIN VIN}
     {ea_XM1A pl 8 2 ea_SPA FB ea_XL}
     {ea_XM2A pl 8 2 ea_SNA VREF ea_DL}
     {ea_XM2B pl 8 2 ea_SNB VREF ea_DL}
     {ea_XM1B pl 8 2 ea_SPB FB ea_DR}
-    {pair_dummy_r pl 8 2 VIN VIN VIN}
+    {pair_dummy_right pl 8 2 VIN VIN VIN}
     {ea_XMP7 pl 2 1 VIN ea_Y GP}
     {ea_XMP8 pl 2 1 VIN ea_Y GP}
     {ea_XMP6 pl 2 1 VIN ea_Y ea_Y}
@@ -136,14 +136,15 @@ lappend rows {VIN {
     {ea_XMP10 pl 2 1 VIN ea_Y GP}
 }}
 
-# tail: ten bias units
+# tail units
 set tail {}
-for {set i 0} {$i < 10} {incr i} {
-    lappend tail [list ea_XMT$i p 2 4 VIN ea_PBA ea_TAIL]
+for {set unit 0} {$unit < 10} {incr unit} {
+    lappend tail [list ea_XMT$unit p 2 4 VIN ea_PBA ea_TAIL]
 }
 lappend rows [list VIN $tail]
 
-# class-AB PMOS: XRFP amid the six floating-pair copies
+# class-AB PMOS
+# XRFP stands amid its six floating-pair copies.
 lappend rows {VIN {
     {ea_XMCB p 2 8 VIN ea_PBA ea_VCN}
     {ab_XIDN p 2 8 VIN ab_PBA ab_VCN}
@@ -164,7 +165,6 @@ lappend rows {VIN {
     {ea_XIP p 1 0.15 VIN EN_AMP ea_ENB}
     {ea_XPBP p 1 0.15 ea_PBA ea_ENB PB}
     {ea_XPBU p 1 0.15 VIN EN_AMP ea_PBA}
-    {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
     {ab_XIP p 1 0.15 VIN EN_AMP ab_ENB}
     {ab_XPBP p 1 0.15 ab_PBA ab_ENB PB}
     {ab_XPBU p 1 0.15 VIN EN_AMP ab_PBA}
@@ -172,10 +172,13 @@ lappend rows {VIN {
     {ab_XRLP p 1 0.5 VIN RELEASE ab_RLB}
     {ab_XOFP p 0.5 0.15 VIN EN_AMP VBFP}
     {ab_XORP p 0.5 0.15 VIN RELEASE VBFP}
+    {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
 }}
 
-# MIM capacitors, bottom to top: name side top-net bottom-net
-set mims {
+# MIM capacitors
+# Bottom to top: name side top-net bottom-net. The generator stops at 30 um
+# unless its limits are raised; the kit's rules set none.
+set capacitors {
     {cc_XCCN 41.7 cc_ZN GN}
     {cc_XCCP 31.5 cc_ZP GP}
     {ab_XCFP 15 VBFP VIN}
@@ -184,27 +187,29 @@ set mims {
 set ports {VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB}
 
 # spacing
-set gap 1.9          ;# between rings: two columns, pads 0.35 apart
-set column 0.585     ;# a diffusion's column beyond the ring's centre line
-set pitch 0.56       ;# metal2 tracks
-set trunk_pitch 0.8  ;# metal4 trunks, metal3 pads of 0.5 on adjacent tracks
+set gap 1.9            ;# ring to ring: two columns whose pads stand 0.35 apart
+set column 0.585       ;# a diffusion's column beyond the ring's centre line
+set track_pitch 0.56   ;# metal2
+set trunk_pitch 0.8    ;# metal4, so that metal3 pads on adjacent tracks clear
 
-proc device_width {dev} {
-    lassign $dev name kind
-    if {$kind eq "r"} { return 1.48 }
-    return [expr {[lindex $dev 3] + 1.43}]
+proc device_width {device} {
+    if {[lindex $device 1] eq "r"} { return 1.48 }
+    return [expr {[lindex $device 3] + 1.43}]
 }
 
-# nets: the rows each one meets; trunks for those in more than one row, the
-# ports and the capacitors' nets
+# trunks
+# One for each net in more than one row, for each port and for each of the
+# capacitors' nets; the gates and the amplifier's high-impedance nets nearest
+# the rows, the supplies and enables farthest.
 set field_width 0
 set row_index 0
 foreach row $rows {
     lassign $row body devices
     set width 0
-    foreach dev $devices {
-        set width [expr {$width + [device_width $dev] + $gap}]
-        foreach net [lrange $dev [expr {[lindex $dev 1] eq "r" ? 3 : 4}] end] {
+    foreach device $devices {
+        set width [expr {$width + [device_width $device] + $gap}]
+        set first [expr {[lindex $device 1] eq "r" ? 3 : 4}]
+        foreach net [lrange $device $first end] {
             dict lappend net_rows $net $row_index
         }
     }
@@ -212,203 +217,215 @@ foreach row $rows {
     set field_width [expr {max($field_width, $width)}]
     incr row_index
 }
-set trunk_nets $ports
+set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR FB VREF ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
+                VBFP VBFN VOUT}
+foreach net $ports {
+    if {$net ni $trunk_nets} { lappend trunk_nets $net }
+}
 dict for {net used} $net_rows {
-    if {[llength [lsort -unique $used]] > 1 && [lsearch $trunk_nets $net] < 0} {
-        lappend trunk_nets $net
+    if {[llength [lsort -unique $used]] > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
+}
+foreach capacitor $capacitors {
+    foreach net [lrange $capacitor 2 3] {
+        if {$net ni $trunk_nets} { lappend trunk_nets $net }
     }
 }
-foreach mim $mims {
-    foreach net [lrange $mim 2 3] {
-        if {[lsearch $trunk_nets $net] < 0} { lappend trunk_nets $net }
-    }
-}
-set bay_x [expr {$field_width + 1.0}]
-set trunk_x {}
-set i 0
+set bay [expr {$field_width + 1.0}]
+set position 0
 foreach net $trunk_nets {
-    dict set trunk_x $net [expr {$bay_x + 0.4 + $i * $trunk_pitch}]
-    dict set trunk_y $net {}
-    incr i
+    dict set trunk_x $net [expr {$bay + 0.4 + $position * $trunk_pitch}]
+    dict set trunk_ends $net {}
+    incr position
 }
-set bay_end [expr {$bay_x + $i * $trunk_pitch}]
+set bay_end [expr {$bay + $position * $trunk_pitch}]
 
 load ldo_core -force
-set stack_y {}       ;# heights of metal3 pads in the bay
+set pad_heights {}   ;# metal3 pads in the bay, which a capacitor's wire must clear
 
 # rows
-set y0 2.0
-set row_index 0
+set row_bottom 2.0
 foreach row $rows {
     lassign $row body devices
     set x [expr {$gap / 2.0}]
     set columns {}
-    set top 0
-    foreach dev $devices {
-        lassign $dev name kind
-        box [on_grid $x]um [on_grid $y0]um [on_grid $x]um [on_grid $y0]um
+    set row_top 0
+
+    # devices and their columns
+    foreach device $devices {
+        set name [lindex $device 0]
+        set kind [lindex $device 1]
+        box [on_grid $x]um [on_grid $row_bottom]um [on_grid $x]um [on_grid $row_bottom]um
         if {$kind eq "r"} {
-            lassign $dev name kind l top_net bottom_net
-            magic::gencell sky130::[dict get $kinds r] $name l $l nx 1 viagb 100
+            lassign $device name kind length top_net bottom_net
+            magic::gencell sky130::[dict get $generators r] $name l $length nx 1 viagb 100
         } else {
-            lassign $dev name kind w l left gate right
-            magic::gencell sky130::[dict get $kinds $kind] $name w $w l $l nf 1 m 1 \
-                guard 1 viagb 100 topc 1 botc 0
+            lassign $device name kind width length left_net gate_net right_net
+            magic::gencell sky130::[dict get $generators $kind] $name w $width l $length \
+                nf 1 m 1 guard 1 viagb 100 topc 1 botc 0
         }
-        # the ring's centre line is the device's boundary, a fixed margin
-        # inside the generated cell's bounding box
-        lassign [bbox_um] bx0 by0 bx1 by1
-        set margin [expr {$x - $bx0}]
-        set x0 $x
-        set x1 [expr {$bx1 - $margin}]
-        set y1 [expr {$by1 - $margin}]
-        if {abs(($x1 - $x0) - [device_width $dev]) > 0.01} {
-            error "$name is [expr {$x1 - $x0}] um wide, not [device_width $dev]"
+        # The generated cell's bounding box lies a fixed margin outside the
+        # ring's centre line, which is the boundary placed at the box.
+        lassign [placed_box] outer_left outer_bottom outer_right outer_top
+        set margin [expr {$x - $outer_left}]
+        set left $x
+        set right [expr {$outer_right - $margin}]
+        set top [expr {$outer_top - $margin}]
+        if {abs(($right - $left) - [device_width $device]) > 0.01} {
+            error "$name is [expr {$right - $left}] um wide, not [device_width $device]"
         }
-        set cx [expr {($x0 + $x1) / 2.0}]
-        set left_x [expr {$x0 - $column}]
-        set right_x [expr {$x1 + $column}]
+        set centre [expr {($left + $right) / 2.0}]
+        set left_column [expr {$left - $column}]
+        set right_column [expr {$right + $column}]
         if {$kind eq "r"} {
-            set cy [expr {($y0 + $y1) / 2.0}]
-            set top_y [expr {$cy + $l / 2.0 + 1.5}]
-            set bottom_y [expr {$cy - $l / 2.0 - 1.5}]
-            stack13 $cx $top_y
-            lappend columns [list $top_net $cx $top_y]
-            rect m1 $cx [expr {$bottom_y - 0.115}] $right_x [expr {$bottom_y + 0.115}]
-            stack13 $right_x $bottom_y
-            lappend columns [list $bottom_net $right_x $bottom_y]
-            set top [expr {max($top, $top_y + 0.19)}]
+            set middle [expr {($row_bottom + $top) / 2.0}]
+            set top_contact [expr {$middle + $length / 2.0 + 1.5}]
+            set bottom_contact [expr {$middle - $length / 2.0 - 1.5}]
+            via_metal1_metal3 $centre $top_contact
+            paint_box metal1 $centre [expr {$bottom_contact - 0.115}] $right_column [expr {$bottom_contact + 0.115}]
+            via_metal1_metal3 $right_column $bottom_contact
+            lappend columns [list $top_net $centre $top_contact] \
+                [list $bottom_net $right_column $bottom_contact]
+            set row_top [expr {max($row_top, $top_contact + 0.19)}]
         } else {
-            set offset [expr {$l / 2.0 + 0.145}]
-            set jog_y [expr {$y0 + 0.475 + $w / 2.0}]
-            rect m1 $left_x [expr {$jog_y - 0.115}] [expr {$cx - $offset}] [expr {$jog_y + 0.115}]
-            rect m1 [expr {$cx + $offset}] [expr {$jog_y - 0.115}] $right_x [expr {$jog_y + 0.115}]
-            stack13 $left_x $jog_y
-            stack13 $right_x $jog_y
-            set gate_y [expr {$y1 + 0.45}]
-            rect m1 [expr {$cx - 0.115}] [expr {$y1 - 0.55}] [expr {$cx + 0.115}] $gate_y
-            stack13 $cx $gate_y
-            lappend columns [list $left $left_x $jog_y] [list $gate $cx $gate_y] \
-                [list $right $right_x $jog_y]
-            set top [expr {max($top, $gate_y + 0.19)}]
+            set stripe [expr {$length / 2.0 + 0.145}]
+            set jog [expr {$row_bottom + 0.475 + $width / 2.0}]
+            paint_box metal1 $left_column [expr {$jog - 0.115}] [expr {$centre - $stripe}] [expr {$jog + 0.115}]
+            paint_box metal1 [expr {$centre + $stripe}] [expr {$jog - 0.115}] $right_column [expr {$jog + 0.115}]
+            via_metal1_metal3 $left_column $jog
+            via_metal1_metal3 $right_column $jog
+            set gate [expr {$top + 0.45}]
+            paint_box metal1 [expr {$centre - 0.115}] [expr {$top - 0.55}] [expr {$centre + 0.115}] $gate
+            via_metal1_metal3 $centre $gate
+            lappend columns [list $left_net $left_column $jog] [list $gate_net $centre $gate] \
+                [list $right_net $right_column $jog]
+            set row_top [expr {max($row_top, $gate + 0.19)}]
         }
-        set x [expr {$x1 + $gap}]
+        set x [expr {$right + $gap}]
     }
 
-    # strap of the rings to the body's trunk
-    set strap_x [dict get $trunk_x $body]
-    rect m1 0.5 [expr {$y0 - 0.115}] [expr {$strap_x + 0.16}] [expr {$y0 + 0.115}]
-    stack14 $strap_x $y0
-    dict lappend trunk_y $body $y0
-    lappend stack_y $y0
+    # strap
+    set trunk [dict get $trunk_x $body]
+    paint_box metal1 0.5 [expr {$row_bottom - 0.115}] [expr {$trunk + 0.16}] [expr {$row_bottom + 0.115}]
+    via_metal1_metal3 $trunk $row_bottom
+    via_metal3_metal4 $trunk $row_bottom
+    dict lappend trunk_ends $body $row_bottom
+    lappend pad_heights $row_bottom
 
-    # tracks: each net one, taken first-fit from the left; trunk nets run on
-    # to the bay
+    # tracks
+    # Each net takes the lowest track free over its span, taken from the left;
+    # a trunk's net runs on to the bay.
     set spans {}
-    foreach c $columns {
-        lassign $c net cx
+    foreach column_entry $columns {
+        lassign $column_entry net column_x
         if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $cx)}] [expr {max($b, $cx)}]]
+            lassign [dict get $spans $net] from to
+            dict set spans $net [list [expr {min($from, $column_x)}] [expr {max($to, $column_x)}]]
         } else {
-            dict set spans $net [list $cx $cx]
+            dict set spans $net [list $column_x $column_x]
         }
     }
-    set order {}
+    set wanted {}
     dict for {net span} $spans {
-        lassign $span a b
-        if {[dict exists $trunk_x $net]} { set b [dict get $trunk_x $net] }
-        lappend order [list $net $a $b]
+        lassign $span from to
+        if {[dict exists $trunk_x $net]} { set to [dict get $trunk_x $net] }
+        lappend wanted [list $net $from $to]
     }
-    set track_end {}
-    set track_of {}
-    foreach item [lsort -real -index 1 $order] {
-        lassign $item net a b
-        set k 0
-        while {$k < [llength $track_end] && [lindex $track_end $k] > $a - 0.9} { incr k }
-        if {$k == [llength $track_end]} { lappend track_end $b } else { lset track_end $k $b }
-        dict set track_of $net [list $k $a $b]
-    }
-    set channel_y [expr {$top + 0.6}]
-    dict for {net t} $track_of {
-        lassign $t k a b
-        set ty [expr {$channel_y + 0.19 + $k * $pitch}]
-        dict set track_of $net [list $k $a $b $ty]
-        rect m2 [expr {$a - 0.19}] [expr {$ty - 0.19}] [expr {$b + 0.19}] [expr {$ty + 0.19}]
+    set track_ends {}
+    set tracks {}
+    set channel [expr {$row_top + 0.6}]
+    foreach span [lsort -real -index 1 $wanted] {
+        lassign $span net from to
+        set index 0
+        while {$index < [llength $track_ends] && [lindex $track_ends $index] > $from - 0.9} {
+            incr index
+        }
+        if {$index == [llength $track_ends]} {
+            lappend track_ends $to
+        } else {
+            lset track_ends $index $to
+        }
+        set track_y [expr {$channel + 0.19 + $index * $track_pitch}]
+        dict set tracks $net $track_y
+        paint_box metal2 [expr {$from - 0.19}] [expr {$track_y - 0.19}] [expr {$to + 0.19}] [expr {$track_y + 0.19}]
         if {[dict exists $trunk_x $net]} {
-            stack24 $b $ty
-            dict lappend trunk_y $net $ty
-            lappend stack_y $ty
+            via_metal2_metal3 $to $track_y
+            via_metal3_metal4 $to $track_y
+            dict lappend trunk_ends $net $track_y
+            lappend pad_heights $track_y
         }
     }
-    foreach c $columns {
-        lassign $c net cx cy
-        set ty [lindex [dict get $track_of $net] 3]
-        rect m3 [expr {$cx - 0.15}] $cy [expr {$cx + 0.15}] $ty
-        via23 $cx $ty
+    foreach column_entry $columns {
+        lassign $column_entry net column_x start
+        set track_y [dict get $tracks $net]
+        paint_box metal3 [expr {$column_x - 0.15}] $start [expr {$column_x + 0.15}] $track_y
+        via_metal2_metal3 $column_x $track_y
     }
-    set y0 [expr {$channel_y + [llength $track_end] * $pitch + 1.2}]
-    incr row_index
+    set row_bottom [expr {$channel + [llength $track_ends] * $track_pitch + 1.2}]
 }
-set field_top [expr {$y0 - 1.0}]
+set field_top [expr {$row_bottom - 1.0}]
 
-# capacitors beside the bay, each tied by a metal3 hop at a height clear of
-# the bay's pads
-proc clear_y {y low high} {
-    while {$y < $high} {
+# capacitors
+# Each plate reaches its trunk on a metal3 wire at a height clear of the
+# bay's pads; the top plate first runs out on metal4 beyond the reach of the
+# bottom plate's spacing rules.
+proc clear_height {height lowest highest} {
+    while {$height < $highest} {
         set free 1
-        foreach s $::stack_y {
-            if {abs($s - $y) < 0.8} { set free 0; break }
+        foreach pad $::pad_heights {
+            if {abs($pad - $height) < 0.8} { set free 0; break }
         }
-        if {$free} { lappend ::stack_y $y; return $y }
-        set y [expr {$y + 0.1}]
+        if {$free} {
+            lappend ::pad_heights $height
+            return $height
+        }
+        set height [expr {$height + 0.1}]
     }
-    error "no height free for a capacitor's hop between $low and $high"
+    error "no height between $lowest and $highest clears the bay's pads"
 }
-set capm_x [expr {$bay_end + 4.0}]
+set plate_left [expr {$bay_end + 4.0}]
 set y 2.0
-foreach mim $mims {
-    lassign $mim name side top_net bottom_net
-    box [on_grid [expr {$capm_x - 0.2}]]um [on_grid $y]um [on_grid [expr {$capm_x - 0.2}]]um [on_grid $y]um
+foreach capacitor $capacitors {
+    lassign $capacitor name side top_net bottom_net
+    box [on_grid [expr {$plate_left - 0.2}]]um [on_grid $y]um [on_grid [expr {$plate_left - 0.2}]]um [on_grid $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny 1 \
         wmax 45 lmax 45
-    set capm_y [expr {$y + 0.2}]
-    # bottom plate: its metal3 runs out to the trunk
-    set hop [clear_y [expr {$capm_y + 1.0}] $capm_y [expr {$capm_y + $side - 1.0}]]
-    set tx [dict get $trunk_x $bottom_net]
-    rect m3 [expr {$tx - 0.25}] [expr {$hop - 0.2}] [expr {$capm_x + 0.5}] [expr {$hop + 0.2}]
-    via34 $tx $hop
-    dict lappend trunk_y $bottom_net $hop
-    # top plate: metal4 out past the plate's reach, down to metal3
-    set hop [clear_y [expr {$capm_y + $side / 2.0}] $capm_y [expr {$capm_y + $side - 1.0}]]
-    set tx [dict get $trunk_x $top_net]
-    rect m4 [expr {$capm_x - 2.45}] [expr {$hop - 0.25}] [expr {$capm_x + 1.0}] [expr {$hop + 0.25}]
-    via34 [expr {$capm_x - 2.2}] $hop
-    rect m3 [expr {$tx - 0.25}] [expr {$hop - 0.2}] [expr {$capm_x - 2.2}] [expr {$hop + 0.2}]
-    via34 $tx $hop
-    dict lappend trunk_y $top_net $hop
+    set plate_bottom [expr {$y + 0.2}]
+    set plate_top [expr {$plate_bottom + $side - 1.0}]
+    set height [clear_height [expr {$plate_bottom + 1.0}] $plate_bottom $plate_top]
+    set trunk [dict get $trunk_x $bottom_net]
+    paint_box metal3 [expr {$trunk - 0.25}] [expr {$height - 0.2}] [expr {$plate_left + 0.5}] [expr {$height + 0.2}]
+    via_metal3_metal4 $trunk $height
+    dict lappend trunk_ends $bottom_net $height
+    set height [clear_height [expr {$plate_bottom + $side / 2.0}] $plate_bottom $plate_top]
+    set trunk [dict get $trunk_x $top_net]
+    paint_box metal4 [expr {$plate_left - 2.45}] [expr {$height - 0.25}] [expr {$plate_left + 1.0}] [expr {$height + 0.25}]
+    via_metal3_metal4 [expr {$plate_left - 2.2}] $height
+    paint_box metal3 [expr {$trunk - 0.25}] [expr {$height - 0.2}] [expr {$plate_left - 2.2}] [expr {$height + 0.2}]
+    via_metal3_metal4 $trunk $height
+    dict lappend trunk_ends $top_net $height
     set y [expr {$y + $side + 2.5}]
 }
-set top [expr {max($field_top, $y)}]
+set cell_top [expr {max($field_top, $y)}]
 
-# trunks; the ports run up to the top edge and are labelled there
+# trunks and ports
+# The ports run up to the top edge and are labelled there.
 foreach net $trunk_nets {
-    set tx [dict get $trunk_x $net]
-    set ys [dict get $trunk_y $net]
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    if {[lsearch $ports $net] >= 0} { set high $top }
-    rect m4 [expr {$tx - 0.2}] [expr {$low - 0.25}] [expr {$tx + 0.2}] [expr {$high + 0.25}]
+    set trunk [dict get $trunk_x $net]
+    set heights [dict get $trunk_ends $net]
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    if {$net in $ports} { set high $cell_top }
+    paint_box metal4 [expr {$trunk - 0.2}] [expr {$low - 0.25}] [expr {$trunk + 0.2}] [expr {$high + 0.25}]
 }
 foreach net $ports {
-    set tx [dict get $trunk_x $net]
-    box [on_grid [expr {$tx - 0.2}]]um [on_grid [expr {$top - 0.5}]]um [on_grid [expr {$tx + 0.2}]]um [on_grid [expr {$top + 0.25}]]um
+    set trunk [dict get $trunk_x $net]
+    paint_box metal4 [expr {$trunk - 0.2}] [expr {$cell_top - 0.5}] [expr {$trunk + 0.2}] [expr {$cell_top + 0.25}]
     label $net center metal4
     port make
 }
 
 select top cell
-puts "ldo_core: [bbox_um]"
+puts "ldo_core: [placed_box] um"
 save ldo_core
 gds write ldo_core.gds
 quit -noprompt
