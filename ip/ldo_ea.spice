@@ -14,11 +14,21 @@ XPBN PB   EN_AMP PBA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XPBP PB   ENB    PBA VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBU PBA  EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* soft start: VREF through 350 kOhm into 2 pF, held at VSS and cut from VREF
-* while the gates are clamped, so VOUT rises with a 0.7 us time constant after
-* release and VREF carries no current before it
+* soft start: VREF through 183 kOhm (ten units in series) into 2 pF, held at
+* VSS and cut from VREF while the gates are clamped, so VOUT rises with a
+* 0.37 us time constant after release and VREF carries no current before it;
+* 0.7 us gave a peak only 2% lower with a resistor twice as long
 XSSA INN  RELEASE INR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSS INR  INS VSS sky130_fd_pr__res_high_po w=0.35 l=383
+XRSS1 INR  RS1  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS2 RS1  RS2  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS3 RS2  RS3  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS4 RS3  RS4  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS5 RS4  RS5  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS6 RS5  RS6  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS7 RS6  RS7  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS8 RS7  RS8  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS9 RS8  RS9  VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRSS10 RS9  INS  VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XCSS INS  VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRLP RLB  RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLN RLB  RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -81,13 +81,13 @@ lappend rows {VSS {
     {ab_XIB n 1 4 VSS ab_NBA ab_BN}
     {ab_XRN n 3 0.15 VSS ab_BN ab_DN}
     {ab_XCN nl 2 0.5 ab_DN ab_VCN VBFN}
-    {ab_XMFN1 nl 2 0.5 GN VBFN GP}
-    {ab_XMFN2 nl 2 0.5 GN VBFN GP}
-    {ab_XMFN3 nl 2 0.5 GN VBFN GP}
+    {ab_XMFN1 nl 2 0.5 GN VBFN ab_FND}
+    {ab_XMFN2 nl 2 0.5 GN VBFN ab_FND}
+    {ab_XMFN3 nl 2 0.5 GN VBFN ab_FND}
     {ab_XRFN nl 2 0.5 ab_BN VBFN VIN}
-    {ab_XMFN4 nl 2 0.5 GN VBFN GP}
-    {ab_XMFN5 nl 2 0.5 GN VBFN GP}
-    {ab_XMFN6 nl 2 0.5 GN VBFN GP}
+    {ab_XMFN4 nl 2 0.5 GN VBFN ab_FND}
+    {ab_XMFN5 nl 2 0.5 GN VBFN ab_FND}
+    {ab_XMFN6 nl 2 0.5 GN VBFN ab_FND}
 }}
 
 # NMOS switches and resistors
@@ -102,13 +102,27 @@ lappend rows {VSS {
     {ab_XNBD n 1 0.15 VSS ab_ENB ab_NBA}
     {ab_XRLN n 0.5 0.5 VSS RELEASE ab_RLB}
     {ab_XOFN n 0.5 0.15 VSS ab_ENB VBFN}
-    {ab_XORN n 0.5 0.15 VSS ab_RLB VBFN}
+    {ab_XSPN n 2 0.15 ab_FPD RELEASE GN}
+    {ab_XSNN n 2 0.15 ab_FND RELEASE GP}
+    {ea_XRLN n 0.5 0.5 VSS RELEASE ea_RLB}
+    {ea_XSSD n 1 0.5 VSS ea_RLB ea_INS}
+    {ea_XSSA n 1 0.5 VREF RELEASE ea_INR}
     {degeneration_dummy_left r 20 VSS VSS}
     {ea_XRPA r 20 ea_TAIL ea_SPA}
     {ea_XRNA r 20 ea_TAIL ea_SNA}
     {ea_XRNB r 20 ea_TAIL ea_SNB}
     {ea_XRPB r 20 ea_TAIL ea_SPB}
     {degeneration_dummy_right r 20 VSS VSS}
+    {ea_XRSS1 r 20 ea_INR ea_RS1}
+    {ea_XRSS2 r 20 ea_RS1 ea_RS2}
+    {ea_XRSS3 r 20 ea_RS2 ea_RS3}
+    {ea_XRSS4 r 20 ea_RS3 ea_RS4}
+    {ea_XRSS5 r 20 ea_RS4 ea_RS5}
+    {ea_XRSS6 r 20 ea_RS5 ea_RS6}
+    {ea_XRSS7 r 20 ea_RS6 ea_RS7}
+    {ea_XRSS8 r 20 ea_RS7 ea_RS8}
+    {ea_XRSS9 r 20 ea_RS8 ea_RS9}
+    {ea_XRSS10 r 20 ea_RS9 ea_INS}
     {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
     {ea_XMC nl 8 0.5 ea_XL ea_VCN ea_Y}
     {cc_XRZN r 1 VOUT cc_ZN}
@@ -125,8 +139,8 @@ lappend rows {VIN {
     {ab_XDP pl 2.5 0.5 VOUT ab_VCP ab_VCP}
     {pair_dummy_left pl 8 2 VIN VIN VIN}
     {ea_XM1A pl 8 2 ea_SPA FB ea_XL}
-    {ea_XM2A pl 8 2 ea_SNA VREF ea_DL}
-    {ea_XM2B pl 8 2 ea_SNB VREF ea_DL}
+    {ea_XM2A pl 8 2 ea_SNA ea_INS ea_DL}
+    {ea_XM2B pl 8 2 ea_SNB ea_INS ea_DL}
     {ea_XM1B pl 8 2 ea_SPB FB ea_DR}
     {pair_dummy_right pl 8 2 VIN VIN VIN}
     {ea_XMP7 pl 2 1 VIN ea_Y GP}
@@ -151,13 +165,13 @@ lappend rows {VIN {
     {ab_XIEN p 2 4 VIN ab_PBA VBFN}
     {ab_XQP0 p 2 4 VIN ab_QP ab_QP}
     {ab_XQP1 p 2 4 VIN ab_QP VBFP}
-    {ab_XMFP1 pl 2 0.5 GP VBFP GN}
-    {ab_XMFP2 pl 2 0.5 GP VBFP GN}
-    {ab_XMFP3 pl 2 0.5 GP VBFP GN}
+    {ab_XMFP1 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP2 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP3 pl 2 0.5 GP VBFP ab_FPD}
     {ab_XRFP pl 2 0.5 ab_AP VBFP VSS}
-    {ab_XMFP4 pl 2 0.5 GP VBFP GN}
-    {ab_XMFP5 pl 2 0.5 GP VBFP GN}
-    {ab_XMFP6 pl 2 0.5 GP VBFP GN}
+    {ab_XMFP4 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP5 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP6 pl 2 0.5 GP VBFP ab_FPD}
 }}
 
 # PMOS switches
@@ -171,7 +185,10 @@ lappend rows {VIN {
     {ab_XNBP p 1 0.15 ab_NBA ab_ENB NB}
     {ab_XRLP p 1 0.5 VIN RELEASE ab_RLB}
     {ab_XOFP p 0.5 0.15 VIN EN_AMP VBFP}
-    {ab_XORP p 0.5 0.15 VIN RELEASE VBFP}
+    {ab_XOFA p 0.5 0.5 VIN EN_AMP ab_AP}
+    {ab_XSPP p 4 0.15 ab_FPD ab_RLB GN}
+    {ab_XSNP p 4 0.15 ab_FND ab_RLB GP}
+    {ea_XRLP p 1 0.5 VIN RELEASE ea_RLB}
     {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
 }}
 
@@ -181,6 +198,7 @@ lappend rows {VIN {
 set capacitors {
     {cc_XCCN 41.7 cc_ZN GN}
     {cc_XCCP 31.5 cc_ZP GP}
+    {ea_XCSS 31.6 ea_INS VSS}
     {ab_XCFP 15 VBFP VIN}
     {ab_XCFN 15 VBFN VSS}
 }
@@ -217,7 +235,7 @@ foreach row $rows {
     set field_width [expr {max($field_width, $width)}]
     incr row_index
 }
-set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR FB VREF ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
+set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR FB VREF ea_INS ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
                 VBFP VBFN VOUT}
 foreach net $ports {
     if {$net ni $trunk_nets} { lappend trunk_nets $net }
@@ -396,7 +414,7 @@ foreach capacitor $capacitors {
     paint_box metal3 [expr {$trunk - 0.25}] [expr {$height - 0.2}] [expr {$plate_left + 0.5}] [expr {$height + 0.2}]
     via_metal3_metal4 $trunk $height
     dict lappend trunk_ends $bottom_net $height
-    set height [clear_height [expr {$plate_bottom + $side / 2.0}] $plate_bottom $plate_top]
+    set height [clear_height [expr {$plate_bottom + 3.0}] $plate_bottom $plate_top]
     set trunk [dict get $trunk_x $top_net]
     paint_box metal4 [expr {$plate_left - 2.45}] [expr {$height - 0.25}] [expr {$plate_left + 1.0}] [expr {$height + 0.25}]
     via_metal3_metal4 [expr {$plate_left - 2.2}] $height
