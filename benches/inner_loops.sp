@@ -5,6 +5,8 @@
 * comes in at the IBIAS pin, up at 1 us and down at 7 us, each with a 5 ns
 * edge; each loop is watched at its own node: nb_core, pb_core, VBFP, VBFN.
 * A 2% step keeps the loops linear: at tt, 1% and 4% read within half a point.
+* The blocks are wired here as in ldo_top, so that a probe inside the drawn
+* core names an instance of this deck.
 .include ip/ldo_top.spice
 .param vdd=1.8 ibias=500n dibias=10n edge=5n
 
@@ -21,19 +23,31 @@ REB   ens   en_bias 1k
 REA   ens   en_amp  1k
 REP   ens   en_pass 1k
 
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XBIAS vin 0 ibias en_bias bias_ok nb pb ldo_bias
+XCORE vin 0 vout fb vref gp gn en_amp release nb pb ldo_core
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release ldo_pass
+XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
+CwNB  nb  0 30f
+CwPB  pb  0 30f
+CwFB  fb  0 10f
+CwUV  uv  0 10f
+CwOV  ov  0 10f
+CwOK  bias_ok 0 10f
+CwRL  release 0 10f
+CwGP  gp  0 20f
+CwGN  gn  0 20f
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 
 .control
 set num_threads=1
-save v(xtop.xbias.nb_core) v(xtop.xbias.pb_core) v(xtop.xcore.xab.vbfp) v(xtop.xcore.xab.vbfn)
-* 1 ns steps: the NB loop rings at about 13 MHz
+save v(xbias.nb_core) v(xbias.pb_core) v(xcore.xab.vbfp) v(xcore.xab.vbfn)
+* 1 ns steps: the NB loop rings at about 5 MHz
 tran 1n 13u 0 1n
-let nb = v(xtop.xbias.nb_core)
-let pb = v(xtop.xbias.pb_core)
-let vbfp = v(xtop.xcore.xab.vbfp)
-let vbfn = v(xtop.xcore.xab.vbfn)
+let nb = v(xbias.nb_core)
+let pb = v(xbias.pb_core)
+let vbfp = v(xcore.xab.vbfp)
+let vbfn = v(xcore.xab.vbfn)
 set overshoot_of = ( nb pb vbfp vbfn )
 compose steps values 1u 7u
 let run_end = 13u

@@ -24,20 +24,10 @@ CL    vout 0 5p
 IL    vout 0 PWL(0 0 5u 0 6u {istep})
 
 .control
-save v(vout) v(xtop.gp) v(xtop.gn) @m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(xtop.gp) v(xtop.gn)
 tran 2n 25u
 let step_at = 5u
 let run_end = 25u
-
-* peak currents of the amplifier's output branch: source into GP (four units
-* alike, MP7 to MP10), sink from GN (four units alike, MR1 to MR4)
-let gp_source_ua = 4e6*@m.xtop.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[id]
-let gn_sink_ua = 4e6*@m.xtop.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[id]
-let gp_source_peak_ua = vecmax(abs(gp_source_ua))
-let gp_source_rest_ua = abs(gp_source_ua[0])
-let gn_sink_peak_ua = vecmax(abs(gn_sink_ua))
-let gn_sink_rest_ua = abs(gn_sink_ua[0])
-print gp_source_peak_ua gp_source_rest_ua gn_sink_peak_ua gn_sink_rest_ua
 .endc
 .include benches/measure/loadstep.inc
 .end

@@ -45,11 +45,10 @@ IL    vout 0 {iload}
 .control
 op
 let vout_v = v(vout)
-let gp_driver_margin_mv = 1000*(v(vin) - v(gp) - abs(@m.xcore.xea.xmp7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let gn_driver_margin_mv = 1000*(v(gn) - @m.xcore.xea.xmr1.msky130_fd_pr__nfet_01v8[vdsat])
 let gp_v = v(gp)
 let gn_v = v(gn)
-print vout_v gp_v gn_v gp_driver_margin_mv gn_driver_margin_mv
+let gp_below_vin_mv = 1000*(v(vin) - v(gp))
+print vout_v gp_v gn_v gp_below_vin_mv
 
 .endc
 .include benches/measure/loop.inc

@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 * Translinear loops: Vsg(MP) + Vsg(MFP) = Vsg(MRP) + Vsg(MRFP) and
 * Vgs(MN) + Vgs(MFN) = Vgs(MRN) + Vgs(MRFN), so the pass quiescent current is
-* a fixed multiple of the 250 nA replica current whatever VIN: 40 for the
-* finger ratio, times the floating pair's width over its current against the
-* replicas' (about 10 uA at tt).
+* a fixed multiple of the 250 nA replica current whatever VIN: MP is 48
+* times MRP's width and MN 40 times MRN's, times the floating pair's width
+* over its current against the replicas' (about 11 uA at tt).
 * MRP's drain is held at a copy of VOUT, so it sees the pass device's Vds at
 * every supply: at L = 0.15 um DIBL would otherwise move the quiescent current
 * with VIN. Its current is turned around twice before it reaches VBFP, because
@@ -46,10 +46,12 @@ XMFN4 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=
 XMFN5 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFN6 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS stack: replica of MP (1 of its 40 fingers), its cascode, replica of MFP
+* PMOS stack: replica of MP at 10 um against its 12 um fingers, which puts
+* the quiescent current 20% above the finger ratio for the load step; its
+* cascode; replica of MFP
 XIA  AP   PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRFP VSS  VBFP AP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRP  DP   AP   VIN VIN sky130_fd_pr__pfet_01v8 W=12.0 L=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRP  DP   AP   VIN VIN sky130_fd_pr__pfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCP  SP   VCP  DP  VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * MRP's current into VBFP: lvt sense mirror well below the VOUT copy, then a
@@ -77,11 +79,13 @@ XDN  VCN  VCN  VOUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd
 XIDN VCN  PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating pair's drains: open while the gates are clamped; in the drains,
-* so their resistance does not enter the translinear loops
-XSPN FPD  RELEASE GN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPP FPD  RLB     GN  VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNN FND  RELEASE GP  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNP FND  RLB     GP  VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* so their resistance does not enter the translinear loops. Transmission
+* gates with an lvt NMOS: at ss, -40 C a plain pair of W = 2 and 4 um barely
+* conducted with GN near 1 V, and the sink step rose from 123 to 170 mV
+XSPN FPD  RELEASE GN  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPP FPD  RLB     GN  VIN sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSNN FND  RELEASE GP  VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNP FND  RLB     GP  VIN sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate filters: keep GP and GN from pumping the floating gates
 XCFP VBFP VIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -10,10 +10,10 @@
 * coupling on GP a few ns longer, so MFP pushes GN up harder (sink step
 * 160 against 178 mV at ff, 85 C, 1.62 V)
 XRZP VOUT ZP VSS sky130_fd_pr__res_high_po w=0.35 l=6
-XCCP ZP   GP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCCP GP   ZP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* GN branch: 3.5 pF, Rz 1.6 kOhm. Kept small: a source step's dip has to
-* reach GN within the first 30 ns, before MP conducts
-XRZN VOUT ZN VSS sky130_fd_pr__res_high_po w=0.35 l=1
-XCCN ZN   GN sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
+* GN branch: 4 pF, Rz 0.8 kOhm, the generator's shortest. Kept small: a
+* source step's dip has to reach GN within the first 30 ns, before MP conducts
+XRZN VOUT ZN VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+XCCN GN   ZN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 .ends ldo_comp

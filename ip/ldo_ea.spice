@@ -43,11 +43,12 @@ XM1B DR  INP SPB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6
 XM2A DL  INS SNA VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM2B DL  INS SNB VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* source degeneration: 18 kOhm, about half of 1/gm, for linear range
-XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRPB TAIL SPB VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRNA TAIL SNA VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRNB TAIL SNB VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* source degeneration: 9 kOhm, a quarter of 1/gm, a little linear range
+* kept without slowing the loop
+XRPA TAIL SPA VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRPB TAIL SPB VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRNA TAIL SNA VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRNB TAIL SNB VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * recycling mirrors: left 2:2, right 1:4. L = 2 um keeps their poles near
 * 7 MHz; at L = 8 um the mirrors' 100 ns delay let the step dip 20 mV more

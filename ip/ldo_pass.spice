@@ -18,7 +18,7 @@ XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 * divider and feed-forward across its upper leg against the FB pole
 XLAD VOUT VSS UV FB OV ldo_ladder
-XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * release only with EN_PASS and BIAS_OK both high; RELEASE also opens the
 * floating pair in ldo_classab while the gates are clamped

@@ -52,22 +52,51 @@ set generators {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
                 r sky130_fd_pr__res_high_po_0p35}
 set rows {}
 
-# recycling mirrors, interdigitated
-# Within the nine units XML sit at 2 4 6 8 and XMR at 1 3 5 7 9, both centred
-# on the diode XMR0.
+# Rows from the bottom: soft start, switches and resistors, the class-AB
+# NMOS, the mirrors, then the input pair and the PMOS rows, so that the
+# mirrors sit next to the input pair and each floating pair next to the
+# devices that share its gate nets.
+
+# soft start
 lappend rows {VSS {
-    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
-    {mirror_dummy_left n 1 2 VSS VSS VSS}
-    {ea_XMR1 n 1 2 VSS ea_DR GN}
-    {ea_XML2 n 1 2 VSS ea_DL ea_XL}
-    {ea_XMR2 n 1 2 VSS ea_DR GN}
-    {ea_XML0 n 1 2 VSS ea_DL ea_DL}
-    {ea_XMR0 n 1 2 VSS ea_DR ea_DR}
-    {ea_XML1 n 1 2 VSS ea_DL ea_DL}
-    {ea_XMR3 n 1 2 VSS ea_DR GN}
-    {ea_XML3 n 1 2 VSS ea_DL ea_XL}
-    {ea_XMR4 n 1 2 VSS ea_DR GN}
-    {mirror_dummy_right n 1 2 VSS VSS VSS}
+    {ea_XRLN n 0.5 0.5 VSS RELEASE ea_RLB}
+    {ea_XSSA n 1 0.5 VREF RELEASE ea_INR}
+    {ea_XRSS1 r 20 ea_INR ea_RS1}
+    {ea_XRSS2 r 20 ea_RS1 ea_RS2}
+    {ea_XRSS3 r 20 ea_RS2 ea_RS3}
+    {ea_XRSS4 r 20 ea_RS3 ea_RS4}
+    {ea_XRSS5 r 20 ea_RS4 ea_RS5}
+    {ea_XRSS6 r 20 ea_RS5 ea_RS6}
+    {ea_XRSS7 r 20 ea_RS6 ea_RS7}
+    {ea_XRSS8 r 20 ea_RS7 ea_RS8}
+    {ea_XRSS9 r 20 ea_RS8 ea_RS9}
+    {ea_XRSS10 r 20 ea_RS9 ea_INS}
+    {ea_XSSD n 1 0.5 VSS ea_RLB ea_INS}
+}}
+
+# NMOS switches and resistors
+# The degeneration resistors follow the pair's order, dummies at the ends.
+lappend rows {VSS {
+    {ea_XIN n 0.5 0.15 VSS EN_AMP ea_ENB}
+    {ea_XPBN n 1 0.15 ea_PBA EN_AMP PB}
+    {ea_XOFC n 0.5 0.15 VSS ea_ENB ea_VCN}
+    {ab_XIN n 0.5 0.15 VSS EN_AMP ab_ENB}
+    {ab_XPBN n 1 0.15 ab_PBA EN_AMP PB}
+    {ab_XNBN n 1 0.15 ab_NBA EN_AMP NB}
+    {ab_XNBD n 1 0.15 VSS ab_ENB ab_NBA}
+    {ab_XRLN n 0.5 0.5 VSS RELEASE ab_RLB}
+    {ab_XOFN n 0.5 0.15 VSS ab_ENB VBFN}
+    {degeneration_dummy_left r 10 VSS VSS}
+    {ea_XRPA r 10 ea_TAIL ea_SPA}
+    {ea_XRNA r 10 ea_TAIL ea_SNA}
+    {ea_XRNB r 10 ea_TAIL ea_SNB}
+    {ea_XRPB r 10 ea_TAIL ea_SPB}
+    {degeneration_dummy_right r 10 VSS VSS}
+    {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
+    {ab_XSPN nl 4 0.15 ab_FPD RELEASE GN}
+    {ab_XSNN nl 4 0.15 ab_FND RELEASE GP}
+    {cc_XRZN r 0.5 VOUT cc_ZN}
+    {cc_XRZP r 6 VOUT cc_ZP}
 }}
 
 # class-AB NMOS
@@ -90,43 +119,23 @@ lappend rows {VSS {
     {ab_XMFN6 nl 2 0.5 GN VBFN ab_FND}
 }}
 
-# NMOS switches and resistors
-# The degeneration resistors follow the pair's order, dummies at the ends.
+# recycling mirrors, interdigitated
+# Within the nine units XML sit at 2 4 6 8 and XMR at 1 3 5 7 9, both centred
+# on the diode XMR0.
 lappend rows {VSS {
-    {ea_XIN n 0.5 0.15 VSS EN_AMP ea_ENB}
-    {ea_XPBN n 1 0.15 ea_PBA EN_AMP PB}
-    {ea_XOFC n 0.5 0.15 VSS ea_ENB ea_VCN}
-    {ab_XIN n 0.5 0.15 VSS EN_AMP ab_ENB}
-    {ab_XPBN n 1 0.15 ab_PBA EN_AMP PB}
-    {ab_XNBN n 1 0.15 ab_NBA EN_AMP NB}
-    {ab_XNBD n 1 0.15 VSS ab_ENB ab_NBA}
-    {ab_XRLN n 0.5 0.5 VSS RELEASE ab_RLB}
-    {ab_XOFN n 0.5 0.15 VSS ab_ENB VBFN}
-    {ab_XSPN n 2 0.15 ab_FPD RELEASE GN}
-    {ab_XSNN n 2 0.15 ab_FND RELEASE GP}
-    {ea_XRLN n 0.5 0.5 VSS RELEASE ea_RLB}
-    {ea_XSSD n 1 0.5 VSS ea_RLB ea_INS}
-    {ea_XSSA n 1 0.5 VREF RELEASE ea_INR}
-    {degeneration_dummy_left r 20 VSS VSS}
-    {ea_XRPA r 20 ea_TAIL ea_SPA}
-    {ea_XRNA r 20 ea_TAIL ea_SNA}
-    {ea_XRNB r 20 ea_TAIL ea_SNB}
-    {ea_XRPB r 20 ea_TAIL ea_SPB}
-    {degeneration_dummy_right r 20 VSS VSS}
-    {ea_XRSS1 r 20 ea_INR ea_RS1}
-    {ea_XRSS2 r 20 ea_RS1 ea_RS2}
-    {ea_XRSS3 r 20 ea_RS2 ea_RS3}
-    {ea_XRSS4 r 20 ea_RS3 ea_RS4}
-    {ea_XRSS5 r 20 ea_RS4 ea_RS5}
-    {ea_XRSS6 r 20 ea_RS5 ea_RS6}
-    {ea_XRSS7 r 20 ea_RS6 ea_RS7}
-    {ea_XRSS8 r 20 ea_RS7 ea_RS8}
-    {ea_XRSS9 r 20 ea_RS8 ea_RS9}
-    {ea_XRSS10 r 20 ea_RS9 ea_INS}
-    {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
+    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
+    {mirror_dummy_left n 1 2 VSS VSS VSS}
+    {ea_XMR1 n 1 2 VSS ea_DR GN}
+    {ea_XML2 n 1 2 VSS ea_DL ea_XL}
+    {ea_XMR2 n 1 2 VSS ea_DR GN}
+    {ea_XML0 n 1 2 VSS ea_DL ea_DL}
+    {ea_XMR0 n 1 2 VSS ea_DR ea_DR}
+    {ea_XML1 n 1 2 VSS ea_DL ea_DL}
+    {ea_XMR3 n 1 2 VSS ea_DR GN}
+    {ea_XML3 n 1 2 VSS ea_DL ea_XL}
+    {ea_XMR4 n 1 2 VSS ea_DR GN}
+    {mirror_dummy_right n 1 2 VSS VSS VSS}
     {ea_XMC nl 8 0.5 ea_XL ea_VCN ea_Y}
-    {cc_XRZN r 1 VOUT cc_ZN}
-    {cc_XRZP r 6 VOUT cc_ZP}
 }}
 
 # input pair and output mirror
@@ -134,7 +143,7 @@ lappend rows {VSS {
 # output mirror with its diode XMP6 in the middle; the XRP stack to the left.
 lappend rows {VIN {
     {ab_XIA p 2 4 VIN ab_PBA ab_AP}
-    {ab_XRP p 12 0.18 VIN ab_AP ab_DP}
+    {ab_XRP p 10 0.18 VIN ab_AP ab_DP}
     {ab_XCP pl 5 0.5 ab_DP ab_VCP ab_SP}
     {ab_XDP pl 2.5 0.5 VOUT ab_VCP ab_VCP}
     {pair_dummy_left pl 8 2 VIN VIN VIN}
@@ -149,13 +158,6 @@ lappend rows {VIN {
     {ea_XMP9 pl 2 1 VIN ea_Y GP}
     {ea_XMP10 pl 2 1 VIN ea_Y GP}
 }}
-
-# tail units
-set tail {}
-for {set unit 0} {$unit < 10} {incr unit} {
-    lappend tail [list ea_XMT$unit p 2 4 VIN ea_PBA ea_TAIL]
-}
-lappend rows [list VIN $tail]
 
 # class-AB PMOS
 # XRFP stands amid its six floating-pair copies.
@@ -174,6 +176,13 @@ lappend rows {VIN {
     {ab_XMFP6 pl 2 0.5 GP VBFP ab_FPD}
 }}
 
+# tail units
+set tail {}
+for {set unit 0} {$unit < 10} {incr unit} {
+    lappend tail [list ea_XMT$unit p 2 4 VIN ea_PBA ea_TAIL]
+}
+lappend rows [list VIN $tail]
+
 # PMOS switches
 lappend rows {VIN {
     {ea_XIP p 1 0.15 VIN EN_AMP ea_ENB}
@@ -186,18 +195,18 @@ lappend rows {VIN {
     {ab_XRLP p 1 0.5 VIN RELEASE ab_RLB}
     {ab_XOFP p 0.5 0.15 VIN EN_AMP VBFP}
     {ab_XOFA p 0.5 0.5 VIN EN_AMP ab_AP}
-    {ab_XSPP p 4 0.15 ab_FPD ab_RLB GN}
-    {ab_XSNP p 4 0.15 ab_FND ab_RLB GP}
     {ea_XRLP p 1 0.5 VIN RELEASE ea_RLB}
     {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
+    {ab_XSPP p 8 0.15 ab_FPD ab_RLB GN}
+    {ab_XSNP p 8 0.15 ab_FND ab_RLB GP}
 }}
 
 # MIM capacitors
 # Bottom to top: name side top-net bottom-net. The generator stops at 30 um
 # unless its limits are raised; the kit's rules set none.
 set capacitors {
-    {cc_XCCN 41.7 cc_ZN GN}
-    {cc_XCCP 31.5 cc_ZP GP}
+    {cc_XCCN 44.7 GN cc_ZN}
+    {cc_XCCP 31.5 GP cc_ZP}
     {ea_XCSS 31.6 ea_INS VSS}
     {ab_XCFP 15 VBFP VIN}
     {ab_XCFN 15 VBFN VSS}
@@ -235,7 +244,7 @@ foreach row $rows {
     set field_width [expr {max($field_width, $width)}]
     incr row_index
 }
-set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR FB VREF ea_INS ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
+set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR ab_FPD ab_FND FB VREF ea_INS ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
                 VBFP VBFN VOUT}
 foreach net $ports {
     if {$net ni $trunk_nets} { lappend trunk_nets $net }
@@ -264,7 +273,11 @@ set pad_heights {}   ;# metal3 pads in the bay, which a capacitor's wire must cl
 set row_bottom 2.0
 foreach row $rows {
     lassign $row body devices
-    set x [expr {$gap / 2.0}]
+    set width 0
+    foreach device $devices {
+        set width [expr {$width + [device_width $device] + $gap}]
+    }
+    set x [expr {$gap / 2.0 + $field_width - $width}]
     set columns {}
     set row_top 0
 
