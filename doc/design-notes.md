@@ -191,3 +191,38 @@ operating point. Fix: one operating point at -10 mA, then a staircase of 41 load
 transient, each held 100 us, VOUT read at the end of each level (0.04 mV from the dc value).
 The function and wakeup_balanced decks had a node without a DC path (the time counter), which
 sent their operating point to the transient fallback; a 1 TOhm resistor gives it one.
+
+## 8. The drawn core
+
+**Extraction adds 20 to 25 mV to the load step.** On the first drawing, with every row
+starting at the left and wired to a trunk bay on the right, the extracted core gave 199 mV
+(source) and 193 mV (sink) at ff_hot, against 175 mV on the schematic; with mismatch, 16 of
+40 source samples passed 200 mV. Removing the extracted capacitance net group by net group
+showed where it acts (ff_hot_low): the amplifier's mirror nets 10 to 12 mV, GP and GN 9 mV,
+the floating pair's switched drains 4 to 6 mV, VBFP and VBFN 2 to 4 mV. The wires, not the
+devices, dominate: L = 2 um mirror units have about 20 fF of gate, and their nets carried 40
+to 60 fF of wire. The attempts, each with `signoff sim` on the extraction (loadstep, ff_hot):
+
+| attempt | change | source / sink nominal (mV) | source with 10 samples, worst |
+|---|---|---|---|
+| 1 | rows right-aligned to the bay, devices on GP and GN at the rows' bay end, the MIMs' bottom plates (metal3) on the Rz side, the mirrors' row next to the input pair's | 194.2 / 187.3 | 206.9 mV, 3 of 20 above 200 mV (ff_hot and ff_hot_low) |
+| 2 | MRP 10 um instead of 12 um (quiescent current 20% up, VIN current 19.57 uA at tt) and 1 pF across the ladder's upper leg | 192.8 / 182.5 | 206.2 mV, 6 of 20 |
+| 3 | GN branch 4 pF with 0.8 kOhm, degeneration 9 kOhm | 186.9 / 185.8 | 206.3 mV, 2 of 20 |
+
+The step rows of the specification are met on the extraction at every corner, but the
+project's own mismatch row for the source step is not. The worst samples are those with the
+lowest quiescent current (17.2 uA from VIN in the worst, 23.2 uA in the best). Setting the
+kit's mismatch of one group of devices to near zero (`mult=1000`, schematic, 10 samples at
+ff_hot) showed which matters: the replicas MRP and MRN and the floating pair with its replicas
+each take the worst sample from 191.5 to about 181 mV, together to 169 mV; the amplifier's
+and the sense mirrors' mismatch moves it by under 1 mV. Enlarging the floating pair and its
+replicas to W = 4, L = 1 um made the nominal step 5 mV worse and the worst sample no better
+(196.9 against 191.5 mV). A fourth attempt skewed the two translinear loops towards MFN
+(MRP 12 um, MRN 2.5 um): on the schematic the worst source sample fell from 191.5 to 185.0 mV
+at ff_hot, but on the extraction it was 205.8 mV with 2 of 20 samples above 200 mV, and the
+VIN current at tt rose to 20.02 uA, past the specification's 20 uA, so it was not kept. The
+row stays in the pending list with its best figure from the third attempt.
+
+**A helper proc named like a Magic command.** The layout script's rounding proc was first
+called `snap`, which is also a Magic command; the device generators call it, and broke. Fix:
+the proc is `on_grid`.
