@@ -12,8 +12,8 @@
 XRZP VOUT ZP VSS sky130_fd_pr__res_high_po w=0.35 l=6
 XCCP GP   ZP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* GN branch: 4 pF, Rz 0.8 kOhm, the generator's shortest. Kept small: a
+* GN branch: 4 pF, Rz 0.9 kOhm (0.5 um drew a poly width error). Kept small: a
 * source step's dip has to reach GN within the first 30 ns, before MP conducts
-XRZN VOUT ZN VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+XRZN VOUT ZN VSS sky130_fd_pr__res_high_po w=0.35 l=0.6
 XCCN GN   ZN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 .ends ldo_comp

@@ -95,7 +95,7 @@ lappend rows {VSS {
     {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
     {ab_XSPN nl 4 0.15 ab_FPD RELEASE GN}
     {ab_XSNN nl 4 0.15 ab_FND RELEASE GP}
-    {cc_XRZN r 0.5 VOUT cc_ZN}
+    {cc_XRZN r 0.6 VOUT cc_ZN}
     {cc_XRZP r 6 VOUT cc_ZP}
 }}
 

@@ -207,7 +207,7 @@ to 60 fF of wire. The attempts, each with `signoff sim` on the extraction (loads
 |---|---|---|---|
 | 1 | rows right-aligned to the bay, devices on GP and GN at the rows' bay end, the MIMs' bottom plates (metal3) on the Rz side, the mirrors' row next to the input pair's | 194.2 / 187.3 | 206.9 mV, 3 of 20 above 200 mV (ff_hot and ff_hot_low) |
 | 2 | MRP 10 um instead of 12 um (quiescent current 20% up, VIN current 19.57 uA at tt) and 1 pF across the ladder's upper leg | 192.8 / 182.5 | 206.2 mV, 6 of 20 |
-| 3 | GN branch 4 pF with 0.8 kOhm, degeneration 9 kOhm | 186.9 / 185.8 | 206.3 mV, 2 of 20 |
+| 3 | GN branch 4 pF with 0.9 kOhm, degeneration 9 kOhm | 187.5 / 185.2 | 207.1 mV, 2 of 20 |
 
 The step rows of the specification are met on the extraction at every corner, but the
 project's own mismatch row for the source step is not. The worst samples are those with the
@@ -221,7 +221,9 @@ replicas to W = 4, L = 1 um made the nominal step 5 mV worse and the worst sampl
 (MRP 12 um, MRN 2.5 um): on the schematic the worst source sample fell from 191.5 to 185.0 mV
 at ff_hot, but on the extraction it was 205.8 mV with 2 of 20 samples above 200 mV, and the
 VIN current at tt rose to 20.02 uA, past the specification's 20 uA, so it was not kept. The
-row stays in the pending list with its best figure from the third attempt.
+row stays in the pending list with the figure of the third attempt, the design as built.
+Its Rz of 0.8 kOhm (0.5 um, the generator's shortest) gave 206.3 mV but drew a poly width
+error in Magic's rules, so the kept resistor is 0.6 um long.
 
 **A helper proc named like a Magic command.** The layout script's rounding proc was first
 called `snap`, which is also a Magic command; the device generators call it, and broke. Fix:
