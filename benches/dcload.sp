@@ -27,9 +27,11 @@ XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 * load, positive is sourced; its levels are set below
 IL    vout 0 PWL(0 -10m)
-* more iterations for the operating point's gmin steps: with the default, some
-* cold starts of the macro went to the transient fallback
-.options itl1=500 itl2=500
+* more iterations for the operating point's gmin steps, and 1 TOhm from every
+* node to ground: with the extracted core, gmin and source stepping failed at
+* some corners and samples and the operating point came from the transient
+* fallback; 1 TOhm moves no figure by more than 0.01%
+.options itl1=500 itl2=500 rshunt=1e12
 
 .control
 * 41 levels from -10 mA, 0.5 mA apart, each after a 1 us edge at 100 us * k

@@ -5,7 +5,10 @@
 * from a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
 .include ip/ldo_top.spice
 .param vdd=1.8 iload=0
-.options itl1=500 itl2=500
+* 1 TOhm from every node to ground: with the extracted core, gmin and source
+* stepping failed at ff_hot and -1 mA and the operating point came from the
+* transient fallback
+.options itl1=500 itl2=500 rshunt=1e12
 
 * supplies and bench references
 VIN   vin   0 {vdd}

@@ -1,11 +1,90 @@
-=============================
-Design review: second round
-=============================
+===============
+ Design review
+===============
 
-A second reading of the plan and the specification gave three cases, each worked through
-the sequencer or the power-good block without simulation. Each was then run on the
-design as built. The first round's findings and their closure are kept in the review
-table of the design documentation (section "Review findings").
+The plan was reviewed before any design work (findings R1 to R9), the sequencer and the
+power-good block once more after the first cut (three cases), and the first cut itself by
+reading its netlists and benches and by running them at crossings of the specified ranges
+(findings C1 to C10). The tables below give each finding's failing case, its severity, the
+fix as built and the run or row that covers it.
+
+"CI run" is the sign-off run of `make test` on a clean clone whose figures stand in the
+README's results section; its rows are judged on the whole macro with the drawn core's
+extraction. "Recorded run" is a make target outside CI (`make review-runs`, `make
+crossings`, `make step-mismatch`), whose logs are written to build/review.
+
+Plan review
+===========
+
+.. list-table:: Findings R1 to R9
+   :header-rows: 1
+
+   * - Id and failing case
+     - Severity
+     - Fix as built
+     - Run or row
+   * - R1. FB on the inverting input of an inverting pass stage is positive feedback:
+       VOUT latches to a rail.
+     - Serious
+     - FB drives INP; GP and GN rise with FB.
+     - CI run: dcload prints VOUT at zero load over VREF (1.5005 at tt); the loop bench prints
+       the DC loop gain with its sign (+1). The planted fault swaps FB and VREF at the core's
+       instance, and row wakeup_pg fails, as it must.
+   * - R2. Zero-load phase margin of 37 to 40 deg; a loop break that unloads FB hides part
+       of it.
+     - Serious
+     - Cc 2 pF to GP and 4 pF to GN; 1 pF across the ladder's upper leg; double injection
+       between FB and INP. Rz is 9.6 and 0.9 kOhm, set for the load steps, not as a
+       zero-placing resistor (design notes, section 7).
+     - Rows phase_margin and phase_margin_mismatch (30 samples at 0 mA) at every corner.
+   * - R3. 0 to +10 mA in 1 us dips 0.25 to 0.31 V.
+     - Serious
+     - Cc to both gates; a 1:4 output mirror, so the amplifier drives up to 10 uA into GP;
+       fast recycling mirrors; a wider floating pair; quiescent current about 11 uA.
+     - Step rows at every corner; recorded run `make review-runs` (bench drivers, schematic
+       only, since it probes devices): on the source step the sink from GN peaks at 4.2 to
+       4.9 uA from 2.3 to 2.4 uA at rest, on the sink step the source into GP at 6.6 to
+       7.0 uA.
+   * - R4. DIBL at L = 0.15 um multiplies the pass quiescent current with VIN when the
+       replicas see other Vds than the pass devices.
+     - Serious
+     - MRP's drain held at the VOUT copy at every VIN, its current turned round twice
+       to VBFP (C3).
+     - Rows iq_typical, iq_corners, iq_vin_spread.
+   * - R5. GP 0.2 V below VIN at ff, 85 C and zero load; a cascoded source into GP would
+       enter triode.
+     - Serious
+     - One lvt mirror output into GP in weak inversion; MP at L = 0.18 um keeps GP
+       0.35 V below VIN at zero load.
+     - Recorded run (bench drivers, schematic core, 0 mA): the GP driver 213 mV above its
+       Vdsat at ff_hot and 242 mV at ff_hot_low; the loop bench prints GP below VIN at every
+       load in CI.
+   * - R6. IBIAS open leaves the gates floating; a wrong VREF gives power-good at the wrong
+       level or a large sink while RELEASE waits.
+     - Serious
+     - BIAS_OK holds the clamps and power-good; the sequencer raises fault 200 cycles after
+       release; the datasheet states that power-good tracks VREF.
+     - Recorded runs of wakeup with IBIAS = 0 and with VREF = 0 at every corner: PG low and
+       fault high in both; with VREF = 0 and 90 ohm to 1.8 V VOUT sits at 0.13 to 0.17 V,
+       a sink near 18 mA bounded by MN.
+   * - R7. VDD up with en high before VIN releases clamped gates at a low VIN.
+     - Serious
+     - VDD and VIN are one rail (datasheet).
+     - Recorded run vin_ramp at every corner: VOUT at most 0.883 V before power-good, and
+       power-good never high above 108%.
+   * - R8. en falls and the clock stops: en_pass falls only on the third edge.
+     - Serious
+     - en_pass and ready cleared asynchronously by en.
+     - Row sequencer_rtl_cases; rows pd_termination_current, pd_gp and pd_gn with the clock
+       stopped 20 ns after en falls.
+   * - R9. One full run past 30 minutes on 8 cores.
+     - Moderate
+     - Short benches, iq without the clock, the circuit fault aimed at a short row, the
+       load sweep as one operating point and a staircase (C5).
+     - CI run: 1159 s in all on 8 cores (closing figure in the README).
+
+Second round
+============
 
 .. list-table:: The second round's cases
    :header-rows: 1
@@ -13,33 +92,116 @@ table of the design documentation (section "Review findings").
    * - Case
      - Severity
      - Fix as built
-     - Test or run that covers it
-   * - A low pulse on en of 50 ns between two clock edges in READY clears en_pass and
-       ready at once, but a plain two-flop synchroniser never samples it: the state stays
-       READY and the next clock asserts en_pass and ready with the rail collapsed.
-     - Serious: ready high with no output, wake-up order broken.
-     - The en synchroniser's flops are cleared asynchronously while en is low, so any
-       low pulse reaches the state machine for at least one clock. The phase registers
-       are reset by the synchronised en, and a new wake-up waits until en_amp and
-       en_bias are both low, so power-down always completes to OFF first.
-     - The sequencer's own test (50 ns pulse case), gated as the row
-       sequencer_rtl_cases.
-   * - With balanced terminations VOUT sits near 0.9 V before release, so power-good is
-       already high when RELEASE starts and ready follows one clock after en_pass while
-       the gates still slew from their clamps.
-     - Serious: ready high before the pass devices conduct.
-     - In RELEASE the synchronised power-good is ignored for 40 cycles after en_pass
-       rises, then must be high on four consecutive clocks.
-     - The sequencer's own test (power-good high on entering RELEASE: ready comes 44
-       clocks after en_pass), gated as sequencer_rtl_cases; on transistors, the
-       wakeup_balanced bench (90 ohm to 1.8 V and to ground, power-good high 3.4 us
-       before release, a 10 mA load from 0.1 us after ready), gated as the rows
-       ready_step_deviation and ready_step_settling at every corner.
-   * - No bench checks the power-good window: a comparator stuck at good, or an
-       overvoltage trip at 125%, passes every row and reports a good rail at 1.1 V.
-     - Serious: a wrong power-good escapes sign-off.
-     - A gated bench forces VOUT slowly through both limits on the macro's own divider,
-       with mismatch, and checks the four trip points, both hystereses, PG low at 0.80 V
-       and 1.00 V, and clean edges. The taps were moved to 93.3% and 106.5% after the
-       first run put a mismatch sample at 108.1%.
-     - The pgwin bench and its eight rows, 30 mismatch samples at every corner.
+     - Run or row
+   * - A 50 ns low pulse on en between clock edges is never sampled by a plain synchroniser,
+       and READY resumes with the rail collapsed.
+     - Serious
+     - The en synchroniser clears asynchronously while en is low; power-down always
+       completes to OFF first.
+     - Row sequencer_rtl_cases (50 ns pulse case).
+   * - With balanced terminations power-good is high before release, so ready follows
+       en_pass while the gates still slew.
+     - Serious
+     - Power-good is ignored for 40 cycles after en_pass, then must be high on four clocks.
+     - Row sequencer_rtl_cases; rows ready_step_deviation and ready_step_settling at every
+       corner (bench wakeup_balanced).
+   * - No bench checks the power-good window: a stuck comparator passes every row.
+     - Serious
+     - The pgwin bench forces VOUT slowly through both limits on the macro's own divider,
+       with mismatch.
+     - The eight pg rows, 30 samples at every corner.
+
+Review of the first cut
+=======================
+
+.. list-table:: Findings C1 to C10
+   :header-rows: 1
+
+   * - Id and failing case
+     - Severity
+     - Fix as built
+     - Run or row
+   * - C1. At 85 C and 1.62 V the load step missed 200 mV on every process corner tried
+       (208.4 to 224.8 mV).
+     - Serious
+     - See C2. Fixed for the specification's rows; the project's own mismatch row for the
+       source step is open.
+     - Step rows at ff_hot_low (locked): source 185.1 mV, sink 185.2 mV on the extraction
+       (CI run). Crossing rows crossing_step_source and crossing_step_sink at heat and low
+       supply on every process and at ff with high passives (schematic, CI run). Row
+       step_source_deviation_mismatch stays pending (207.1 mV at ff_hot, 2 of 20 samples
+       above 200 mV), after four recorded attempts (design notes, sections 7 and 8).
+   * - C2. The dip formed in the first 30 ns, held by Cc's coupling alone; the loop crossed at
+       0.15 to 0.31 MHz and the amplifier's output moved about 1 uA.
+     - Serious
+     - Output mirror 1:4 and right mirror 1:4 (up to 10 uA into GP, 5 uA out of GN),
+       recycling mirrors at L = 2 um, degeneration 9 kOhm, floating pair of six W = 2,
+       L = 0.5 um copies carrying 2.5 uA, asymmetric Rz, quiescent current 20% above the
+       finger ratio. The loop now crosses at 0.8 to 1.2 MHz with 64.9 deg at worst (CI run,
+       phase_margin; 50.0 deg with mismatch at ss_cold).
+     - Step rows with and without mismatch at every corner; phase_margin rows; psr (stretch):
+       25.3 to 29.9 dB at 100 kHz, from 19.5 to 20.5 dB.
+   * - C3. VIN current at ff, 85 C rose 51% from 1.62 to 1.98 V as the replica's cascode
+       left saturation.
+     - Serious
+     - MRP's current goes through the cascode into an lvt diode and returns to VBFP through
+       two mirrors, so its drain stays at the VOUT copy at every VIN.
+     - Row iq_vin_spread (at most 15%): 1.4 to 1.6% at tt, ff_hot and ff_hot_low, 8.2% at
+       ss_cold (CI run).
+   * - C4. The bias block's NB and PB loops and the replica loops had no stability figure.
+     - Moderate
+     - NB loop damped (88 fF, 108 kOhm isolation), PB loop (167 fF Miller, 108 kOhm
+       isolation); the block benches that named the kit's path are removed, and the
+       inner_loops bench replaces them.
+     - Rows nb_loop_overshoot, pb_loop_overshoot, vbfp_loop_overshoot, vbfn_loop_overshoot
+       (at most 23%, a two-pole loop's 45 deg) at every corner: worst 13.4% (CI run).
+   * - C5. Every point of the DC load sweep needed dynamic gmin stepping; function and
+       wakeup_balanced reached their operating point only through the transient fallback.
+     - Moderate
+     - The sweep is one operating point and a settled staircase in a transient (signoff's
+       HSPICE mode restarts each dc point cold); the time counter of function and
+       wakeup_balanced got a DC path; dcload and loop add 1 TOhm from every node, since
+       the extracted core sent a few of their operating points to the fallback.
+     - CI run: the spec check's notes report no transient fallback (after the 1 TOhm
+       change); dcload takes about a tenth of its former time.
+   * - C6. With the amplifier on and the gates clamped, the floating pair conducted between
+       the clamps: 105 uA at tt, the clamps losing their grip.
+     - Serious
+     - RELEASE from ldo_pass opens the floating pair's drains through transmission gates;
+       its gates stay biased, and a soft start keeps the wake-up from overshooting.
+     - Rows clamped_ivin (7.3 to 8.7 uA), clamped_gp and clamped_gn (under 1 mV) at every
+       corner, no clock (CI run).
+   * - C7. At ff_hot_low a 10 mA sink needed GN at 0.96 V, above the reach of the input
+       half that drove it: load regulation 26.8 mV.
+     - Serious
+     - No input drain sits on GN: both INN halves feed the left recycling diode.
+     - Row load_regulation at ff_hot_low: 11.64 mV (CI run).
+   * - C8. No row checked that power-down leaves the gates clamped and the output
+       high-impedance.
+     - Serious
+     - None needed in the circuit.
+     - Bench pd_hiz, 90 ohm to the 1.8 V rail, clock running and stopped: rows
+       pd_termination_current (1.0 to 1.5 uA, the divider's), pd_gp and pd_gn (under 1 mV)
+       at every corner (CI run).
+   * - C9. pg_clean_edges sees only the first rise and fall on each ramp.
+     - Moderate
+     - Open: comes with the next step (power-good measure and its chatter case).
+     - None yet.
+   * - C10. The power-good trips' worst of 30 samples puts the window's margin near 2.4 sigma.
+     - Moderate
+     - Open: comes with the next step (larger comparator pair, 200-sample run).
+     - None yet.
+
+Crossings
+=========
+
+Each block's shortest bench ran once at eight crossings outside the four corners, with
+`make crossings` (signoff/ldo_crossings.toml, schematic core without wire loads, no
+mismatch): slow, typical and both skewed processes at 85 C and 1.62 V; fast at -40 C and
+1.98 V; slow at -40 C with low passives; fast at 85 C and 1.98 V with high passives; slow at
+85 C and 1.98 V. Every row held there. The figures closest to their limits were the load
+steps (at most 171.0 mV, fast with high passives) and the zero-load phase margin (65.9 deg
+at worst, fast and cold at 1.98 V), which are kept as the rows of signoff/ldo_crossings.toml
+and run in CI. The other benches gave: load regulation at most 11.9 mV, VIN current 17.4 to
+20.8 uA, inner-loop overshoot at most 16.1%, wake-up at most 9.2 us to settle and to
+power-good, and the power-good trips at 93.2 to 93.3% and 106.6% without mismatch.

@@ -5,7 +5,10 @@
 # Reads the rows of signoff/ldo.toml and its locked limits, and the values that
 # `signoff run` left in build/signoff/ldo/spec/values.csv, and prints a Markdown
 # table with each row's worst figure at each corner (over samples and loads)
-# and the netlist it was judged on (schematic or extracted).
+# and the netlist it was judged on. signoff's values.csv labels the rows of
+# this configuration "schematic" even where ldo_core has its layout key; every
+# bench then includes the core's extraction, so such rows are tagged
+# "extracted core" (the other blocks are schematic).
 import csv
 import sys
 import tomllib
@@ -15,8 +18,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 
 
+def configuration():
+    return tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
+
+
+def drawn_core():
+    """True where ldo_core has its layout key, so every macro bench simulated its extraction."""
+    return any(cell.get("name") == "ldo_core" and cell.get("layout") for cell in configuration().get("cell", []))
+
+
 def rows():
-    config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
+    config = configuration()
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     return limits["spec"] + config.get("spec", [])
 
@@ -79,6 +91,8 @@ def main(path):
         else:
             status = "met" if good else "MISSED"
         netlist = ", ".join(sorted(found.get((row["name"], "netlist"), {"–"})))
+        if netlist == "schematic" and drawn_core():
+            netlist = "extracted core"
         print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
 
 

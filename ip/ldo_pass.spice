@@ -4,12 +4,14 @@
 
 .subckt ldo_pass VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE
 
-* pass devices: 10 mA with 30% margin at ss, -40 C, 1.62 V (GP 0.36 V,
-* GN 1.26 V); no wider, since width lowers the zero-load gate drive.
+* pass devices: at ss, -40 C, 1.62 V a 10 mA source needs GP at 0.31 V and a
+* 10 mA sink GN at 1.06 V (loop bench); no wider, since width lowers the
+* zero-load gate drive.
 * MP at L = 0.18 um: at 0.15 um its threshold rolls off at ff, 85 C, 1.98 V,
 * GP sat 0.13 V from VIN at zero load and a sink step left no room to push it.
 * MN is 120 um, not 80: at ff, 85 C a 10 mA sink then needs GN below 1 V.
-* 40 fingers each, matching one-finger replicas
+* 40 fingers each; the replicas in ldo_classab are one finger of MN and
+* 10 um against MP's 12 um fingers
 XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=480 L=0.18 nf=40 ad=69.6 as=74.4 pd=492 ps=522
 XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=40 ad=17.4 as=19 pd=130 ps=136
 

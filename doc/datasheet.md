@@ -4,18 +4,22 @@
 
 RAVLO holds a 0.9 V termination rail (VOUT) from a 1.62 to 1.98 V supply (VIN) while
 on-chip line terminations source or sink up to 10 mA, with 10 pF of MIM capacitance on
-chip and no external capacitor. A pfet_01v8 of 400/0.15 um sources and an nfet_01v8 of
-120/0.15 um sinks. A recycling folded-cascode amplifier drives the PMOS gate (GP), and a
-floating class-AB pair carries the signal to the NMOS gate (GN). The pair's gates are held
-by replica stacks of the pass devices, cascoded so that the replicas see the pass devices'
-drain voltage, which fixes the quiescent current of the pass devices whatever the supply.
+chip and no external capacitor. A pfet_01v8 of 480/0.18 um sources and an nfet_01v8 of
+120/0.15 um sinks. A recycling folded-cascode amplifier drives the PMOS gate (GP) and the
+NMOS gate (GN), and a floating class-AB pair carries the signal between them. The pair's
+gates are held by replica stacks of the pass devices, whose drains sit at a copy of VOUT so
+that the replicas see the pass devices' drain voltage at every supply, which fixes the
+quiescent current of the pass devices whatever the supply. A soft start lets VOUT rise with
+a 0.37 us time constant after release, so the wake-up does not overshoot.
 A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports power-good.
 A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
 
-Every figure in this datasheet is tagged by its source. "Schematic" figures come from
-transistor-level ngspice runs of the hand-written netlists with estimated wire loads; no
-block is drawn yet, so there are no "extracted" figures, and the real-number model is not
-built, so there are no "model" figures.
+Every figure in this datasheet is tagged by its source. "Extracted" figures come from
+transistor-level ngspice runs in which the drawn core (amplifier, class-AB control and
+compensation) is its layout's extraction, with wiring capacitance, and the other blocks are
+their hand-written netlists with estimated wire loads. "Schematic" figures come from runs
+with every block as its hand-written netlist. The real-number model is not built, so there
+are no "model" figures.
 
 ## 2. Pins
 
@@ -125,7 +129,8 @@ The sequencer runs on the 10 MHz clock. Its steps are given in the table below.
 
 Power-down needs two clock edges after en falls, or three if en falls within a flop's
 setup or hold window. Without the clock the output is already high-impedance, with both
-gates clamped off, but the bias and amplifier stay on. Any low pulse on en, however short,
+gates clamped off and the floating pair open, but the bias and amplifier stay on and draw
+7.2 to 8.3 uA from VIN (row clamped_ivin). Any low pulse on en, however short,
 runs the whole power-down before a new wake-up. A drop of power-good in READY does not
 change the state.
 
