@@ -2,52 +2,57 @@
 * ------------------------------------------------------------------------------
 * The sweep is a staircase in time, not a dc analysis: in the HSPICE mode that
 * the kit needs, ngspice solves every dc point from a cold start, and the
-* enabled macro's cold start takes gmin stepping. Here the operating point is
-* solved once, at -10 mA, and the load then steps by 0.5 mA to +10 mA, each
-* level held 100 us. Near zero load VOUT settles with a time constant of about
-* 50 us (ff_hot); at the end of a level it is within 0.04 mV of the dc value.
+* enabled macro's cold start takes gmin stepping, and with the drawn core's
+* extraction it failed at some samples even so. Here no operating point is
+* solved: the transient starts from rest (uic), the supply rises over 1 us and
+* the enables follow in the sequencer's order, the load reaches -10 mA at
+* 21 us, and then steps by 0.5 mA to +10 mA, each level held until the next
+* 100 us mark. Near zero load VOUT settles with a time constant of about 50 us
+* (ff_hot); at the end of a level it is within 0.04 mV of the dc value.
 .include ip/ldo_top.spice
 .param vdd=1.8
 
 * supplies and bench references
-VIN   vin   0 {vdd}
+VIN   vin   0 PWL(0 0 1u {vdd})
 VBR   vbr   0 1.8
 IB    vbr   ibias 500n
 VREF  vrefs 0 0.6
 RREF  vrefs vref 1k
 
-* enables held high through a source resistance
-VEN   ens   0 {vdd}
-REB   ens   en_bias 1k
-REA   ens   en_amp  1k
-REP   ens   en_pass 1k
+* enables: bias at 2 us, amplifier 2 us later, pass devices 4 us after that
+VEB   ebs   0 PWL(0 0 2u 0 2.02u {vdd})
+VEA   eas   0 PWL(0 0 4u 0 4.02u {vdd})
+VEP   eps   0 PWL(0 0 8u 0 8.02u {vdd})
+REB   ebs   en_bias 1k
+REA   eas   en_amp  1k
+REP   eps   en_pass 1k
 
 XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 * load, positive is sourced; its levels are set below
-IL    vout 0 PWL(0 -10m)
-* more iterations for the operating point's gmin steps, and 1 TOhm from every
-* node to ground: with the extracted core, gmin and source stepping failed at
-* some corners and samples and the operating point came from the transient
-* fallback; 1 TOhm moves no figure by more than 0.01%
-.options itl1=500 itl2=500 rshunt=1e12
-
+IL    vout 0 PWL(0 0)
 .control
-* 41 levels from -10 mA, 0.5 mA apart, each after a 1 us edge at 100 us * k
-let steps = vector(162)
-let steps[1] = -10m
+* 41 levels from -10 mA, 0.5 mA apart, each after a 1 us edge at 100 us * k;
+* the first, -10 mA, is reached at 21 us
+let steps = vector(166)
+let steps[0] = 0
+let steps[1] = 0
+let steps[2] = 20u
+let steps[3] = 0
+let steps[4] = 21u
+let steps[5] = -10m
 let k = 1
 while k < 41
-  let steps[4*k-2] = 100u*k
-  let steps[4*k-1] = -10m + 0.5m*(k - 1)
-  let steps[4*k] = 100u*k + 1u
-  let steps[4*k+1] = -10m + 0.5m*k
+  let steps[4*k+2] = 100u*k
+  let steps[4*k+3] = -10m + 0.5m*(k - 1)
+  let steps[4*k+4] = 100u*k + 1u
+  let steps[4*k+5] = -10m + 0.5m*k
   let k = k + 1
 end
 alter @il[pwl] = steps
 save v(vout)
-tran 2u 4101u
+tran 2u 4101u uic
 set staircase = $curplot
 
 * VOUT at the end of each level

@@ -5,10 +5,11 @@
 * from a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
 .include ip/ldo_top.spice
 .param vdd=1.8 iload=0
-* 1 TOhm from every node to ground: with the extracted core, gmin and source
-* stepping failed at ff_hot and -1 mA and the operating point came from the
-* transient fallback
-.options itl1=500 itl2=500 rshunt=1e12
+* 1 TOhm from every node to ground and gmin ten times the default: with the
+* extracted core, gmin and source stepping failed at -1 mA at some corners and
+* the operating point came from the transient fallback; the phase margins
+* moved by under 0.01 deg
+.options itl1=500 itl2=500 rshunt=1e12 gmin=1e-11
 
 * supplies and bench references
 VIN   vin   0 {vdd}

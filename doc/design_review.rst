@@ -158,12 +158,13 @@ Review of the first cut
    * - C5. Every point of the DC load sweep needed dynamic gmin stepping; function and
        wakeup_balanced reached their operating point only through the transient fallback.
      - Moderate
-     - The sweep is one operating point and a settled staircase in a transient (signoff's
-       HSPICE mode restarts each dc point cold); the time counter of function and
-       wakeup_balanced got a DC path; dcload and loop add 1 TOhm from every node, since
-       the extracted core sent a few of their operating points to the fallback.
-     - CI run: the spec check's notes report no transient fallback (after the 1 TOhm
-       change); dcload takes about a tenth of its former time.
+     - The sweep is a settled staircase in a transient that starts from rest without an
+       operating point (signoff's HSPICE mode restarts each dc point cold, and with the
+       extracted core even one operating point failed at a few samples); the time counter
+       of function and wakeup_balanced got a DC path; the loop deck adds 1 TOhm from every
+       node and gmin at 1e-11 S.
+     - CI run: the spec check's notes report no operating point from the transient
+       fallback.
    * - C6. With the amplifier on and the gates clamped, the floating pair conducted between
        the clamps: 105 uA at tt, the clamps losing their grip.
      - Serious

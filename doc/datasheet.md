@@ -102,13 +102,12 @@ VIN = 1.98 V and tt the enabled current is 20.1 uA (recorded run); the specifica
 
 ## 5. Typical curves
 
-The curves below are schematic figures, drawn by docs/plots/plots.py from `signoff sim`
-runs without mismatch on the tree of commit 59723f2, whose circuits differ from those of
-61f7c6c only in comments.
+The curves below are extracted-core figures, drawn by doc/plots/plots.py (`make plots`) from
+`signoff sim` runs without mismatch on the tree of commit c6c509b.
 
-![DC load regulation at the three corners](plots/load_regulation.png)
+![DC load regulation at the four corners](plots/load_regulation.png)
 
-![Load steps of 0 to +10 mA and 0 to -10 mA with 1 us edges at tt](plots/load_step.png)
+![Load steps of 0 to +10 mA and 0 to -10 mA with 1 us edges at ff_hot_low](plots/load_step.png)
 
 ![Loop gain and phase at -10, 0 and +10 mA at tt](plots/loop_gain.png)
 
@@ -144,19 +143,32 @@ VREF, because the comparators judge VOUT against 1.5 x VREF: a wrong VREF is not
 
 With IBIAS missing, BIAS_OK holds the gate clamps on and PG low, so the output stays
 high-impedance and fault rises 200 cycles after release. With VREF at 0 V the loop
-regulates towards 0 V: PG stays low and fault rises, and with 90 ohm to 1.8 V the sink
-device draws 15 to 17 mA (recorded runs of the design review, schematic).
+regulates towards 0 V: PG stays low and fault rises, and with 90 ohm to 1.8 V VOUT sits at
+0.13 to 0.17 V, so the sink device draws about 18 mA (recorded runs of `make review-runs`
+at every corner, extracted core).
 
 ## 9. Supplies
 
 VDD and VIN are one rail by definition. With VIN and VDD ramped together over 20 us and
-en already high, VOUT stays below 102% until power-good, and power-good is never high
-while VOUT is above 108% (recorded run, every corner, schematic). A separate logic supply
+en already high, VOUT stays below 0.883 V (98%) until power-good, and power-good is never
+high while VOUT is above 108% (recorded run of `make review-runs`, every corner, extracted
+core). A separate logic supply
 that comes up before VIN is not supported; an undervoltage lock-out on VIN is later work.
 
 ## 10. Area
 
-The core is not drawn yet, so no area is reported. The MIM capacitors alone take about
-8,470 um2, the sum of w x l over every cap_mim_m3_1 in the netlists (10 pF output, 2 and
-3.5 pF compensation, 0.5 pF feed-forward, two 0.46 pF gate filters and the bias and
-power-good blocks' small ones). That is a lower bound on the macro's area.
+The drawn core (amplifier, class-AB control and compensation) measures 158.8 x 157.0 um,
+ldo_core.area_um2 = 24627 from signoff/ldo_core.toml (extracted). The rest of the macro is
+not drawn. An estimate of the macro, not a drawn figure: the MIM capacitors outside the core
+take about 5,600 um2 (the 10 pF output capacitor alone 4,984 um2), the pass devices and the
+ladder a few thousand more, so the macro is estimated at 0.04 to 0.05 mm2.
+
+## 11. Layout
+
+The core is drawn by layout/ldo_core.tcl from the kit's device generators in Magic: devices
+in rows of one type, each in its own guard ring, the input pair in common centroid with
+dummies, the recycling mirrors interdigitated with dummies, each replica amid its floating
+pair's copies, and the capacitors beside the trunk bay. The picture is drawn by
+doc/plots/layout_png.py.
+
+![The drawn core](plots/ldo_core_layout.png)

@@ -190,7 +190,12 @@ operating point only through gmin stepping, so each of the 41 points took as lon
 operating point. Fix: one operating point at -10 mA, then a staircase of 41 load levels in a
 transient, each held 100 us, VOUT read at the end of each level (0.04 mV from the dc value).
 The function and wakeup_balanced decks had a node without a DC path (the time counter), which
-sent their operating point to the transient fallback; a 1 TOhm resistor gives it one.
+sent their operating point to the transient fallback; a 1 TOhm resistor gives it one. With
+the drawn core's extraction the one operating point at -10 mA still failed at a few
+mismatch samples (a different one with each change of options), so the sweep now starts from
+rest without an operating point (uic): the supply and the enables rise as in a wake-up and
+the staircase follows. The loop deck's operating point, which needs one for the AC runs,
+converges with 1 TOhm from every node and gmin at 1e-11 S.
 
 ## 8. The drawn core
 
