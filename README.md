@@ -32,48 +32,97 @@ between traffic bursts behind a SystemVerilog wake-up sequencer.
 
 ## 2. Results
 
-Every row, with its limit and its figure at each corner, on the schematic with wire-load
-estimates: no block is drawn yet, so no figure is extracted, and the model is not built.
-"Pending" rows stand in signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by docs/results_table.py from the values of the sign-off run of commit 61f7c6c on 2026-12-23 (`.ci/run` on a clean clone, which runs `make test`: 834 s on 8 cores, last line SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+Every row, with its limit and its figure at each corner. Every macro bench simulates
+ldo_core from its extraction (layout/ldo_core.tcl drawn in Magic, with wiring capacitance);
+the other blocks are schematic, with wire-load estimates between them. The model is not
+built. "Pending" rows stand in signoff/pending with their reason; stretch rows gate nothing.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 368da67 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1356 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 20.52 (30) | 24.75 (30) | 24.65 (30) | met |
-| load_regulation | ≤ 20 mV | 12.62 | 17.61 | 19 | met |
-| step_source_deviation | ≤ 200 mV | 184.3 | 184.6 | 197.2 | met |
-| step_sink_deviation | ≤ 200 mV | 187.2 | 183.1 | 189.8 | met |
-| step_source_settling | ≤ 10 us | 2.325 | 3.087 | 2.047 | met |
-| step_sink_settling | ≤ 10 us | 2.563 | 3.107 | 2.163 | met |
-| phase_margin | ≥ 45 deg | 78.95 (5) | 80.86 (5) | 79.07 (5) | met |
-| iq_typical | ≤ 20 uA | 19.18 | – | – | met |
-| iq_corners | ≤ 60 uA | 22.28 (30) | 19.77 (30) | 39.76 (30) | met |
-| pd_current | ≤ 200 nA | 44.27 | – | – | met |
-| wakeup_settle | ≤ 20 us | 9.385 (2) | 10.64 (2) | 8.785 (2) | met |
-| wakeup_pg | ≤ 20 us | 9.68 (2) | 10.83 (2) | 9.307 (2) | met |
-| function_typical | ≤ 36 mV | 7.427 | – | – | met |
-| function_corners | ≤ 36 mV | 7.427 | 9.107 | 12.81 | met |
-| model_agreement | ≤ 25 mV | – | – | – | pending: not built |
-| seq_bench | ≤ 0 | – | – | – | pending: not built |
-| seq_reset | ≤ 0 | – | – | – | pending: not built |
-| seq_route | ≤ 0 | – | – | – | pending: not built |
-| seq_setup_slack | ≥ 0 ns | – | – | – | pending: not built |
-| seq_hold_slack | ≥ 0 ns | – | – | – | pending: not built |
-| psr_100k | ≥ 30 dB | 20.16 | 19.5 | 20.54 | stretch, missed |
-| iq_typical_10ua | ≤ 10 uA | 19.18 | – | – | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 77.51 (30) | 78.92 (30) | 78.71 (30) | met |
-| ready_step_deviation | ≤ 200 mV | 96.82 | 143.9 | 109.7 | met |
-| ready_step_settling | ≤ 10 us | 2.634 | 3.924 | 2.424 | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | met |
-| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | met |
-| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.9038 (30) | 0.7925 (30) | 0.9817 (30) | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 0.996 (30) | 0.8832 (30) | 1.099 (30) | met |
-| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
-| sequencer_rtl_cases | ≤ 0 | 0 | – | – | met |
+| row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
+|---|---|---|---|---|---|---|---|
+| vout_accuracy | ≤ 36 mV | 19.5 (30) | 20.62 (30) | 20.98 (30) | 21.76 (30) | extracted core | met |
+| load_regulation | ≤ 20 mV | 8.46 | 11.35 | 11.52 | 11.62 | extracted core | met |
+| step_source_deviation | ≤ 200 mV | 159.2 | 127.6 | 187.5 | 185.1 | extracted core | met |
+| step_sink_deviation | ≤ 200 mV | 152.5 | 131.8 | 184.3 | 185.2 | extracted core | met |
+| step_source_settling | ≤ 10 us | 1.007 | 1.135 | 1.003 | 1.047 | extracted core | met |
+| step_sink_settling | ≤ 10 us | 1.103 | 1.159 | 1.101 | 1.219 | extracted core | met |
+| phase_margin | ≥ 45 deg | 65.89 (5) | 66.52 (5) | 64.85 (5) | 69.35 (5) | extracted core | met |
+| iq_typical | ≤ 20 uA | 19.57 | – | – | – | extracted core | met |
+| iq_corners | ≤ 60 uA | 24.72 (30) | 22.75 (30) | 24.74 (30) | 24.28 (30) | extracted core | met |
+| pd_current | ≤ 200 nA | 2.991 | – | – | – | extracted core | met |
+| wakeup_settle | ≤ 20 us | 8.275 (2) | 8.785 (2) | 7.775 (2) | 9.205 (2) | extracted core | met |
+| wakeup_pg | ≤ 20 us | 8.529 (2) | 8.883 (2) | 8.235 (2) | 9.307 (2) | extracted core | met |
+| function_typical | ≤ 36 mV | 5.032 | – | – | – | extracted core | met |
+| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.284 | extracted core | met |
+| model_agreement | ≤ 25 mV | – | – | – | – | – | pending: not built |
+| seq_bench | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_reset | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_route | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_setup_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
+| seq_hold_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
+| psr_100k | ≥ 30 dB | 27.21 | 25.29 | 29.89 | 26.7 | extracted core | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.57 | – | – | – | extracted core | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 54.13 (30) | 50.01 (30) | 55.73 (30) | 60.47 (30) | extracted core | met |
+| ready_step_deviation | ≤ 200 mV | 103.5 | 98.07 | 111.6 | 136.5 | extracted core | met |
+| ready_step_settling | ≤ 10 us | 1.124 | 1.314 | 1.114 | 1.298 | extracted core | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | 92.36 (30) | extracted core | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | 107.8 (30) | extracted core | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | – | – | – | – | – | pending: not built |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | – | – | – | – | – | pending: not built |
+| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | 94.8 (30) | extracted core | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted core | met |
+| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8932 (30) | 0.7831 (30) | 0.9775 (30) | 0.9911 (30) | extracted core | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.002 (30) | 0.8719 (30) | 1.094 (30) | 1.103 (30) | extracted core | met |
+| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | configured | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 181.6 (10) | 149.5 (10) | 207.1 (10) | 203.7 (10) | extracted core | pending |
+| step_sink_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 142.1 (10) | 197.3 (10) | 197.8 (10) | extracted core | met |
+| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.592 | extracted core | met |
+| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.176 | 13.4 | 8.694 | extracted core | met |
+| vbfp_loop_overshoot | ≤ 23 % | 2.061 | 0.9555 | 3.731 | 1.206 | extracted core | met |
+| vbfn_loop_overshoot | ≤ 23 % | 0.8256 | 0.4745 | 0.7601 | 0.4815 | extracted core | met |
+| iq_vin_spread | ≤ 15 % | 1.554 | 8.198 | 1.439 | 1.435 | extracted core | met |
+| clamped_ivin | ≤ 10 uA | 7.477 | 7.296 | 8.726 | 7.457 | extracted core | met |
+| clamped_gp | ≤ 20 mV | -0.005294 | -0.01096 | 0.945 | 0.5132 | extracted core | met |
+| clamped_gn | ≤ 20 mV | 0.009703 | 0.009068 | 0.5428 | 0.2992 | extracted core | met |
+| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.171 (2) | 1.497 (2) | extracted core | met |
+| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.376e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
+| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.771e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
 
+One row is not met: step_source_deviation_mismatch, the project's own row on the source
+step with 10 mismatch samples, reaches 207.1 mV at ff_hot (2 of 20 samples at ff_hot and
+ff_hot_low above 200 mV). It stands in signoff/pending with its best figure after three
+recorded attempts (design notes, section 8); the nominal steps are at most 187.5 mV.
+
+The drawn core measures 158.8 x 157.0 um, ldo_core.area_um2 = 24627 (signoff/ldo_core.toml,
+same CI run): about 23% over the plan's 0.02 mm2, mostly for the soft start's 2 pF and
+183 kOhm.
+
+The table below sets the schematic core against its extraction, each cell "schematic /
+extracted", worst over loads and samples. The schematic figures are from `signoff run
+signoff/ldo.toml --only spec` on the tree of commit 368da67 with ldo_core's layout key
+removed; that copy had no sequencer image built, so the rows of the sequencer-driven benches
+(wakeup, function, ready step, power-down) gave no figure there and are not compared. The
+DC rows (load regulation, iq_typical, iq_vin_spread, clamped_ivin) agree within
+0.3%, since the extraction adds only capacitance.
+
+| row | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| vout_accuracy (mV) | 16.91 / 19.5 | 17.9 / 20.62 | 18.65 / 20.98 | 19.59 / 21.76 |
+| load_regulation (mV) | 8.467 / 8.46 | 11.36 / 11.35 | 11.52 / 11.52 | 11.64 / 11.62 |
+| step_source_deviation (mV) | 142.1 / 159.2 | 113.2 / 127.6 | 167.6 / 187.5 | 165.2 / 185.1 |
+| step_sink_deviation (mV) | 139.8 / 152.5 | 121 / 131.8 | 169 / 184.3 | 171.3 / 185.2 |
+| step_source_settling (us) | 1.015 / 1.007 | 1.165 / 1.135 | 1.011 / 1.003 | 1.073 / 1.047 |
+| step_sink_settling (us) | 1.097 / 1.103 | 1.157 / 1.159 | 1.101 / 1.101 | 1.221 / 1.219 |
+| phase_margin (deg) | 69.47 / 65.89 | 69.8 / 66.52 | 68.68 / 64.85 | 72.54 / 69.35 |
+| phase_margin_mismatch (deg) | 62.7 / 54.13 | 57.65 / 50.01 | 62.92 / 55.73 | 67.36 / 60.47 |
+| step_source_deviation_mismatch (mV) | 166.3 / 181.6 | 137.8 / 149.5 | 192 / 207.1 | 189.3 / 203.7 |
+| step_sink_deviation_mismatch (mV) | 149.7 / 164.4 | 127.3 / 142.1 | 180.6 / 197.3 | 182.2 / 197.8 |
+| iq_corners (uA) | 23.89 / 24.72 | 21.13 / 22.75 | 24.26 / 24.74 | 23.81 / 24.28 |
+| psr_100k (dB, stretch) | 27.59 / 27.21 | 25.57 / 25.29 | 30.34 / 29.89 | 27.11 / 26.7 |
+| vbfp_loop_overshoot (%) | 0.7462 / 2.061 | 0.7483 / 0.9555 | 1.211 / 3.731 | 0.2011 / 1.206 |
+| vbfn_loop_overshoot (%) | 1.681 / 0.8256 | 1.022 / 0.4745 | 1.967 / 0.7601 | 1.017 / 0.4815 |
 
 ## 3. Commands
 

@@ -55,50 +55,68 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The characteristics below are schematic figures. The table below was written by docs/results_table.py from the values of the sign-off run of commit 61f7c6c on 2026-12-23 (`.ci/run` on a clean clone, which runs `make test`: 834 s on 8 cores, last line SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 368da67 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1356 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 20.52 (30) | 24.75 (30) | 24.65 (30) | met |
-| load_regulation | ≤ 20 mV | 12.62 | 17.61 | 19 | met |
-| step_source_deviation | ≤ 200 mV | 184.3 | 184.6 | 197.2 | met |
-| step_sink_deviation | ≤ 200 mV | 187.2 | 183.1 | 189.8 | met |
-| step_source_settling | ≤ 10 us | 2.325 | 3.087 | 2.047 | met |
-| step_sink_settling | ≤ 10 us | 2.563 | 3.107 | 2.163 | met |
-| phase_margin | ≥ 45 deg | 78.95 (5) | 80.86 (5) | 79.07 (5) | met |
-| iq_typical | ≤ 20 uA | 19.18 | – | – | met |
-| iq_corners | ≤ 60 uA | 22.28 (30) | 19.77 (30) | 39.76 (30) | met |
-| pd_current | ≤ 200 nA | 44.27 | – | – | met |
-| wakeup_settle | ≤ 20 us | 9.385 (2) | 10.64 (2) | 8.785 (2) | met |
-| wakeup_pg | ≤ 20 us | 9.68 (2) | 10.83 (2) | 9.307 (2) | met |
-| function_typical | ≤ 36 mV | 7.427 | – | – | met |
-| function_corners | ≤ 36 mV | 7.427 | 9.107 | 12.81 | met |
-| model_agreement | ≤ 25 mV | – | – | – | pending: not built |
-| seq_bench | ≤ 0 | – | – | – | pending: not built |
-| seq_reset | ≤ 0 | – | – | – | pending: not built |
-| seq_route | ≤ 0 | – | – | – | pending: not built |
-| seq_setup_slack | ≥ 0 ns | – | – | – | pending: not built |
-| seq_hold_slack | ≥ 0 ns | – | – | – | pending: not built |
-| psr_100k | ≥ 30 dB | 20.16 | 19.5 | 20.54 | stretch, missed |
-| iq_typical_10ua | ≤ 10 uA | 19.18 | – | – | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 77.51 (30) | 78.92 (30) | 78.71 (30) | met |
-| ready_step_deviation | ≤ 200 mV | 96.82 | 143.9 | 109.7 | met |
-| ready_step_settling | ≤ 10 us | 2.634 | 3.924 | 2.424 | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | met |
-| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | met |
-| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.9038 (30) | 0.7925 (30) | 0.9817 (30) | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 0.996 (30) | 0.8832 (30) | 1.099 (30) | met |
-| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | met |
-| sequencer_rtl_cases | ≤ 0 | 0 | – | – | met |
+| row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
+|---|---|---|---|---|---|---|---|
+| vout_accuracy | ≤ 36 mV | 19.5 (30) | 20.62 (30) | 20.98 (30) | 21.76 (30) | extracted core | met |
+| load_regulation | ≤ 20 mV | 8.46 | 11.35 | 11.52 | 11.62 | extracted core | met |
+| step_source_deviation | ≤ 200 mV | 159.2 | 127.6 | 187.5 | 185.1 | extracted core | met |
+| step_sink_deviation | ≤ 200 mV | 152.5 | 131.8 | 184.3 | 185.2 | extracted core | met |
+| step_source_settling | ≤ 10 us | 1.007 | 1.135 | 1.003 | 1.047 | extracted core | met |
+| step_sink_settling | ≤ 10 us | 1.103 | 1.159 | 1.101 | 1.219 | extracted core | met |
+| phase_margin | ≥ 45 deg | 65.89 (5) | 66.52 (5) | 64.85 (5) | 69.35 (5) | extracted core | met |
+| iq_typical | ≤ 20 uA | 19.57 | – | – | – | extracted core | met |
+| iq_corners | ≤ 60 uA | 24.72 (30) | 22.75 (30) | 24.74 (30) | 24.28 (30) | extracted core | met |
+| pd_current | ≤ 200 nA | 2.991 | – | – | – | extracted core | met |
+| wakeup_settle | ≤ 20 us | 8.275 (2) | 8.785 (2) | 7.775 (2) | 9.205 (2) | extracted core | met |
+| wakeup_pg | ≤ 20 us | 8.529 (2) | 8.883 (2) | 8.235 (2) | 9.307 (2) | extracted core | met |
+| function_typical | ≤ 36 mV | 5.032 | – | – | – | extracted core | met |
+| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.284 | extracted core | met |
+| model_agreement | ≤ 25 mV | – | – | – | – | – | pending: not built |
+| seq_bench | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_reset | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_route | ≤ 0 | – | – | – | – | – | pending: not built |
+| seq_setup_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
+| seq_hold_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
+| psr_100k | ≥ 30 dB | 27.21 | 25.29 | 29.89 | 26.7 | extracted core | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.57 | – | – | – | extracted core | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 54.13 (30) | 50.01 (30) | 55.73 (30) | 60.47 (30) | extracted core | met |
+| ready_step_deviation | ≤ 200 mV | 103.5 | 98.07 | 111.6 | 136.5 | extracted core | met |
+| ready_step_settling | ≤ 10 us | 1.124 | 1.314 | 1.114 | 1.298 | extracted core | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | 92.36 (30) | extracted core | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | 107.8 (30) | extracted core | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | – | – | – | – | – | pending: not built |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | – | – | – | – | – | pending: not built |
+| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | 94.8 (30) | extracted core | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted core | met |
+| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8932 (30) | 0.7831 (30) | 0.9775 (30) | 0.9911 (30) | extracted core | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.002 (30) | 0.8719 (30) | 1.094 (30) | 1.103 (30) | extracted core | met |
+| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | configured | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 181.6 (10) | 149.5 (10) | 207.1 (10) | 203.7 (10) | extracted core | pending |
+| step_sink_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 142.1 (10) | 197.3 (10) | 197.8 (10) | extracted core | met |
+| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.592 | extracted core | met |
+| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.176 | 13.4 | 8.694 | extracted core | met |
+| vbfp_loop_overshoot | ≤ 23 % | 2.061 | 0.9555 | 3.731 | 1.206 | extracted core | met |
+| vbfn_loop_overshoot | ≤ 23 % | 0.8256 | 0.4745 | 0.7601 | 0.4815 | extracted core | met |
+| iq_vin_spread | ≤ 15 % | 1.554 | 8.198 | 1.439 | 1.435 | extracted core | met |
+| clamped_ivin | ≤ 10 uA | 7.477 | 7.296 | 8.726 | 7.457 | extracted core | met |
+| clamped_gp | ≤ 20 mV | -0.005294 | -0.01096 | 0.945 | 0.5132 | extracted core | met |
+| clamped_gn | ≤ 20 mV | 0.009703 | 0.009068 | 0.5428 | 0.2992 | extracted core | met |
+| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.171 (2) | 1.497 (2) | extracted core | met |
+| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.376e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
+| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.771e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
 
-The rows not met are the stretch rows: rejection from VIN at 100 kHz is at best 20.5 dB
-(ff_hot) against 30 dB, and the enabled current at tt is 19.2 uA against 10 uA. The rows
-that stand open are not built yet (model, sequencer bench, reset bench and flow). At
-VIN = 1.98 V and tt the enabled current is 20.1 uA (recorded run); the specification's
-20 uA bound is at the typical supply of 1.8 V.
+Every row of the specification that is built is met. The stretch rows are not: rejection
+from VIN at 100 kHz is 25.3 to 29.9 dB against 30 dB, and the enabled current at tt is
+19.6 uA against 10 uA. The project's own row step_source_deviation_mismatch is not met
+(207.1 mV at ff_hot in the worst of 10 samples, 2 of 20 at ff_hot and ff_hot_low above
+200 mV) and stands in the pending list; the nominal load steps are at most 187.5 mV. The
+rows of the model, the sequencer's bench, its reset bench and its flow are not built yet. At
+VIN = 1.98 V and tt the enabled current is 19.7 uA, and 19.4 uA at 1.62 V (recorded run of
+`make review-runs`, extracted core); the specification's 20 uA bound is at 1.8 V.
 
 ## 5. Typical curves
 
@@ -130,7 +148,9 @@ Power-down needs two clock edges after en falls, or three if en falls within a f
 setup or hold window. Without the clock the output is already high-impedance, with both
 gates clamped off and the floating pair open, but the bias and amplifier stay on and draw
 7.2 to 8.3 uA from VIN (row clamped_ivin). Any low pulse on en, however short,
-runs the whole power-down before a new wake-up. A drop of power-good in READY does not
+runs the whole power-down before a new wake-up. A high pulse on en shorter than a clock
+period is ignored, since the synchroniser is cleared while en is low before its second flop
+passes the pulse on (sequencer bench, 50 ns and 60 ns pulses). A drop of power-good in READY does not
 change the state.
 
 ## 7. Power-good
