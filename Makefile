@@ -6,10 +6,12 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch plots layout clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch pg-mismatch plots layout clean-build
 all: seq-build ladder-check layout
 
 include rtl/seq.mk
+include flow/flow.mk
+include benches/seq/seq_benches.mk
 
 # the output divider is generated; the committed netlist must match its script
 ladder-check:
@@ -31,7 +33,7 @@ layout:
 sim: all
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 
-unit: seq-test seq-figure-test measure-test
+unit: seq-test seq-figure-test measure-test flow-test seq-bench-test
 
 # the sequencer test's figure: a known count, and a log with no closing line
 seq-figure-test:
@@ -81,6 +83,12 @@ step-mismatch: all
 	@mkdir -p build/review
 	-$(SIGNOFF) sim signoff/ldo.toml loadstep --corner ff_hot_low --samples 30 > build/review/step_mismatch.log 2>&1
 	@grep "^row" build/review/step_mismatch.log
+
+# the power-good trips with 200 mismatch samples at tt, outside CI
+pg-mismatch: all
+	@mkdir -p build/review
+	-$(SIGNOFF) sim signoff/ldo.toml pgwin --corner tt --samples 200 > build/review/pg_mismatch.log 2>&1
+	@grep "^row" build/review/pg_mismatch.log
 
 # the datasheet's curves, from fresh bench runs; matplotlib in a venv under build/
 PLOT_PYTHON := build/venv/bin/python

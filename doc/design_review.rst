@@ -11,7 +11,7 @@ fix as built and the run or row that covers it.
 "CI run" is the sign-off run of `make test` on a clean clone whose figures stand in the
 README's results section; its rows are judged on the whole macro with the drawn core's
 extraction. "Recorded run" is a make target outside CI (`make review-runs`, `make
-crossings`, `make step-mismatch`), whose logs are written to build/review.
+crossings`, `make step-mismatch`, `make pg-mismatch`), whose logs are written to build/review.
 
 Plan review
 ===========
@@ -184,14 +184,20 @@ Review of the first cut
      - Bench pd_hiz, 90 ohm to the 1.8 V rail, clock running and stopped: rows
        pd_termination_current (1.0 to 1.5 uA, the divider's), pd_gp and pd_gn (under 1 mV)
        at every corner (CI run).
-   * - C9. pg_clean_edges sees only the first rise and fall on each ramp.
+   * - C9. pg_clean_edges sees only the first rise and fall on each ramp: a bounce at the
+       second trip (106.5, 106.6, 106.7%) passes every power-good row.
      - Moderate
-     - Open: comes with the next step (power-good measure and its chatter case).
-     - None yet.
+     - The pgwin measure counts every crossing of mid-supply on each ramp (pg_edges_up,
+       pg_edges_down); pg_clean_edges needs exactly two on each, in order.
+     - Known-answer cases pgwin_chatter and pgwin_chatter_down (four edges on one ramp, edges
+       not clean) beside pgwin_window (two and two); row pg_clean_edges in the CI run.
    * - C10. The power-good trips' worst of 30 samples puts the window's margin near 2.4 sigma.
+       A 200-sample run at tt confirmed the overvoltage side: 2.9 sigma, one sample at 108.06%.
      - Moderate
-     - Open: comes with the next step (larger comparator pair, 200-sample run).
-     - None yet.
+     - Comparator input pair W=24 L=6 (144 um2, was 64), mirror ten units a side, hysteresis
+       one unit: sigma 0.284% and 0.312%, 4.4 and 4.5 sigma to the window's edges.
+     - Recorded run `make pg-mismatch` (200 samples at tt); rows pg_undervoltage_trip_3sigma
+       and pg_overvoltage_trip_3sigma (30 samples, every corner) in the CI run.
 
 Crossings
 =========

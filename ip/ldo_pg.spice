@@ -19,22 +19,22 @@ XMtail tail PB tail_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0
 * unit source of the bias: 250 nA
 
 * input pair
-* lvt: CM 0.6 V at 1.62 V, -40 C; W*L = 64 um2: sigma(dVt) 1.9 mV
-XMplus diode PLUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMminus stage1 MINUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt: CM 0.6 V at 1.62 V, -40 C; W*L = 144 um2: sigma(dVt) 1.3 mV
+* (W*L = 64 um2 left the trips 2.9 sigma inside the window in 200 samples)
+XMplus diode PLUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMminus stage1 MINUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * W/L 4: gm/I ~ 19 /V at 125 nA (moderate inversion)
 
 * mirror load
-* five units a side; W*L = 20 um2: sigma(dVt) 1.1 mV
-* mult=5 with m=5: kit mismatch of five averaged units
-XMdiode diode diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMmirror stage1 diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ten units a side; W*L = 40 um2: sigma(dVt) 0.8 mV
+* mult=10 with m=10: kit mismatch of ten averaged units
+XMdiode diode diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMmirror stage1 diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hysteresis
-* half unit (two in series) on while bad: ratio 1.1, ln(1.1)/(gm/I) ~ 6 mV
+* one unit on while bad: ratio 1.1, ln(1.1)/(gm/I) ~ 6 mV
 XMhysteresis_switch stage1 bad hysteresis VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMhysteresis_top hysteresis diode hysteresis_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMhysteresis_bottom hysteresis_stack diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhysteresis_unit hysteresis diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * hazard: a switch at the source end kicks the diode node and the
 * comparator relaxes at the trip; keep it at the drain end
 

@@ -7,6 +7,8 @@
 * expect uv_hysteresis_pct 1.111 0.01
 * expect ov_hysteresis_pct 1.111 0.01
 * expect pg_low_outside 1 0
+* expect pg_edges_up 2 0
+* expect pg_edges_down 2 0
 * expect pg_edges_in_order 1 0
 VDD  vdd  0 1.8
 VO   vout 0 PWL(0 0.78 1m 1.02 2m 0.78)

@@ -84,6 +84,24 @@ switch at the drain end, a Schmitt trigger on the output and a 4.5 fF regenerati
 **Output leakage at ff, 85 C.** PG's output PMOS at L=0.15 leaked 52 nA when disabled. Fix:
 L=0.25.
 
+**A bounce at a trip passed.** The window measure took only the first rise and fall of PG on
+each ramp, so a bounce at the second trip (PG falling at 106.5%, rising again and falling at
+106.7%) passed every power-good row. Fix: the measure counts every crossing of mid-supply on
+each ramp, and pg_clean_edges needs exactly two on each; two chatter cases, one at each trip,
+are among the measure's known answers.
+
+**Trips 2.9 sigma inside the window.** In 200 mismatch samples of the pgwin bench at tt
+(`signoff sim signoff/ldo.toml pgwin --corner tt --samples 200` on the tree of commit 368da67
+with the counting measure), the trips spread with sigma 0.394% (undervoltage, falling) and
+0.454% (overvoltage, rising), means 93.2% and 106.7%: 3.07 and 2.9 sigma from 92% and 108%,
+and one sample at 108.06%. Cause: comparator offset, about 2.5 mV at the input, most of it
+the 64 um2 input pair's. Fix: input pair W=24 L=6 (144 um2, same W/L), mirror of ten units a
+side, hysteresis one unit (ratio still 1.1). The same 200-sample run (`make pg-mismatch`)
+then gives sigma 0.284% and 0.312%, mean less 3 sigma 92.41% and mean plus 3 sigma 107.54%:
+4.4 and 4.5 sigma to the window's edges, worst samples 92.38% and 107.44%. The taps carry
+about twice the gate capacitance; the loop's worst phase margin at ss_cold
+(`signoff sim signoff/ldo.toml loop --corner ss_cold --samples 0`) is 69.8 deg after it.
+
 ## 4. Bias
 
 **Diode references too slow.** 500 nA into 0.45 to 0.8 pF of consumer gates took 0.6 to
