@@ -12,6 +12,7 @@ all: seq-build ladder-check layout
 include rtl/seq.mk
 include flow/flow.mk
 include benches/seq/seq_benches.mk
+include model/model.mk
 
 # the output divider is generated; the committed netlist must match its script
 ladder-check:
@@ -33,7 +34,7 @@ layout:
 sim: all
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 
-unit: seq-test seq-figure-test measure-test flow-test seq-bench-test
+unit: seq-test seq-figure-test measure-test flow-test seq-bench-test model-test
 
 # the sequencer test's figure: a known count, and a log with no closing line
 seq-figure-test:

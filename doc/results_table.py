@@ -8,7 +8,10 @@
 # and the netlist it was judged on. signoff's values.csv labels the rows of
 # this configuration "schematic" even where ldo_core has its layout key; every
 # bench then includes the core's extraction, so such rows are tagged
-# "extracted core" (the other blocks are schematic).
+# "extracted core" (the other blocks are schematic). Rows whose text ends in
+# [model] are tagged "model, extracted core" (the model's fit and the
+# transistors it is set against both run on the extraction), those ending in
+# [logic] "logic".
 import csv
 import sys
 import tomllib
@@ -93,6 +96,11 @@ def main(path):
         netlist = ", ".join(sorted(found.get((row["name"], "netlist"), {"–"})))
         if netlist == "schematic" and drawn_core():
             netlist = "extracted core"
+        kind = row.get("about", "").rstrip()
+        if measured and kind.endswith("[model]"):
+            netlist = "model, extracted core"
+        elif measured and kind.endswith("[logic]"):
+            netlist = "logic"
         print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
 
 

@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------------------
 # plots.py  draws the datasheet's curves from fresh bench runs
 # ------------------------------------------------------------------------------
-# Runs each bench once through `signoff sim` (schematic, no mismatch), then
-# reruns the deck that signoff wrote with a wrdata line added, and plots the
-# waveforms into doc/plots/*.png. Needs matplotlib and numpy. The figures are
+# Runs each bench once through `signoff sim` (no mismatch), then reruns the
+# deck that signoff wrote with a wrdata line added, and plots the waveforms
+# into doc/plots/*.png; the load steps come from the model bench, which leaves
+# its transistor decks and the real-number model's traces in its run folder. Needs matplotlib and numpy. The figures are
 # those of the netlists that signoff/ldo.toml simulates (extracted where a block
 # has its layout key).
 import os
@@ -32,9 +33,9 @@ def bench(name, corners, at=None):
     return ROOT / "build" / "signoff" / f"ldo.sim.{name}" / "spec" / name
 
 
-def waveforms(run_folder, vectors):
+def waveforms(run_folder, vectors, deck_name="run.sp"):
     """Rerun signoff's deck in its folder with the vectors written out; columns of x, y pairs."""
-    deck = (run_folder / "run.sp").read_text()
+    deck = (run_folder / deck_name).read_text()
     data = run_folder / "plot.dat"
     extra = f".control\nset wr_singlescale\nwrdata {data} {' '.join(vectors)}\n.endc\n"
     deck = deck[:deck.rstrip().rfind(".end")] + extra + ".end\n"
@@ -60,13 +61,18 @@ def load_regulation():
 
 
 def load_step():
-    folder = bench("loadstep", ["ff_hot_low"], at="istep=10m,-10m")
+    """Both steps at ff_hot_low from the model bench: its transistor decks and the model's traces."""
+    folder = bench("model", ["ff_hot_low"]) / "ff_hot_low"
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for step, label in (("10m", "0 to +10 mA"), ("-10m", "0 to -10 mA")):
-        data = waveforms(folder / f"ff_hot_low_istep_{step}", ["v(vout)"])
-        axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e3, label=label)
-    axis.set(xlabel="time (us)", ylabel="VOUT (mV)", title="Load steps, 1 us edges, ff_hot_low", xlim=(3, 15))
-    axis.legend(fontsize=8)
+    for sign, label in (("source", "0 to +10 mA"), ("sink", "0 to -10 mA")):
+        data = waveforms(folder, ["v(vout)"], deck_name=f"tran_{sign}.sp")
+        line, = axis.plot((data[:, 0] - 5e-6) * 1e6, data[:, 1] * 1e3, label=f"{label}, transistors")
+        model = np.loadtxt(folder / f"model_{sign}.txt")
+        axis.plot((model[:, 0] - 40e-6) * 1e6, model[:, 1] * 1e3, ls="--", color=line.get_color(),
+                  label=f"{label}, model")
+    axis.set(xlabel="time from the start of the 1 us edge (us)", ylabel="VOUT (mV)",
+             title="Load steps, ff_hot_low", xlim=(-1, 8))
+    axis.legend(fontsize=7)
     save(figure, "load_step.png")
 
 

@@ -1,0 +1,6 @@
+* a small ldo_top with every inner net
+.subckt ldo_top VIN VSS VOUT VREF IBIAS EN_BIAS EN_AMP EN_PASS PG
+XBIAS VIN VSS IBIAS EN_BIAS BIAS_OK NB PB ldo_bias
+XCORE VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB ldo_core
+XPASS VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE ldo_pass
+.ends ldo_top

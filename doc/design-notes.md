@@ -251,3 +251,36 @@ error in Magic's rules, so the kept resistor is 0.6 um long.
 **A helper proc named like a Magic command.** The layout script's rounding proc was first
 called `snap`, which is also a Magic command; the device generators call it, and broke. Fix:
 the proc is `on_grid`.
+
+## 9. Model
+
+Figures from `signoff sim signoff/ldo.toml model --corner X -j 1` on the extracted core.
+
+**Source step 15 to 25 mV too shallow at ff_hot and ff_hot_low.** The first fit missed the
+25 mV agreement at ff_hot_low (25.03 mV; ff_hot 23.97 mV). Driving the model's VOUT equation
+with the transistors' own gate waveforms gave the dip within 2 mV, so the error was in the
+gates: GP's capacitance had been taken from low-frequency admittance (0.49 pF, against about
+0.59 pF from 10 to 300 MHz) and held fixed. Fix: each gate's capacitance fitted over 10 to
+300 MHz, plus a part that grows as the pass device turns on, from a second AC run with the
+device on. Agreement then 8.3, 5.3, 11.7 and 11.1 mV (tt, ss_cold, ff_hot, ff_hot_low).
+
+**Fits that stopped or ran away.** At ss_cold GN's capacitance fell slightly with MN on, and
+the fit refused a negative part: the part may now be negative while the total stays positive.
+Under the planted narrow MN the direct VOUT-to-GN capacitance fitted at -1 fF: it is bounded
+at zero, with a known-answer case from that run. A peak current fitted at 1e116 A, because a
++-0.2 V sweep of FB never saturated the GN output: the sweep is +-0.45 V. The amplifier's lag
+fitted 1.5% low when normalised to the lowest frequency; a known-answer case caught it, and
+the gain is now fitted with the lag.
+
+**Gates past the rails.** With VOUT shorted to ground through 10 ohm (the sequencer bench's
+case of a load the macro can't hold), GP fell to -0.39 V, MP delivered 90 mA and held
+0.90 V, so power-good never fell and no fault came; after the short VOUT overshot to 1.98 V.
+Fix: both gates held between VSS and VIN, as the amplifier's output devices and the clamps
+hold them. VOUT then sits at 0.65 V under the short, and the sequencer bench's 70 checks pass.
+
+## 10. Sequencer flow
+
+**Floorplan nearly full.** A 40 x 40 um core was 89% full: it routed clean, but in four
+detailed-route iterations (19 violations, then 0). Fix: a 50 x 50 um core, 57% full, clean
+in three. Hold slack at the fast corner stays near the flow's 0.1 ns repair margin, on the
+reset synchroniser's flop-to-flop path.
