@@ -194,8 +194,9 @@ Review of the first cut
    * - C10. The power-good trips' worst of 30 samples puts the window's margin near 2.4 sigma.
        A 200-sample run at tt confirmed the overvoltage side: 2.9 sigma, one sample at 108.06%.
      - Moderate
-     - Comparator input pair W=24 L=6 (144 um2, was 64), mirror ten units a side, hysteresis
-       one unit: sigma 0.284% and 0.312%, 4.4 and 4.5 sigma to the window's edges.
+     - Comparator input pair W=24 L=6 (144 um2, was 64) in its own n-well on the tail,
+       mirror ten units a side, hysteresis one unit: sigma 0.289% and 0.317%, 4.4 sigma to either edge
+       (design notes, section 3, with the well's effect on supply rejection).
      - Recorded run `make pg-mismatch` (200 samples at tt); rows pg_undervoltage_trip_3sigma
        and pg_overvoltage_trip_3sigma (30 samples, every corner) in the CI run.
 

@@ -21,9 +21,12 @@ XMtail tail PB tail_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0
 * input pair
 * lvt: CM 0.6 V at 1.62 V, -40 C; W*L = 144 um2: sigma(dVt) 1.3 mV
 * (W*L = 64 um2 left the trips 2.9 sigma inside the window in 200 samples)
-XMplus diode PLUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMminus stage1 MINUS tail VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMplus diode PLUS tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMminus stage1 MINUS tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * W/L 4: gm/I ~ 19 /V at 125 nA (moderate inversion)
+* own n-well on the tail: with the well on VIN, the gates' capacitance to the
+* channel coupled VIN into the UV and OV taps and the ladder, and took 8 dB of
+* supply rejection at 100 kHz
 
 * mirror load
 * ten units a side; W*L = 40 um2: sigma(dVt) 0.8 mV

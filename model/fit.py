@@ -8,7 +8,8 @@
 #   params DIR OUT TEMP CORNER LOADSTEP
 #                              fits the files of benches/model/blocks.sp in DIR
 #                              and writes model/ldo_model_params.svh's text
-#   compare FITTED COMMITTED   exits 1 and prints the first differing line
+#   compare FITTED COMMITTED   exits 3 (DIFFERS) and prints the first differing
+#                              line; 1 or 2 when it can't compare
 # Plain Python: CI's interpreter has no numpy, and the fits are small.
 # Each fit is named after the model term it feeds; units are SI throughout.
 import math
@@ -616,6 +617,10 @@ def params_text(par, corner):
     return "\n".join(lines) + "\n"
 
 
+# exit status of `compare` when the texts differ; 1 and 2 stay for errors
+DIFFERS = 3
+
+
 def first_difference(fitted, committed):
     """None when the two texts are equal, else the first differing line of
     each, numbered; a missing line shows as <end of file>."""
@@ -662,7 +667,7 @@ def main(argv):
                 number, left, right = found
                 print(f"line {number} differs:\n  fit:       {left}\n  committed: {right}",
                       file=sys.stderr)
-                return 1
+                return DIFFERS
         else:
             print("usage: fit.py ports IN OUT | step IN OUT VDD ISTEP | "
                   "params DIR OUT TEMP CORNER LOADSTEP_DECK | compare FITTED COMMITTED",

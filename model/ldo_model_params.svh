@@ -17,22 +17,22 @@ localparam real FB0_V              = 0.6002;  // FB at rest
 localparam real EA_OFFSET_V        = 0.0001971;  // FB at rest less VREF
 
 // output node and ladder (AC admittances at rest)
-localparam real R_LADDER_UP_OHM    = 6.42e+05;  // ladder from VOUT to FB
-localparam real R_LADDER_DOWN_OHM  = 1.276e+06;  // ladder from FB to VSS
-localparam real C_OUT_F            = 1.042e-11;  // VOUT to ground, the macro's own
+localparam real R_LADDER_UP_OHM    = 6.412e+05;  // ladder from VOUT to FB
+localparam real R_LADDER_DOWN_OHM  = 1.277e+06;  // ladder from FB to VSS
+localparam real C_OUT_F            = 1.039e-11;  // VOUT to ground, the macro's own
 localparam real C_BENCH_F          = 5e-12;  // the bench's capacitor on VOUT, read from benches/loadstep.sp
-localparam real C_FF_F             = 9.779e-13;  // VOUT to FB
-localparam real C_FB_F             = 6.006e-13;  // FB to ground
+localparam real C_FF_F             = 1.003e-12;  // VOUT to FB
+localparam real C_FB_F             = 4.93e-13;  // FB to ground
 
 // gates and their coupling to VOUT (AC admittances at rest and on, 10-300 MHz)
-localparam real C_GP_F             = 5.688e-13;  // GP to ground, fixed part
+localparam real C_GP_F             = 5.687e-13;  // GP to ground, fixed part
 localparam real C_GP_ON_F          = 3.854e-13;  // GP, change as MP's channel inverts
 localparam real C_GN_F             = 3.299e-13;  // GN to ground, fixed part
 localparam real C_GN_ON_F          = 3.988e-14;  // GN, change as MN's channel inverts
-localparam real C_GD_P_F           = 3.59e-14;  // VOUT to GP, direct
+localparam real C_GD_P_F           = 3.589e-14;  // VOUT to GP, direct
 localparam real C_MILLER_P_F       = 2.096e-12;  // VOUT to GP, Miller capacitor
 localparam real R_MILLER_P_OHM     = 7067;  // in series with it
-localparam real C_GD_N_F           = 3.454e-14;  // VOUT to GN, direct
+localparam real C_GD_N_F           = 3.453e-14;  // VOUT to GN, direct
 localparam real C_MILLER_N_F       = 4.183e-12;  // VOUT to GN, Miller capacitor
 localparam real R_MILLER_N_OHM     = 1577;  // in series with it
 
@@ -58,20 +58,20 @@ localparam real MFN_N              = 1.057;  // MFN
 localparam real G_PAIR_S           = 1.001e-06;  // conductance from GP to GN
 
 // error amplifier: output currents against FB (slow sweeps, AC)
-localparam real EA_GP_GM_S         = 5.477e-05;  // into GP
-localparam real EA_GP_RISE_A       = 7.202e-06;  // most added into GP
-localparam real EA_GP_FALL_A       = 2.449e-06;  // most taken from GP
-localparam real EA_GN_GM_S         = 2.799e-05;  // into GN
-localparam real EA_GN_RISE_A       = 2.273e-06;  // most added into GN
-localparam real EA_GN_FALL_A       = 8.937e-06;  // most taken from GN
-localparam real EA_GP_TAU_S        = 1.054e-08;  // each of two equal lags into GP
-localparam real EA_GN_TAU_S        = 4.137e-09;  // each of two into GN
+localparam real EA_GP_GM_S         = 5.427e-05;  // into GP
+localparam real EA_GP_RISE_A       = 7.214e-06;  // most added into GP
+localparam real EA_GP_FALL_A       = 2.44e-06;  // most taken from GP
+localparam real EA_GN_GM_S         = 2.833e-05;  // into GN
+localparam real EA_GN_RISE_A       = 2.272e-06;  // most added into GN
+localparam real EA_GN_FALL_A       = 8.83e-06;  // most taken from GN
+localparam real EA_GP_TAU_S        = 1.053e-08;  // each of two equal lags into GP
+localparam real EA_GN_TAU_S        = 4.136e-09;  // each of two into GN
 
 // power-good and wake-up (ramp and wake-up transients)
-localparam real PG_UV_FALL_V       = 0.835;  // PG falls below
-localparam real PG_UV_RISE_V       = 0.8524;  // PG rises again above
-localparam real PG_OV_RISE_V       = 0.9638;  // PG falls above
-localparam real PG_OV_FALL_V       = 0.9452;  // PG rises again below
-localparam real PG_DELAY_S         = 9.15e-07;  // PG edge after VOUT's crossing
+localparam real PG_UV_FALL_V       = 0.8355;  // PG falls below
+localparam real PG_UV_RISE_V       = 0.8528;  // PG rises again above
+localparam real PG_OV_RISE_V       = 0.9633;  // PG falls above
+localparam real PG_OV_FALL_V       = 0.9446;  // PG rises again below
+localparam real PG_DELAY_S         = 8.55e-07;  // PG edge after VOUT's crossing
 localparam real BIAS_OK_DELAY_S    = 6.45e-07;  // BIAS_OK after EN_BIAS
-localparam real SOFTSTART_TAU_S    = 4.625e-07;  // VOUT's 10-90% rise after release over ln 9
+localparam real SOFTSTART_TAU_S    = 5.489e-07;  // VOUT's 10-90% rise after release over ln 9

@@ -54,10 +54,18 @@ spice blocks.sp
 "$python" model/fit.py params "$work" "$work/ldo_model_params.svh" "$SIGNOFF_TEMP" \
   "$SIGNOFF_CORNER" benches/loadstep.sp || fail "the fit failed"
 
-# 2. at tt the committed parameters must be this fit's
+# 2. at tt the committed parameters must be this fit's: a figure of its own
+#    (row model_parameters_committed), so that the step figures still come
+#    when they differ, as they do under a planted circuit fault
 if [ "$SIGNOFF_CORNER" = tt ]; then
-  "$python" model/fit.py compare "$work/ldo_model_params.svh" model/ldo_model_params.svh \
-    || fail "model/ldo_model_params.svh differs from this fit at tt (make model-params)"
+  status=0
+  "$python" model/fit.py compare "$work/ldo_model_params.svh" model/ldo_model_params.svh || status=$?
+  case $status in
+    0) params_differ=0 ;;
+    3) params_differ=1
+       echo "model bench: model/ldo_model_params.svh differs from this fit at tt (make model-params)" >&2 ;;
+    *) fail "the committed parameters could not be compared with this fit" ;;
+  esac
 fi
 
 # 3. the model through both steps, with this corner's parameters
@@ -83,3 +91,6 @@ done
 # 5. the figures
 "$python" model/measure.py figures "$work/model_source.txt" "$work/model_sink.txt" \
   "$work/tran_source.log" "$work/tran_sink.log" $step_at $run_end || fail "a figure is missing"
+if [ "$SIGNOFF_CORNER" = tt ]; then
+  echo "committed_params_differ = $params_differ"
+fi

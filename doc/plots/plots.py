@@ -25,12 +25,18 @@ OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 
 
-def bench(name, corners, at=None):
+def bench(name, corners, at=None, needs=()):
+    """Run one bench; with `needs`, the run's status is not looked at (signoff sim also
+    judges rows held at other corners), but every file named there must be written."""
     command = ["signoff", "sim", "signoff/ldo.toml", name, "--corner", ",".join(corners), "--samples", "0"]
     if at:
         command += ["--at", at]
-    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
-    return ROOT / "build" / "signoff" / f"ldo.sim.{name}" / "spec" / name
+    subprocess.run(command, cwd=ROOT, check=not needs, capture_output=True, text=True)
+    folder = ROOT / "build" / "signoff" / f"ldo.sim.{name}" / "spec" / name
+    missing = [str(folder / file) for file in needs if not (folder / file).is_file()]
+    if missing:
+        raise SystemExit("plots: the bench wrote no " + ", ".join(missing))
+    return folder
 
 
 def waveforms(run_folder, vectors, deck_name="run.sp"):
@@ -62,7 +68,10 @@ def load_regulation():
 
 def load_step():
     """Both steps at ff_hot_low from the model bench: its transistor decks and the model's traces."""
-    folder = bench("model", ["ff_hot_low"]) / "ff_hot_low"
+    # the model bench at ff_hot_low prints no committed_params_differ (a tt figure)
+    files = [f"ff_hot_low/{name}" for name in ("tran_source.sp", "tran_sink.sp", "model_source.txt",
+                                               "model_sink.txt")]
+    folder = bench("model", ["ff_hot_low"], needs=files) / "ff_hot_low"
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for sign, label in (("source", "0 to +10 mA"), ("sink", "0 to -10 mA")):
         data = waveforms(folder, ["v(vout)"], deck_name=f"tran_{sign}.sp")

@@ -367,6 +367,20 @@ def compare_finds_the_first_differing_line():
 
 
 @case
+def compare_exits_with_differs_only_when_texts_differ():
+    with tempfile.TemporaryDirectory() as folder:
+        same, other = os.path.join(folder, "a.svh"), os.path.join(folder, "b.svh")
+        with open(same, "w") as handle:
+            handle.write("localparam real X = 1;\n")
+        with open(other, "w") as handle:
+            handle.write("localparam real X = 2;\n")
+        assert fit.main(["fit.py", "compare", same, same]) == 0, "equal files"
+        assert fit.main(["fit.py", "compare", same, other]) == fit.DIFFERS, "differing files"
+        missing = fit.main(["fit.py", "compare", same, os.path.join(folder, "none.svh")])
+        assert missing not in (0, fit.DIFFERS), "a missing file is an error, not a difference"
+
+
+@case
 def committed_parameters_compile_in_icarus():
     with tempfile.TemporaryDirectory() as folder:
         done = subprocess.run(

@@ -123,7 +123,9 @@ VIN = 1.98 V and tt the enabled current is 19.7 uA, and 19.4 uA at 1.62 V (recor
 ## 5. Typical curves
 
 The curves below are extracted-core figures, drawn by doc/plots/plots.py (`make plots`) from
-`signoff sim` runs without mismatch on the tree of commit c6c509b.
+`signoff sim` runs without mismatch on the tree they were committed with; the load steps come
+from the model bench at ff_hot_low, with the real-number model's steps (dashed) beside the
+transistors'.
 
 ![DC load regulation at the four corners](plots/load_regulation.png)
 
@@ -160,6 +162,9 @@ change the state.
 PG is high while VOUT lies between two trips of the divider: it falls below 93.3% and
 above 106.5% of 0.9 V, nominally, and rises again about 1% inside. The trips move with
 VREF, because the comparators judge VOUT against 1.5 x VREF: a wrong VREF is not seen.
+Comparator and divider mismatch spread each trip with a sigma of about 0.3% of 0.9 V, so the
+nominal trips lie 4.4 sigma inside 92% and 108% (recorded run `make pg-mismatch`, 200
+samples at tt, schematic: worst samples 92.36% and 107.45%).
 
 ## 8. Faults of the references
 

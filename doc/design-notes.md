@@ -98,9 +98,21 @@ and one sample at 108.06%. Cause: comparator offset, about 2.5 mV at the input, 
 the 64 um2 input pair's. Fix: input pair W=24 L=6 (144 um2, same W/L), mirror of ten units a
 side, hysteresis one unit (ratio still 1.1). The same 200-sample run (`make pg-mismatch`)
 then gives sigma 0.284% and 0.312%, mean less 3 sigma 92.41% and mean plus 3 sigma 107.54%:
-4.4 and 4.5 sigma to the window's edges, worst samples 92.38% and 107.44%. The taps carry
+4.4 and 4.5 sigma to the window's edges, worst samples 92.38% and 107.44%. With the pair in
+its own well (below), `make pg-mismatch` gives sigma 0.289% and 0.317%, mean less 3 sigma
+92.40% and mean plus 3 sigma 107.55%, 4.4 sigma to either edge, worst samples 92.36% and
+107.45%. The taps carry
 about twice the gate capacitance; the loop's worst phase margin at ss_cold
 (`signoff sim signoff/ldo.toml loop --corner ss_cold --samples 0`) is 69.8 deg after it.
+
+**Supply coupled into the divider through the comparators' wells.** With the larger pair,
+the CI run of commit a47e7ca gave 17.0 to 20.3 dB of rejection from VIN at 100 kHz, against
+25.3 to 29.9 dB before (stretch row psr_100k), and one loop run (ff_hot, -1 mA) reached its
+operating point only through the transient fallback. Cause: the pair's n-well sat on VIN, so
+its gate-to-channel capacitance, 2.25 times larger, coupled VIN into the UV and OV taps and
+through the ladder into FB. Fix: the pair in its own n-well tied to the tail. `signoff sim
+signoff/ldo.toml psr --samples 0` then gives 34.4, 34.9, 32.7 and 30.1 dB (tt, ss_cold,
+ff_hot, ff_hot_low), and the ff_hot loop run at -1 mA converges without the fallback.
 
 ## 4. Bias
 
