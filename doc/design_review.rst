@@ -81,7 +81,8 @@ Plan review
      - Moderate
      - Short benches, iq without the clock, the circuit fault aimed at a short row, the
        load sweep as one operating point and a staircase (C5).
-     - CI run: 1159 s in all on 8 cores (closing figure in the README).
+     - CI run: 1238 s in all on 8 cores with the model, the sequencer's benches and its flow
+       and four planted faults (figure in the README).
 
 Second round
 ============
@@ -126,10 +127,10 @@ Review of the first cut
      - Serious
      - See C2. Fixed for the specification's rows; the project's own mismatch row for the
        source step is open.
-     - Step rows at ff_hot_low (locked): source 185.1 mV, sink 185.2 mV on the extraction
+     - Step rows at ff_hot_low (locked): source 185.1 mV, sink 185.4 mV on the extraction
        (CI run). Crossing rows crossing_step_source and crossing_step_sink at heat and low
        supply on every process and at ff with high passives (schematic, CI run). Row
-       step_source_deviation_mismatch stays pending (207.1 mV at ff_hot, 2 of 20 samples
+       step_source_deviation_mismatch stays pending (207.2 mV at ff_hot, 2 of 20 samples
        above 200 mV), after four recorded attempts (design notes, sections 7 and 8).
    * - C2. The dip formed in the first 30 ns, held by Cc's coupling alone; the loop crossed at
        0.15 to 0.31 MHz and the amplifier's output moved about 1 uA.
@@ -137,10 +138,11 @@ Review of the first cut
      - Output mirror 1:4 and right mirror 1:4 (up to 10 uA into GP, 5 uA out of GN),
        recycling mirrors at L = 2 um, degeneration 9 kOhm, floating pair of six W = 2,
        L = 0.5 um copies carrying 2.5 uA, asymmetric Rz, quiescent current 20% above the
-       finger ratio. The loop now crosses at 0.8 to 1.2 MHz with 64.9 deg at worst (CI run,
-       phase_margin; 50.0 deg with mismatch at ss_cold).
+       finger ratio. The loop now crosses at 0.8 to 1.2 MHz with 66.8 deg at worst (CI run,
+       phase_margin; 51.5 deg with mismatch at ss_cold).
      - Step rows with and without mismatch at every corner; phase_margin rows; psr (stretch):
-       25.3 to 29.9 dB at 100 kHz, from 19.5 to 20.5 dB.
+       30.1 to 34.9 dB at 100 kHz, from 19.5 to 20.5 dB (the last 5 to 8 dB from the
+       power-good pair's own well, C10).
    * - C3. VIN current at ff, 85 C rose 51% from 1.62 to 1.98 V as the replica's cascode
        left saturation.
      - Serious

@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 # Reads the rows of signoff/ldo.toml and its locked limits, and the values that
 # `signoff run` left in build/signoff/ldo/spec/values.csv, and prints a Markdown
-# table with each row's worst figure at each corner (over samples and loads)
+# table with each row's worst figure at each corner (over samples and loads;
+# for a row judged on a statistic, the worse of mean less and plus 3 sigma)
 # and the netlist it was judged on. signoff's values.csv labels the rows of
 # this configuration "schematic" even where ldo_core has its layout key; every
 # bench then includes the core's extraction, so such rows are tagged
@@ -13,6 +14,7 @@
 # transistors it is set against both run on the extraction), those ending in
 # [logic] "logic".
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -46,8 +48,16 @@ def values(path):
     found = {}
     with open(path, newline="") as file:
         for record in csv.DictReader(file):
-            corner = record["where"].split()[0]
+            # "tt sample 3", "ff_hot istep=10m", or "tt, 3sigma of 30 samples" for a
+            # row judged on a statistic (its two values: mean less and plus 3 sigma)
+            where = record["where"]
+            corner = where.split()[0].rstrip(",")
             found.setdefault((record["row"], corner), []).append(float(record["value"]))
+            found.setdefault((record["row"], "netlist"), set()).add(record["netlist"])
+            statistic = re.search(r", (\S+) of (\d+) samples", where)
+            if statistic:
+                found[(record["row"], corner, "statistic")] = f"{statistic[1]}, {statistic[2]}"
+            continue
             found.setdefault((record["row"], "netlist"), set()).add(record["netlist"])
     return found
 
@@ -81,7 +91,9 @@ def main(path):
             if numbers:
                 figure = worst(row, numbers)
                 good &= within(row, figure)
-                cells.append(f"{figure:.4g}" + (f" ({len(numbers)})" if len(numbers) > 1 else ""))
+                statistic = found.get((row["name"], corner, "statistic"))
+                count = statistic or (str(len(numbers)) if len(numbers) > 1 else None)
+                cells.append(f"{figure:.4g}" + (f" ({count})" if count else ""))
             else:
                 cells.append("–")
         measured = any(cell != "–" for cell in cells)

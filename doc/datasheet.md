@@ -57,68 +57,71 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 368da67 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1356 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit d7eced9 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1238 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
 | vout_accuracy | ≤ 36 mV | 19.5 (30) | 20.62 (30) | 20.98 (30) | 21.76 (30) | extracted core | met |
-| load_regulation | ≤ 20 mV | 8.46 | 11.35 | 11.52 | 11.62 | extracted core | met |
-| step_source_deviation | ≤ 200 mV | 159.2 | 127.6 | 187.5 | 185.1 | extracted core | met |
-| step_sink_deviation | ≤ 200 mV | 152.5 | 131.8 | 184.3 | 185.2 | extracted core | met |
-| step_source_settling | ≤ 10 us | 1.007 | 1.135 | 1.003 | 1.047 | extracted core | met |
-| step_sink_settling | ≤ 10 us | 1.103 | 1.159 | 1.101 | 1.219 | extracted core | met |
-| phase_margin | ≥ 45 deg | 65.89 (5) | 66.52 (5) | 64.85 (5) | 69.35 (5) | extracted core | met |
-| iq_typical | ≤ 20 uA | 19.57 | – | – | – | extracted core | met |
-| iq_corners | ≤ 60 uA | 24.72 (30) | 22.75 (30) | 24.74 (30) | 24.28 (30) | extracted core | met |
-| pd_current | ≤ 200 nA | 2.991 | – | – | – | extracted core | met |
-| wakeup_settle | ≤ 20 us | 8.275 (2) | 8.785 (2) | 7.775 (2) | 9.205 (2) | extracted core | met |
-| wakeup_pg | ≤ 20 us | 8.529 (2) | 8.883 (2) | 8.235 (2) | 9.307 (2) | extracted core | met |
+| load_regulation | ≤ 20 mV | 8.482 | 11.35 | 11.54 | 11.62 | extracted core | met |
+| step_source_deviation | ≤ 200 mV | 159.3 | 127.6 | 187.4 | 185.1 | extracted core | met |
+| step_sink_deviation | ≤ 200 mV | 152.7 | 131.9 | 184.5 | 185.4 | extracted core | met |
+| step_source_settling | ≤ 10 us | 1.001 | 1.109 | 0.8833 | 1.031 | extracted core | met |
+| step_sink_settling | ≤ 10 us | 1.111 | 1.175 | 1.103 | 1.211 | extracted core | met |
+| phase_margin | ≥ 45 deg | 67.39 (5) | 67.56 (5) | 66.78 (5) | 70.81 (5) | extracted core | met |
+| iq_typical | ≤ 20 uA | 19.58 | – | – | – | extracted core | met |
+| iq_corners | ≤ 60 uA | 24.73 (30) | 22.77 (30) | 24.75 (30) | 24.29 (30) | extracted core | met |
+| pd_current | ≤ 200 nA | 2.909 | – | – | – | extracted core | met |
+| wakeup_settle | ≤ 20 us | 8.566 (2) | 9.015 (2) | 8.715 (2) | 9.388 (2) | extracted core | met |
+| wakeup_pg | ≤ 20 us | 8.598 (2) | 8.956 (2) | 8.43 (2) | 9.414 (2) | extracted core | met |
 | function_typical | ≤ 36 mV | 5.032 | – | – | – | extracted core | met |
-| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.284 | extracted core | met |
-| model_agreement | ≤ 25 mV | – | – | – | – | – | pending: not built |
-| seq_bench | ≤ 0 | – | – | – | – | – | pending: not built |
-| seq_reset | ≤ 0 | – | – | – | – | – | pending: not built |
-| seq_route | ≤ 0 | – | – | – | – | – | pending: not built |
-| seq_setup_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
-| seq_hold_slack | ≥ 0 ns | – | – | – | – | – | pending: not built |
-| psr_100k | ≥ 30 dB | 27.21 | 25.29 | 29.89 | 26.7 | extracted core | stretch, missed |
-| iq_typical_10ua | ≤ 10 uA | 19.57 | – | – | – | extracted core | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 54.13 (30) | 50.01 (30) | 55.73 (30) | 60.47 (30) | extracted core | met |
-| ready_step_deviation | ≤ 200 mV | 103.5 | 98.07 | 111.6 | 136.5 | extracted core | met |
-| ready_step_settling | ≤ 10 us | 1.124 | 1.314 | 1.114 | 1.298 | extracted core | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.36 (30) | 92.36 (30) | 92.36 (30) | 92.36 (30) | extracted core | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.8 (30) | 107.8 (30) | 107.8 (30) | 107.8 (30) | extracted core | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | – | – | – | – | – | pending: not built |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | – | – | – | – | – | pending: not built |
-| pg_good_in_band_low | ≤ 96 % | 94.72 (30) | 94.62 (30) | 94.79 (30) | 94.8 (30) | extracted core | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted core | met |
+| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.283 | extracted core | met |
+| model_agreement | ≤ 25 mV | 8.669 | 5.618 | 11.93 | 11.31 | model, extracted core | met |
+| seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
+| seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
+| seq_route | ≤ 0 | 0 | – | – | – | logic | met |
+| seq_setup_slack | ≥ 0 ns | 77.7 | – | – | – | logic | met |
+| seq_hold_slack | ≥ 0 ns | 0.1089 | – | – | – | logic | met |
+| psr_100k | ≥ 30 dB | 34.36 | 34.92 | 32.68 | 30.12 | extracted core | stretch, met |
+| iq_typical_10ua | ≤ 10 uA | 19.58 | – | – | – | extracted core | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 56.16 (30) | 51.51 (30) | 58.15 (30) | 62.41 (30) | extracted core | met |
+| ready_step_deviation | ≤ 200 mV | 101.8 | 98.69 | 109.6 | 135.8 | extracted core | met |
+| ready_step_settling | ≤ 10 us | 1.107 | 1.284 | 1.103 | 1.264 | extracted core | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.64 (30) | 92.65 (30) | 92.66 (30) | 92.66 (30) | extracted core | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.1 (30) | 107.1 (30) | 107.1 (30) | 107.1 (30) | extracted core | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.43 (3sigma, 30) | 92.45 (3sigma, 30) | 92.45 (3sigma, 30) | extracted core | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | extracted core | met |
+| pg_good_in_band_low | ≤ 96 % | 94.65 (30) | 94.53 (30) | 94.74 (30) | 94.75 (30) | extracted core | met |
+| pg_good_in_band_high | ≥ 104 % | 105 (30) | 105.1 (30) | 104.9 (30) | 104.9 (30) | extracted core | met |
 | pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8932 (30) | 0.7831 (30) | 0.9775 (30) | 0.9911 (30) | extracted core | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.002 (30) | 0.8719 (30) | 1.094 (30) | 1.103 (30) | extracted core | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8971 (30) | 0.7587 (30) | 0.9778 (30) | 0.9812 (30) | extracted core | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.031 (30) | 0.8821 (30) | 1.129 (30) | 1.128 (30) | extracted core | met |
 | pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
-| sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | configured | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 181.6 (10) | 149.5 (10) | 207.1 (10) | 203.7 (10) | extracted core | pending |
-| step_sink_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 142.1 (10) | 197.3 (10) | 197.8 (10) | extracted core | met |
-| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.592 | extracted core | met |
-| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.176 | 13.4 | 8.694 | extracted core | met |
-| vbfp_loop_overshoot | ≤ 23 % | 2.061 | 0.9555 | 3.731 | 1.206 | extracted core | met |
-| vbfn_loop_overshoot | ≤ 23 % | 0.8256 | 0.4745 | 0.7601 | 0.4815 | extracted core | met |
-| iq_vin_spread | ≤ 15 % | 1.554 | 8.198 | 1.439 | 1.435 | extracted core | met |
-| clamped_ivin | ≤ 10 uA | 7.477 | 7.296 | 8.726 | 7.457 | extracted core | met |
-| clamped_gp | ≤ 20 mV | -0.005294 | -0.01096 | 0.945 | 0.5132 | extracted core | met |
-| clamped_gn | ≤ 20 mV | 0.009703 | 0.009068 | 0.5428 | 0.2992 | extracted core | met |
+| sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 181.5 (10) | 149.4 (10) | 207.2 (10) | 203.7 (10) | extracted core | pending |
+| step_sink_deviation_mismatch | ≤ 200 mV | 164.5 (10) | 142.2 (10) | 197.4 (10) | 197.9 (10) | extracted core | met |
+| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.593 | extracted core | met |
+| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.19 | 13.4 | 8.695 | extracted core | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.45 | 0.4872 | 3.016 | 0.2063 | extracted core | met |
+| vbfn_loop_overshoot | ≤ 23 % | 1.789 | 1.07 | 0.9156 | 0.7587 | extracted core | met |
+| iq_vin_spread | ≤ 15 % | 1.555 | 8.197 | 1.439 | 1.436 | extracted core | met |
+| clamped_ivin | ≤ 10 uA | 7.528 | 7.352 | 8.754 | 7.493 | extracted core | met |
+| clamped_gp | ≤ 20 mV | -0.00455 | -0.01011 | 0.9449 | 0.5133 | extracted core | met |
+| clamped_gn | ≤ 20 mV | 0.008973 | 0.008399 | 0.5423 | 0.2984 | extracted core | met |
 | pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.171 (2) | 1.497 (2) | extracted core | met |
-| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.376e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
-| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.771e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
+| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.377e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
+| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.774e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
+| model_step_deviation | ≤ 200 mV | 151.7 | 127.3 | 184.6 | 185.2 | model, extracted core | met |
+| model_parameters_committed | ≤ 0 | 0 | – | – | – | model, extracted core | met |
 
-Every row of the specification that is built is met. The stretch rows are not: rejection
-from VIN at 100 kHz is 25.3 to 29.9 dB against 30 dB, and the enabled current at tt is
-19.6 uA against 10 uA. The project's own row step_source_deviation_mismatch is not met
-(207.1 mV at ff_hot in the worst of 10 samples, 2 of 20 at ff_hot and ff_hot_low above
-200 mV) and stands in the pending list as out of reach after three recorded attempts (design
-notes, section 8); the nominal load steps are at most 187.5 mV. At
-VIN = 1.98 V and tt the enabled current is 19.7 uA, and 19.4 uA at 1.62 V (recorded run of
-`make review-runs`, extracted core); the specification's 20 uA bound is at 1.8 V.
+Every row of the specification is built and met, the model's and the logic's among them. Of
+the stretch rows, rejection from VIN at 100 kHz is met (30.1 to 34.9 dB against 30 dB), and
+the enabled current at tt, 19.6 uA against 10 uA, is not. The project's own row
+step_source_deviation_mismatch is not met (207.2 mV at ff_hot in the worst of 10 samples, 2
+of 20 at ff_hot and ff_hot_low above 200 mV) and stands in the pending list with its best
+figure after three recorded attempts (design notes, section 8); the nominal load steps are
+at most 187.4 mV. At VIN = 1.98 V and tt the enabled current is 19.7 uA, and 19.4 uA at
+1.62 V (recorded run of `make review-runs` on the tree of commit 368da67, extracted core);
+the specification's 20 uA bound is at 1.8 V.
 
 ## 5. Typical curves
 
