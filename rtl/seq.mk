@@ -35,9 +35,9 @@ seq-test: $(SEQ_BUILD)/tb_ldo_seq.vvp
 	  tail -n 1 $(SEQ_BUILD)/tb_ldo_seq.log \
 	    | grep -Eq '^[0-9]+ passed, 0 failed$$' && exit $$status; exit 1
 
-$(SEQ_BUILD)/tb_ldo_seq.vvp: $(SEQ_RTL) $(SEQ_TB)
+$(SEQ_BUILD)/tb_ldo_seq.vvp: $(SEQ_RTL) $(SEQ_TB) $(SEQ_ROOT)/benches/seq/clock_waits.svh
 	@mkdir -p $(SEQ_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_ldo_seq -o $@ $(SEQ_RTL) $(SEQ_TB)
+	$(IVERILOG) -g2012 -Wall -I $(SEQ_ROOT)/benches/seq -s tb_ldo_seq -o $@ $(SEQ_RTL) $(SEQ_TB)
 
 seq-clean:
 	rm -f $(SEQ_BUILD)/ldo_seq.vvp $(SEQ_BUILD)/tb_ldo_seq.vvp \

@@ -24,7 +24,7 @@ else
   mkdir -p "$work"
   log=$work/tb_seq_bench.log
   rm -f "$log" "$work/tb_seq_bench.vvp"
-  if ! iverilog -g2012 -Wall -I "$root/model" -s tb_seq_bench -o "$work/tb_seq_bench.vvp" \
+  if ! iverilog -g2012 -Wall -I "$root/model" -I "$root/benches/seq" -s tb_seq_bench -o "$work/tb_seq_bench.vvp" \
       "$root/rtl/ldo_seq.sv" "$root/model/ldo_model.sv" "$root/benches/seq/tb_seq_bench.sv" \
       > "$work/tb_seq_bench.compile.log" 2>&1; then
     cat "$work/tb_seq_bench.compile.log" >&2

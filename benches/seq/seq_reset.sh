@@ -23,7 +23,7 @@ else
   mkdir -p "$work"
   log=$work/tb_seq_reset.log
   rm -f "$log" "$work/tb_seq_reset.vvp"
-  if ! iverilog -g2012 -Wall -s tb_seq_reset -o "$work/tb_seq_reset.vvp" \
+  if ! iverilog -g2012 -Wall -I "$root/benches/seq" -s tb_seq_reset -o "$work/tb_seq_reset.vvp" \
       "$root/rtl/ldo_seq.sv" "$root/benches/seq/tb_seq_reset.sv" \
       > "$work/tb_seq_reset.compile.log" 2>&1; then
     cat "$work/tb_seq_reset.compile.log" >&2

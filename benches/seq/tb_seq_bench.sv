@@ -239,20 +239,7 @@ module tb_seq_bench;
 
   // ---------------------------------------------------------------------------
   // helpers
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
-  // 30 ns after an edge
-  task automatic mid();
-    @(posedge clk);
-    #30;
-  endtask
-
-  task automatic wait_ready(input int limit);
-    for (int i = 0; i < limit && ready !== 1'b1; i++) @(posedge clk);
-    #1;
-  endtask
+  `include "clock_waits.svh"
 
   task automatic wait_pass(input int limit);
     for (int i = 0; i < limit && en_pass !== 1'b1; i++) @(posedge clk);

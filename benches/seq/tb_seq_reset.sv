@@ -89,14 +89,7 @@ module tb_seq_reset;
 
   // ---------------------------------------------------------------------------
   // helpers
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
-  task automatic mid();
-    @(posedge clk);
-    #30;
-  endtask
+  `include "clock_waits.svh"
 
   typedef enum int {S_OFF, S_BIAS, S_AMP, S_RELEASE, S_READY, S_FAULT} state_t;
 

@@ -12,7 +12,7 @@ if [ $# -ge 1 ]; then
   log=$1
 else
   work=${SIGNOFF_DIR:-$(mktemp -d)}
-  iverilog -g2012 -Wall -s tb_ldo_seq -o "$work/tb_ldo_seq.vvp" "$root/rtl/ldo_seq.sv" "$root/tests/seq/tb_ldo_seq.sv"
+  iverilog -g2012 -Wall -I "$root/benches/seq" -s tb_ldo_seq -o "$work/tb_ldo_seq.vvp" "$root/rtl/ldo_seq.sv" "$root/tests/seq/tb_ldo_seq.sv"
   log=$work/tb_ldo_seq.log
   vvp -N "$work/tb_ldo_seq.vvp" > "$log" || true
 fi

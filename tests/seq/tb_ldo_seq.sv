@@ -80,20 +80,7 @@ module tb_ldo_seq;
   endtask
 
   // helpers
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
-  // mid-cycle: 30 ns after an edge
-  task automatic mid();
-    @(posedge clk);
-    #30;
-  endtask
-
-  task automatic wait_ready(input int limit);
-    for (int i = 0; i < limit && ready !== 1'b1; i++) @(posedge clk);
-    #1;
-  endtask
+  `include "clock_waits.svh"
 
   // wake from OFF and check order and counts; returns the en edge
   task automatic wake_and_check(input string tag, input int lead);

@@ -70,7 +70,7 @@ copy_tree() {         # DIR
   mkdir -p "$1/rtl" "$1/model" "$1/benches/seq" &&
   cp "$root/rtl/ldo_seq.sv" "$1/rtl/" &&
   cp "$root/model/ldo_model.sv" "$root/model/ldo_model_params.svh" "$1/model/" &&
-  cp "$root/benches/seq/tb_seq_bench.sv" "$root/benches/seq/seq_bench.sh" "$1/benches/seq/"
+  cp "$root/benches/seq/tb_seq_bench.sv" "$root/benches/seq/clock_waits.svh" "$root/benches/seq/seq_bench.sh" "$1/benches/seq/"
 }
 
 # runs seq_bench.sh in a copy; prints the figure's value, or nothing where
