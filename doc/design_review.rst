@@ -141,8 +141,8 @@ Review of the first cut
        finger ratio. The loop now crosses at 0.8 to 1.2 MHz with 66.8 deg at worst (CI run,
        phase_margin; 51.5 deg with mismatch at ss_cold).
      - Step rows with and without mismatch at every corner; phase_margin rows; psr (stretch):
-       30.1 to 34.9 dB at 100 kHz, from 19.5 to 20.5 dB (the last 5 to 8 dB from the
-       power-good pair's own well, C10).
+       30.1 to 34.9 dB at 100 kHz, from 19.5 to 20.5 dB (2.8 to 9.6 dB of it, against the
+       run of 368da67, from the power-good pair's own well, C10).
    * - C3. VIN current at ff, 85 C rose 51% from 1.62 to 1.98 V as the replica's cascode
        left saturation.
      - Serious

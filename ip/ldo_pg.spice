@@ -25,8 +25,9 @@ XMplus diode PLUS tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as
 XMminus stage1 MINUS tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * W/L 4: gm/I ~ 19 /V at 125 nA (moderate inversion)
 * own n-well on the tail: with the well on VIN, the gates' capacitance to the
-* channel coupled VIN into the UV and OV taps and the ladder, and took 8 dB of
-* supply rejection at 100 kHz
+* channel coupled VIN into the UV and OV taps and the ladder; this pair on a VIN
+* well gave 17.0 to 20.3 dB of supply rejection at 100 kHz, on the tail 30.1 to
+* 34.9 dB (four corners)
 
 * mirror load
 * ten units a side; W*L = 40 um2: sigma(dVt) 0.8 mV
@@ -42,9 +43,11 @@ XMhysteresis_unit hysteresis diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=
 * comparator relaxes at the trip; keep it at the drain end
 
 * regenerative kick
-* GOOD edge pushes stage1 the same way (~0.15 V); beats the switch gate kick
+* GOOD edge pushes stage1 the same way; beats the switch gate kick
 XCkick GOOD stage1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
-* 4.5 fF against ~45 fF on stage1
+* 4.5 fF: about 0.15 V on the 45 fF that stage1 had with the 64 um2 pair;
+* stage1 carries more with the 144 um2 pair and ten-unit mirror (not
+* re-measured), and pg_clean_edges still holds in 200 samples at tt
 
 * second stage
 XMstage2_switch stage2_supply ENABLE_BAR VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
