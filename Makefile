@@ -19,16 +19,20 @@ ladder-check:
 	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
 	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
 
-# the drawn core: Magic in batch, from build/layout, writes ldo_core.mag and
-# ldo_core.gds there; always remade, since a planted fault patches the script
+# the drawn leaves: each script in layout/ runs in Magic from build/layout/CELL,
+# saves every cell that it makes and writes CELL.gds and CELL.lef there; always
+# remade, since a planted fault patches a script
+LAYOUT_CELLS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	@mkdir -p build/layout
-	@rm -f build/layout/ldo_core.gds build/layout/ldo_core.mag
-	cd build/layout && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ldo_core.tcl \
-	  < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
-	@grep -q '^ldo_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
-	@grep '^ldo_core: ' build/layout/magic.log
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -rf build/layout/$$cell && mkdir -p build/layout/$$cell && \
+	  (cd build/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1) \
+	    || { tail -n 20 build/layout/$$cell/magic.log; exit 1; }; \
+	  grep -q "^$$cell: " build/layout/$$cell/magic.log || { tail -n 20 build/layout/$$cell/magic.log; exit 1; }; \
+	  grep "^$$cell: " build/layout/$$cell/magic.log; \
+	done
 
 # the whole macro doing its job at the typical corner
 sim: all

@@ -8,7 +8,9 @@
 * the enables follow in the sequencer's order, the load reaches -10 mA at
 * 21 us, and then steps by 0.5 mA to +10 mA, each level held until the next
 * 100 us mark. Near zero load VOUT settles with a time constant of about 50 us
-* (ff_hot); at the end of a level it is within 0.04 mV of the dc value.
+* (ff_hot); at the end of a level it is within 0.04 mV of the dc value. The
+* time step may grow to 5 us: at 2 us the error and span at tt and ff_hot
+* came out within 0.02 mV, in 1.3 times the time.
 .include ip/ldo_top.spice
 .param vdd=1.8
 
@@ -52,7 +54,7 @@ while k < 41
 end
 alter @il[pwl] = steps
 save v(vout)
-tran 2u 4101u uic
+tran 2u 4101u 0 5u uic
 set staircase = $curplot
 
 * VOUT at the end of each level

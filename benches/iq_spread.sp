@@ -28,15 +28,18 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 
+* The time step may grow to 50 ns: at 5 and 20 ns the averaged VIN current at
+* tt (and at 20 ns at ff_hot) came out the same to 1 nA, in 2.6 and 1.3 times
+* the time.
 .control
 save v(vout) i(vin)
-tran 5n 40u
+tran 5n 40u 0 50n
 let i_low = 1
 meas tran i_low avg i(vin) from=30u to=40u
 let i_low_ua = -1e6*i_low
 set low_plot = $curplot
 alter vin dc = 1.98
-tran 5n 40u
+tran 5n 40u 0 50n
 let i_high = 1
 meas tran i_high avg i(vin) from=30u to=40u
 let i_high_ua = -1e6*i_high

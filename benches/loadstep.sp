@@ -23,11 +23,14 @@ CL    vout 0 5p
 * step at 5 us, 1 us edge; positive is sourced
 IL    vout 0 PWL(0 0 5u 0 6u {istep})
 
+* The run ends 11 us after the edge: a settling time up to the limit of 10 us
+* is still seen, and the figures at ff_hot matched those of a 25 us run. The
+* step stays at 2 ns: at 10 ns the source step at ff_hot came out 3.4 mV low.
 .control
 save v(vout) v(xtop.gp) v(xtop.gn)
-tran 2n 25u
+tran 2n 17u
 let step_at = 5u
-let run_end = 25u
+let run_end = 17u
 .endc
 .include benches/measure/loadstep.inc
 .end

@@ -29,9 +29,11 @@ CwGN  gn  0 20f
 * VOUT: 0.9 V, down to 0.78 V, up to 1.02 V and back at 0.25 mV/us
 VOUT  vout  0 PWL(0 0.9 20u 0.9 60u 0.78 1020u 1.02 1980u 0.78 2000u 0.78)
 
+* The time step may grow to 0.5 us (0.13 mV of the ramp): at 0.2 us the four
+* trips at tt came out within 0.004% of 0.9 V, in 1.8 times the time.
 .control
 save v(vout) v(pg) v(vin)
-tran 20n 2000u 0 0.2u
+tran 20n 2000u 0 0.5u
 let half_vdd = 0.5*v(vin)[0]
 let up_from = 60u
 let down_from = 1020u

@@ -7,11 +7,12 @@
 # table with each row's worst figure at each corner (over samples and loads;
 # for a row judged on a statistic, the worse of mean less and plus 3 sigma)
 # and the netlist it was judged on. signoff's values.csv labels the rows of
-# this configuration "schematic" even where ldo_core has its layout key; every
-# bench then includes the core's extraction, so such rows are tagged
-# "extracted core" (the other blocks are schematic). Rows whose text ends in
-# [model] are tagged "model, extracted core" (the model's fit and the
-# transistors it is set against both run on the extraction), those ending in
+# this configuration "schematic" even where a leaf has its layout key; every
+# bench then includes that leaf's extraction, so such rows name the leaves
+# that were extracted and those that were not (the view of each leaf comes
+# from the configuration's [[cell]] entries). Rows whose text ends in [model]
+# are tagged with the model before the leaves (the model's fit and the
+# transistors it is set against both run on the same views), those ending in
 # [logic] "logic".
 import csv
 import re
@@ -27,9 +28,17 @@ def configuration():
     return tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
 
 
-def drawn_core():
-    """True where ldo_core has its layout key, so every macro bench simulated its extraction."""
-    return any(cell.get("name") == "ldo_core" and cell.get("layout") for cell in configuration().get("cell", []))
+def views():
+    """Each leaf of the macro with its view: extracted where it has a layout key, else schematic."""
+    config = configuration()
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    leaves = [name for name in config["library"]["cells"] if name.startswith("ldo_")]
+    extracted = [name.removeprefix("ldo_") for name in leaves if name in drawn]
+    schematic = [name.removeprefix("ldo_") for name in leaves if name not in drawn]
+    if not extracted:
+        return "schematic"
+    text = "extracted " + ", ".join(extracted)
+    return text + ("; schematic " + ", ".join(schematic) if schematic else "")
 
 
 def rows():
@@ -106,11 +115,11 @@ def main(path):
         else:
             status = "met" if good else "MISSED"
         netlist = ", ".join(sorted(found.get((row["name"], "netlist"), {"–"})))
-        if netlist == "schematic" and drawn_core():
-            netlist = "extracted core"
+        if netlist == "schematic":
+            netlist = views()
         kind = row.get("about", "").rstrip()
         if measured and kind.endswith("[model]"):
-            netlist = "model, extracted core"
+            netlist = "model; " + views()
         elif measured and kind.endswith("[logic]"):
             netlist = "logic"
         print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")

@@ -4,8 +4,8 @@
 * All currents are mirrored from IBIAS (no self-biased loop, no start-up
 * circuit). Unit sink: nfet W=1 L=4 at 250 nA; unit source: pfet W=2 L=4 at
 * 250 nA. NB and PB are driven by two regulation loops through isolation
-* resistors; the lines settle to 1 mV within 1 us of EN_BIAS and within
-* 1.2 us of the consumers' enable (wakeup bench, four corners).
+* resistors; as drawn, the lines settle to 1 mV within 1.42 to 1.67 us of
+* EN_BIAS (bias_wake bench on the extraction, four corners).
 * Hazard: IBIAS sits at 1.04-1.33 V; the reference needs that compliance.
 * BIAS_OK rises only with IBIAS above about 60% of nominal.
 
@@ -68,6 +68,16 @@ XMsense_sink_d sense NB sense_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 a
 * 370 k: sets the trip current
 XRsense sense_tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
+* ---- dummies ----
+* shorted dummies at both ends of each matched stack as drawn: gate, source,
+* drain and body on the rail, so every unit has a neighbour of its own kind
+XMdummy_nb_a VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy_nb_b VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy_pb_a VIN VIN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdummy_pb_b VIN VIN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdummy_pull_a VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy_pull_b VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- flag: EN_BIAS and sense ----
 * nand
 XMflag_nand_pa flag_inverted EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -88,13 +98,5 @@ XMoff_pb_drain pb_drain EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.2
 XMoff_pb_core pb_core EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_pb PB EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_sense sense disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads
-Cwnb_core nb_core VSS 3f
-Cwpb_core pb_core VSS 3f
-Cwpb_drain pb_drain VSS 2f
-Cwpb_drive pb_drive VSS 2f
-Cwsense sense VSS 2f
-Cwdisable disable VSS 3f
 
 .ends ldo_bias

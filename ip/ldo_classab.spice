@@ -30,9 +30,13 @@ XNBD NBA  ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XRLP RLB  RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLN RLB  RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* floating pair: six copies of each replica, 2.5 uA from the amplifier; lvt
-* so that both stacks fit under 1.62 V at -40 C. L = 0.5 um: the wider pair
-* moves the early step current between the gates faster than at L = 1 um
+* floating pair: six copies of the PMOS replica and five of the NMOS unit,
+* 2.5 uA from the amplifier; lvt so that both stacks fit under 1.62 V at
+* -40 C. L = 0.5 um: the wider pair moves the early step current between the
+* gates faster than at L = 1 um. Five NMOS, not six: the NMOS replica's
+* composite below runs a little weaker than one unit, and a sixth copy put
+* the pass current 0.14 uA higher at tt with the split between MFP and MFN
+* moved towards MFN
 XMFP1 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFP2 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFP3 FPD VBFP GP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,10 +48,10 @@ XMFN2 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=
 XMFN3 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFN4 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFN5 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFN6 FND VBFN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS stack: replica of MP at 10 um against its 12 um fingers, which puts
-* the quiescent current 20% above the finger ratio for the load step; its
+* PMOS stack: replica of MP, one finger of 10 um like each of MP's 48, so
+* the ratio is 48 by width and by fingers (MP's fingers were 12 um until it
+* was drawn; MP keeps its 480 um and the quiescent current its value); its
 * cascode; replica of MFP
 XIA  AP   PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRFP VSS  VBFP AP  VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +73,13 @@ XIDP VCP  NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 
 * NMOS stack: replica of MN (1 of its 40 fingers), its cascode, replica of MFN
 XIB  BN   NBA  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFN VIN  VBFN BN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MFN's replica as two parallel pairs of units in series: the unit's W/L at
+* four times its area, so its threshold mismatch, which moves the pass
+* current as exp(dVt/nUT), is half that of one unit
+XRFN1 VIN   VBFN RFNA VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRFN2 RFNA  VBFN BN   VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRFN3 VIN   VBFN RFNB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRFN4 RFNB  VBFN BN   VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN  DN   BN   VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCN  VBFN VCN  DN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEN VBFN PBA  VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,6 +100,11 @@ XSNP FND  RLB     GP  VIN sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=
 * gate filters: keep GP and GN from pumping the floating gates
 XCFP VBFP VIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCFN VBFN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* MRN's drain held for the first microsecond of a source step: the falling
+* VOUT copy would otherwise pinch XCN and lift VBFN against the step. 0.2 pF
+* took 3.0 mV off the source step at ff, 85 C on the schematic and left the
+* sink step as it was; 0.5 pF took no more
+XCDN DN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * floating pair's gates at rest while the amplifier is off; MRP's gate too,
 * or it passes 25 nA through the sense mirrors in power-down

@@ -10,10 +10,17 @@
 * MP at L = 0.18 um: at 0.15 um its threshold rolls off at ff, 85 C, 1.98 V,
 * GP sat 0.13 V from VIN at zero load and a sink step left no room to push it.
 * MN is 120 um, not 80: at ff, 85 C a 10 mA sink then needs GN below 1 V.
-* 40 fingers each; the replicas in ldo_classab are one finger of MN and
-* 10 um against MP's 12 um fingers
-XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=480 L=0.18 nf=40 ad=69.6 as=74.4 pd=492 ps=522
-XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=40 ad=17.4 as=19 pd=130 ps=136
+* MP in 48 fingers of 10 um and MN in 40 of 3 um, each finger the size of its
+* replica in ldo_classab. Junctions as drawn: sources at both ends of each
+* array, so 24 drain and 25 source strips of 0.30 um in MP, 20 and 21 of
+* 0.33 um in MN; the end strips are shared with shorted dummies
+XMP  VOUT GP VIN VIN sky130_fd_pr__pfet_01v8 W=480 L=0.18 nf=48 ad=72 as=75 pd=494.4 ps=515
+XMN  VOUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=40 ad=19.8 as=20.79 pd=133.2 ps=139.86
+* the arrays' end fingers: shorted dummies, gate and both strips on the source
+XMPD1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8 W=10 L=0.18 ad=3 as=3 pd=20.6 ps=20.6
+XMPD2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8 W=10 L=0.18 ad=3 as=3 pd=20.6 ps=20.6
+XMND1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.99 as=0.99 pd=6.66 ps=6.66
+XMND2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.99 as=0.99 pd=6.66 ps=6.66
 
 * on-chip output capacitor, 10 pF
 XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
@@ -35,8 +42,4 @@ XIV2 RELEASE ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XCLP GP   RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLN GN   ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-CwGP GP   VSS 20f
-CwGN GN   VSS 10f
-CwFB FB   VSS 5f
 .ends ldo_pass

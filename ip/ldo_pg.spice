@@ -5,7 +5,7 @@
 * Taps UV = 105/147 VOUT, OV = 92/147 VOUT: trips at 93.3 % and 106.5 % of 0.9 V.
 * Hysteresis only while a comparator reports bad, so the rising trip sits
 * about 1 % inside the window and the falling trip stays on the nominal one.
-* Supply current: 2 x (250 nA tail + 250 nA second stage) = 1.0 uA enabled.
+* Supply current: 2 x (250 nA tail + about 125 nA second stage) = 0.75 uA enabled.
 * Known limitation: VOUT is judged against 1.5 x VREF; a wrong VREF is not seen.
 * NB is not used (no sink needed); the pin stays on the bias bus.
 
@@ -28,12 +28,17 @@ XMminus stage1 MINUS tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=6 nf=1 ad=6.96
 * channel coupled VIN into the UV and OV taps and the ladder; this pair on a VIN
 * well gave 17.0 to 20.3 dB of supply rejection at 100 kHz, on the tail 30.1 to
 * 34.9 dB (four corners)
+* drawn as four 6 x 6 um units a side, common centroid in two rows
+XMpair_dummy tail tail tail tail sky130_fd_pr__pfet_01v8_lvt W=6 L=6 nf=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* shorted dummies at both ends of both rows, on the tail
 
 * mirror load
 * ten units a side; W*L = 40 um2: sigma(dVt) 0.8 mV
 * mult=10 with m=10: kit mismatch of ten averaged units
 XMdiode diode diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMmirror stage1 diode VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMmirror_dummy VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* shorted dummies at both ends of the drawn row, on VSS
 
 * hysteresis
 * one unit on while bad: ratio 1.1, ln(1.1)/(gm/I) ~ 6 mV
@@ -51,10 +56,11 @@ XCkick GOOD stage1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
 * second stage
 XMstage2_switch stage2_supply ENABLE_BAR VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMstage2_load stage2 PB stage2_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit source: 250 nA
+XMstage2_load stage2 PB stage2_supply VIN sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half a unit (L = 8 um), about 125 nA: enough for the Schmitt trigger, and
+* 0.25 uA less from VIN for both comparators (iq at tt 19.58 to 19.33 uA)
 XMstage2 stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* W/L 0.75: near the load current density, small gate cap
+* W/L 0.75: small gate cap on stage1
 
 * reset while disabled: stage1 low, stage2 high, GOOD low
 XMreset_stage1 stage1 ENABLE_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,14 +77,6 @@ XMgood_n_feedback good_n_stack GOOD VIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.1
 * hysteresis switch drive
 XMbad_p bad GOOD VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbad_n bad GOOD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cw_tail tail VSS 2f
-Cw_diode diode VSS 2f
-Cw_stage1 stage1 VSS 2f
-Cw_stage2 stage2 VSS 2f
-Cw_good GOOD VSS 2f
-Cw_bad bad VSS 1f
 .ends ldo_pg_comparator
 
 * power-good block
@@ -107,9 +105,4 @@ XMpg_bar_n3 pg_stack2 enable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 
 XMpg_p PG pg_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpg_n PG pg_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L=0.25: W=1 L=0.15 leaked 52 nA at ff_hot
-
-* wire loads
-Cw_enable enable VSS 3f
-Cw_enable_bar enable_bar VSS 3f
-Cw_pg_bar pg_bar VSS 1f
 .ends ldo_pg

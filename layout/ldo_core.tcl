@@ -1,12 +1,18 @@
 # ------------------------------------------------------------------------------
 # ldo_core.tcl  the core cell from the kit's device generators
 # ------------------------------------------------------------------------------
-# Run in build/layout by make layout; writes ldo_core.mag and ldo_core.gds.
+# Run in build/layout/ldo_core by make layout; saves every cell, and writes
+# ldo_core.gds and ldo_core.lef.
 # Devices stand in rows of one type, each in its own guard ring, and the rings
 # of a row share a metal1 strap along their bottom edge. Every terminal rises
 # on its own metal3 column to a metal2 track in the channel above its row.
 # Nets that leave a row run on metal4 trunks in a bay right of the rows. The
 # MIM capacitors stand right of the bay: no other metal3 may pass under them.
+# The rows are ordered by function, and within a row the devices of the
+# high-impedance nets stand nearest the bay (see the rows below). The bay and
+# the capacitor column face east, towards the pass stage, where GP and GN
+# leave on metal5. A p-tap ring runs round the capacitor column and round
+# the cell.
 
 # units
 set scale 200.0
@@ -43,6 +49,25 @@ proc via_metal3_metal4 {x y} {
     square via3 $x $y 0.16
 }
 
+# p-tap ring: diffusion, contacts, local interconnect and metal1, 0.6 wide
+proc ptap_ring {left bottom right top} {
+    foreach {l b r t} [list $left $bottom $right [expr {$bottom + 0.6}] \
+                            $left [expr {$top - 0.6}] $right $top \
+                            $left $bottom [expr {$left + 0.6}] $top \
+                            [expr {$right - 0.6}] $bottom $right $top] {
+        paint_box psubstratepdiff $l $b $r $t
+        paint_box locali [expr {$l + 0.1}] [expr {$b + 0.1}] [expr {$r - 0.1}] [expr {$t - 0.1}]
+        paint_box metal1 [expr {$l + 0.1}] [expr {$b + 0.1}] [expr {$r - 0.1}] [expr {$t - 0.1}]
+    }
+    foreach {l b r t} [list $left $bottom $right [expr {$bottom + 0.6}] \
+                            $left [expr {$top - 0.6}] $right $top \
+                            $left $bottom [expr {$left + 0.6}] $top \
+                            [expr {$right - 0.6}] $bottom $right $top] {
+        paint_box psubstratepcontact [expr {$l + 0.2}] [expr {$b + 0.2}] [expr {$r - 0.2}] [expr {$t - 0.2}]
+        paint_box viali [expr {$l + 0.2}] [expr {$b + 0.2}] [expr {$r - 0.2}] [expr {$t - 0.2}]
+    }
+}
+
 # devices
 # A MOS is: name kind W L left-net gate-net right-net, its two diffusions left
 # and right; a resistor: name r l top-net bottom-net. Nets of ldo_ea and
@@ -52,10 +77,14 @@ set generators {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
                 r sky130_fd_pr__res_high_po_0p35}
 set rows {}
 
-# Rows from the bottom: soft start, switches and resistors, the class-AB
-# NMOS, the mirrors, then the input pair and the PMOS rows, so that the
-# mirrors sit next to the input pair and each floating pair next to the
-# devices that share its gate nets.
+# Rows from the bottom, each listed from its far end to the bay. The devices
+# that carry the step (the floating pairs, the output devices and the four
+# drain switches) stand in four adjacent rows at the bay's end, so that GP,
+# GN and the switched drains run a few microns to their trunks; the mirrors,
+# the degeneration resistors and the input pair stack above them. The
+# replicas of MP and MN, each between two dummies of its size like a finger
+# of its array, stand next to them; the bay and the capacitor column east of
+# them face the pass stage. Bias and enables take the far ends.
 
 # soft start
 lappend rows {VSS {
@@ -74,8 +103,7 @@ lappend rows {VSS {
     {ea_XSSD n 1 0.5 VSS ea_RLB ea_INS}
 }}
 
-# NMOS switches and resistors
-# The degeneration resistors follow the pair's order, dummies at the ends.
+# NMOS enables and the cascode bias
 lappend rows {VSS {
     {ea_XIN n 0.5 0.15 VSS EN_AMP ea_ENB}
     {ea_XPBN n 1 0.15 ea_PBA EN_AMP PB}
@@ -86,44 +114,86 @@ lappend rows {VSS {
     {ab_XNBD n 1 0.15 VSS ab_ENB ab_NBA}
     {ab_XRLN n 0.5 0.5 VSS RELEASE ab_RLB}
     {ab_XOFN n 0.5 0.15 VSS ab_ENB VBFN}
-    {degeneration_dummy_left r 10 VSS VSS}
-    {ea_XRPA r 10 ea_TAIL ea_SPA}
-    {ea_XRNA r 10 ea_TAIL ea_SNA}
-    {ea_XRNB r 10 ea_TAIL ea_SNB}
-    {ea_XRPB r 10 ea_TAIL ea_SPB}
-    {degeneration_dummy_right r 10 VSS VSS}
+    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
     {ea_XMCE nl 10 0.5 VSS ea_VCS ea_VCS}
-    {ab_XSPN nl 4 0.15 ab_FPD RELEASE GN}
-    {ab_XSNN nl 4 0.15 ab_FND RELEASE GP}
-    {cc_XRZN r 0.6 VOUT cc_ZN}
-    {cc_XRZP r 6 VOUT cc_ZP}
 }}
 
-# class-AB NMOS
-# XRFN stands amid its six floating-pair copies, the XRN stack beside them.
+# the NMOS floating pair, XRFN's four units in pairs either side of its
+# five copies, so that both groups share a centre and FND's track is short
 lappend rows {VSS {
-    {ab_XSP0 nl 4 2 VSS ab_SP ab_SP}
-    {ab_XSP1 nl 4 2 VSS ab_SP ab_QP}
-    {ab_XIEP n 1 4 VSS ab_NBA VBFP}
-    {ab_XIDP n 1 8 VSS ab_NBA ab_VCP}
-    {ab_XDN nl 1 0.5 VOUT ab_VCN ab_VCN}
-    {ab_XIB n 1 4 VSS ab_NBA ab_BN}
-    {ab_XRN n 3 0.15 VSS ab_BN ab_DN}
-    {ab_XCN nl 2 0.5 ab_DN ab_VCN VBFN}
+    {fn_dummy_left nl 2 0.5 VSS VSS VSS}
+    {ab_XRFN1 nl 2 0.5 VIN VBFN ab_RFNA}
+    {ab_XRFN2 nl 2 0.5 ab_BN VBFN ab_RFNA}
     {ab_XMFN1 nl 2 0.5 GN VBFN ab_FND}
     {ab_XMFN2 nl 2 0.5 GN VBFN ab_FND}
     {ab_XMFN3 nl 2 0.5 GN VBFN ab_FND}
-    {ab_XRFN nl 2 0.5 ab_BN VBFN VIN}
     {ab_XMFN4 nl 2 0.5 GN VBFN ab_FND}
     {ab_XMFN5 nl 2 0.5 GN VBFN ab_FND}
-    {ab_XMFN6 nl 2 0.5 GN VBFN ab_FND}
+    {ab_XRFN3 nl 2 0.5 VIN VBFN ab_RFNB}
+    {ab_XRFN4 nl 2 0.5 ab_BN VBFN ab_RFNB}
+    {fn_dummy_right nl 2 0.5 VSS VSS VSS}
 }}
 
-# recycling mirrors, interdigitated
-# Within the nine units XML sit at 2 4 6 8 and XMR at 1 3 5 7 9, both centred
-# on the diode XMR0.
+# NMOS drain switches and zero resistors at the bay, MRN beside them
 lappend rows {VSS {
-    {ea_XMCD n 1 8 ea_VCS ea_VCN ea_VCN}
+    {ab_XIEP n 1 4 VSS ab_NBA VBFP}
+    {ab_XIDP n 1 8 VSS ab_NBA ab_VCP}
+    {ab_XSP0 nl 4 2 VSS ab_SP ab_SP}
+    {ab_XSP1 nl 4 2 VSS ab_SP ab_QP}
+    {ab_XIB n 1 4 VSS ab_NBA ab_BN}
+    {ab_XDN nl 1 0.5 VOUT ab_VCN ab_VCN}
+    {ab_XCN nl 2 0.5 ab_DN ab_VCN VBFN}
+    {rn_dummy_left n 3 0.15 VSS VSS VSS}
+    {ab_XRN n 3 0.15 VSS ab_BN ab_DN}
+    {rn_dummy_right n 3 0.15 VSS VSS VSS}
+    {cc_XRZN r 0.6 VOUT cc_ZN}
+    {cc_XRZP r 6 VOUT cc_ZP}
+    {ab_XSPN nl 4 0.15 ab_FPD RELEASE GN}
+    {ab_XSNN nl 4 0.15 ab_FND RELEASE GP}
+}}
+
+# output mirror with its diode XMP6 in the middle, PMOS drain switches at the
+# bay, MRP beside them
+lappend rows {VIN {
+    {ab_XIDN p 2 8 VIN ab_PBA ab_VCN}
+    {ab_XIEN p 2 4 VIN ab_PBA VBFN}
+    {ab_XQP0 p 2 4 VIN ab_QP ab_QP}
+    {ab_XQP1 p 2 4 VIN ab_QP VBFP}
+    {ab_XIA p 2 4 VIN ab_PBA ab_AP}
+    {ab_XDP pl 2.5 0.5 VOUT ab_VCP ab_VCP}
+    {ab_XCP pl 5 0.5 ab_DP ab_VCP ab_SP}
+    {rp_dummy_left p 10 0.18 VIN VIN VIN}
+    {ab_XRP p 10 0.18 VIN ab_AP ab_DP}
+    {rp_dummy_right p 10 0.18 VIN VIN VIN}
+    {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
+    {output_dummy_left pl 2 1 VIN VIN VIN}
+    {ea_XMP7 pl 2 1 VIN ea_Y GP}
+    {ea_XMP8 pl 2 1 VIN ea_Y GP}
+    {ea_XMP6 pl 2 1 VIN ea_Y ea_Y}
+    {ea_XMP9 pl 2 1 VIN ea_Y GP}
+    {ea_XMP10 pl 2 1 VIN ea_Y GP}
+    {output_dummy_right pl 2 1 VIN VIN VIN}
+    {ab_XSPP p 8 0.15 ab_FPD ab_RLB GN}
+    {ab_XSNP p 8 0.15 ab_FND ab_RLB GP}
+}}
+
+# the PMOS floating pair, XRFP amid its six copies
+lappend rows {VIN {
+    {fp_dummy_left pl 2 0.5 VIN VIN VIN}
+    {ab_XMFP1 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP2 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP3 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XRFP pl 2 0.5 ab_AP VBFP VSS}
+    {ab_XMFP4 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP5 pl 2 0.5 GP VBFP ab_FPD}
+    {ab_XMFP6 pl 2 0.5 GP VBFP ab_FPD}
+    {fp_dummy_right pl 2 0.5 VIN VIN VIN}
+}}
+
+# recycling mirrors, interdigitated, under the degeneration resistors
+# Within the nine units XML sit at 2 4 6 8 and XMR at 1 3 5 7 9, both centred
+# on the diode XMR0; the cascode XMC at the bay.
+lappend rows {VSS {
     {mirror_dummy_left n 1 2 VSS VSS VSS}
     {ea_XMR1 n 1 2 VSS ea_DR GN}
     {ea_XML2 n 1 2 VSS ea_DL ea_XL}
@@ -138,52 +208,35 @@ lappend rows {VSS {
     {ea_XMC nl 8 0.5 ea_XL ea_VCN ea_Y}
 }}
 
-# input pair and output mirror
-# The pair in common centroid, INP halves outside, dummies at the ends; the
-# output mirror with its diode XMP6 in the middle; the XRP stack to the left.
+# degeneration resistors under the pair, in the pair's order
+lappend rows {VSS {
+    {degeneration_dummy_left r 10 VSS VSS}
+    {ea_XRPA r 10 ea_TAIL ea_SPA}
+    {ea_XRNA r 10 ea_TAIL ea_SNA}
+    {ea_XRNB r 10 ea_TAIL ea_SNB}
+    {ea_XRPB r 10 ea_TAIL ea_SPB}
+    {degeneration_dummy_right r 10 VSS VSS}
+}}
+
+# the input pair in common centroid, INP halves outside, dummies at the ends
 lappend rows {VIN {
-    {ab_XIA p 2 4 VIN ab_PBA ab_AP}
-    {ab_XRP p 10 0.18 VIN ab_AP ab_DP}
-    {ab_XCP pl 5 0.5 ab_DP ab_VCP ab_SP}
-    {ab_XDP pl 2.5 0.5 VOUT ab_VCP ab_VCP}
     {pair_dummy_left pl 8 2 VIN VIN VIN}
     {ea_XM1A pl 8 2 ea_SPA FB ea_XL}
     {ea_XM2A pl 8 2 ea_SNA ea_INS ea_DL}
     {ea_XM2B pl 8 2 ea_SNB ea_INS ea_DL}
     {ea_XM1B pl 8 2 ea_SPB FB ea_DR}
     {pair_dummy_right pl 8 2 VIN VIN VIN}
-    {ea_XMP7 pl 2 1 VIN ea_Y GP}
-    {ea_XMP8 pl 2 1 VIN ea_Y GP}
-    {ea_XMP6 pl 2 1 VIN ea_Y ea_Y}
-    {ea_XMP9 pl 2 1 VIN ea_Y GP}
-    {ea_XMP10 pl 2 1 VIN ea_Y GP}
 }}
 
-# class-AB PMOS
-# XRFP stands amid its six floating-pair copies.
-lappend rows {VIN {
-    {ea_XMCB p 2 8 VIN ea_PBA ea_VCN}
-    {ab_XIDN p 2 8 VIN ab_PBA ab_VCN}
-    {ab_XIEN p 2 4 VIN ab_PBA VBFN}
-    {ab_XQP0 p 2 4 VIN ab_QP ab_QP}
-    {ab_XQP1 p 2 4 VIN ab_QP VBFP}
-    {ab_XMFP1 pl 2 0.5 GP VBFP ab_FPD}
-    {ab_XMFP2 pl 2 0.5 GP VBFP ab_FPD}
-    {ab_XMFP3 pl 2 0.5 GP VBFP ab_FPD}
-    {ab_XRFP pl 2 0.5 ab_AP VBFP VSS}
-    {ab_XMFP4 pl 2 0.5 GP VBFP ab_FPD}
-    {ab_XMFP5 pl 2 0.5 GP VBFP ab_FPD}
-    {ab_XMFP6 pl 2 0.5 GP VBFP ab_FPD}
-}}
-
-# tail units
-set tail {}
+# tail units, dummies at the ends
+set tail {{tail_dummy_left p 2 4 VIN VIN VIN}}
 for {set unit 0} {$unit < 10} {incr unit} {
     lappend tail [list ea_XMT$unit p 2 4 VIN ea_PBA ea_TAIL]
 }
+lappend tail {tail_dummy_right p 2 4 VIN VIN VIN}
 lappend rows [list VIN $tail]
 
-# PMOS switches
+# PMOS enables and bias
 lappend rows {VIN {
     {ea_XIP p 1 0.15 VIN EN_AMP ea_ENB}
     {ea_XPBP p 1 0.15 ea_PBA ea_ENB PB}
@@ -196,20 +249,18 @@ lappend rows {VIN {
     {ab_XOFP p 0.5 0.15 VIN EN_AMP VBFP}
     {ab_XOFA p 0.5 0.5 VIN EN_AMP ab_AP}
     {ea_XRLP p 1 0.5 VIN RELEASE ea_RLB}
-    {ea_XOFY p 0.5 0.15 VIN EN_AMP ea_Y}
-    {ab_XSPP p 8 0.15 ab_FPD ab_RLB GN}
-    {ab_XSNP p 8 0.15 ab_FND ab_RLB GP}
+    {ea_XMCB p 2 8 VIN ea_PBA ea_VCN}
 }}
-
 # MIM capacitors
 # Bottom to top: name side top-net bottom-net. The generator stops at 30 um
 # unless its limits are raised; the kit's rules set none.
 set capacitors {
     {cc_XCCN 44.7 GN cc_ZN}
-    {cc_XCCP 31.5 GP cc_ZP}
+    {cc_XCCP 36 GP cc_ZP}
     {ea_XCSS 31.6 ea_INS VSS}
     {ab_XCFP 15 VBFP VIN}
     {ab_XCFN 15 VBFN VSS}
+    {ab_XCDN 10 ab_DN VSS}
 }
 set ports {VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB}
 
@@ -244,6 +295,10 @@ foreach row $rows {
     set field_width [expr {max($field_width, $width)}]
     incr row_index
 }
+# The nets on which the load step depends most take the lowest tracks of
+# their channel, each with an empty track above it, and an empty place beside
+# their trunk.
+set quiet_nets {GP ab_FND ea_Y ea_XL GN ab_FPD ea_DR ea_DL}
 set trunk_nets {GP GN ea_Y ea_XL ea_DL ea_DR ab_FPD ab_FND FB VREF ea_INS ea_TAIL ea_SPA ea_SNA ea_SNB ea_SPB
                 VBFP VBFN VOUT}
 foreach net $ports {
@@ -262,7 +317,7 @@ set position 0
 foreach net $trunk_nets {
     dict set trunk_x $net [expr {$bay + 0.4 + $position * $trunk_pitch}]
     dict set trunk_ends $net {}
-    incr position
+    incr position [expr {$net in $quiet_nets ? 2 : 1}]
 }
 set bay_end [expr {$bay + $position * $trunk_pitch}]
 
@@ -364,7 +419,12 @@ foreach row $rows {
     set track_ends {}
     set tracks {}
     set channel [expr {$row_top + 0.6}]
+    set quiet_spans {}
+    set other_spans {}
     foreach span [lsort -real -index 1 $wanted] {
+        if {[lindex $span 0] in $quiet_nets} { lappend quiet_spans $span } else { lappend other_spans $span }
+    }
+    foreach span [concat $quiet_spans $other_spans] {
         lassign $span net from to
         set index 0
         while {$index < [llength $track_ends] && [lindex $track_ends $index] > $from - 0.9} {
@@ -374,6 +434,14 @@ foreach row $rows {
             lappend track_ends $to
         } else {
             lset track_ends $index $to
+        }
+        if {$net in $quiet_nets} {
+            # an empty track above it over its span
+            if {$index + 1 == [llength $track_ends]} {
+                lappend track_ends $to
+            } else {
+                lset track_ends [expr {$index + 1}] [expr {max([lindex $track_ends [expr {$index + 1}]], $to)}]
+            }
         }
         set track_y [expr {$channel + 0.19 + $index * $track_pitch}]
         dict set tracks $net $track_y
@@ -399,8 +467,11 @@ set field_top [expr {$row_bottom - 1.0}]
 # Each plate reaches its trunk on a metal3 wire at a height clear of the
 # bay's pads; the top plate first runs out on metal4 beyond the reach of the
 # bottom plate's spacing rules.
-proc clear_height {height lowest highest} {
-    while {$height < $highest} {
+proc clear_height {start lowest highest} {
+    # upwards from the start, then downwards from it
+    for {set step 0} {$step < 2 * ($highest - $lowest) / 0.1} {incr step} {
+        set height [expr {$start + ($step % 2 ? -1 : 1) * ($step + 1) / 2 * 0.1}]
+        if {$height < $lowest + 0.8 || $height > $highest} { continue }
         set free 1
         foreach pad $::pad_heights {
             if {abs($pad - $height) < 0.8} { set free 0; break }
@@ -409,54 +480,101 @@ proc clear_height {height lowest highest} {
             lappend ::pad_heights $height
             return $height
         }
-        set height [expr {$height + 0.1}]
     }
     error "no height between $lowest and $highest clears the bay's pads"
 }
+# A plate's wire starts its search at the lowest point its trunk already
+# reaches, if that lies over the plate, so that the trunk grows no longer.
+proc near_trunk {net lowest highest} {
+    set heights [dict get $::trunk_ends $net]
+    if {[llength $heights] == 0} { return $lowest }
+    set low [tcl::mathfunc::min {*}$heights]
+    if {$low > $lowest && $low < $highest - 1.0} { return $low }
+    return $lowest
+}
 set plate_left [expr {$bay_end + 4.0}]
 set y 2.0
+set cell_right $plate_left
 foreach capacitor $capacitors {
     lassign $capacitor name side top_net bottom_net
+    set cell_right [expr {max($cell_right, $plate_left + $side + 1.0)}]
     box [on_grid [expr {$plate_left - 0.2}]]um [on_grid $y]um [on_grid [expr {$plate_left - 0.2}]]um [on_grid $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny 1 \
         wmax 45 lmax 45
     set plate_bottom [expr {$y + 0.2}]
     set plate_top [expr {$plate_bottom + $side - 1.0}]
-    set height [clear_height [expr {$plate_bottom + 1.0}] $plate_bottom $plate_top]
+    set height [clear_height [near_trunk $bottom_net [expr {$plate_bottom + 1.0}] $plate_top] $plate_bottom $plate_top]
     set trunk [dict get $trunk_x $bottom_net]
     paint_box metal3 [expr {$trunk - 0.25}] [expr {$height - 0.2}] [expr {$plate_left + 0.5}] [expr {$height + 0.2}]
     via_metal3_metal4 $trunk $height
     dict lappend trunk_ends $bottom_net $height
-    set height [clear_height [expr {$plate_bottom + 3.0}] $plate_bottom $plate_top]
+    set height [clear_height [near_trunk $top_net [expr {$plate_bottom + 3.0}] $plate_top] $plate_bottom $plate_top]
     set trunk [dict get $trunk_x $top_net]
     paint_box metal4 [expr {$plate_left - 2.45}] [expr {$height - 0.25}] [expr {$plate_left + 1.0}] [expr {$height + 0.25}]
     via_metal3_metal4 [expr {$plate_left - 2.2}] $height
     paint_box metal3 [expr {$trunk - 0.25}] [expr {$height - 0.2}] [expr {$plate_left - 2.2}] [expr {$height + 0.2}]
     via_metal3_metal4 $trunk $height
     dict lappend trunk_ends $top_net $height
+    dict set plate_of $top_net $height
     set y [expr {$y + $side + 2.5}]
 }
 set cell_top [expr {max($field_top, $y)}]
 
+# substrate taps
+# A p-tap ring round the capacitor column and one round the whole cell, both
+# on the soft-start row's VSS strap, which runs on from the bay to them.
+ptap_ring [expr {$plate_left - 1.8}] 0.5 [expr {$cell_right + 0.6}] [expr {$y - 1.0}]
+ptap_ring -1.2 -0.6 [expr {$cell_right + 1.8}] [expr {$cell_top + 1.2}]
+paint_box metal1 -0.9 1.885 [expr {$plate_left - 1.5}] 2.115
+set cell_top [expr {$cell_top + 1.6}]
+set cell_right [expr {$cell_right + 2.2}]
+
 # trunks and ports
-# The ports run up to the top edge and are labelled there.
+# GP and GN leave on the east edge, on metal5 over their Miller capacitors
+# from the wires that reach the top plates, towards the pass stage, so that
+# their trunks end at their last row; the other ports run up to the top edge
+# and are labelled there.
+set east_ports {GP GN}
 foreach net $trunk_nets {
     set trunk [dict get $trunk_x $net]
     set heights [dict get $trunk_ends $net]
     set low [tcl::mathfunc::min {*}$heights]
     set high [tcl::mathfunc::max {*}$heights]
-    if {$net in $ports} { set high $cell_top }
+    if {$net in $ports && $net ni $east_ports} { set high $cell_top }
     paint_box metal4 [expr {$trunk - 0.2}] [expr {$low - 0.25}] [expr {$trunk + 0.2}] [expr {$high + 0.25}]
 }
-foreach net $ports {
+foreach net $east_ports {
+    set height [dict get $plate_of $net]
+    set via_x [expr {$plate_left - 1.0}]
+    paint_box metal4 [expr {$via_x - 0.6}] [expr {$height - 0.6}] [expr {$via_x + 0.6}] [expr {$height + 0.6}]
+    square via4 $via_x $height 0.59
+    paint_box metal5 [expr {$via_x - 0.8}] [expr {$height - 0.8}] $cell_right [expr {$height + 0.8}]
+    box [on_grid [expr {$cell_right - 0.8}]]um [on_grid [expr {$height - 0.8}]]um [on_grid $cell_right]um [on_grid [expr {$height + 0.8}]]um
+    label $net center metal5
+    port make
+}
+foreach net [lmap net $ports {expr {$net in $east_ports ? [continue] : $net}}] {
     set trunk [dict get $trunk_x $net]
     paint_box metal4 [expr {$trunk - 0.2}] [expr {$cell_top - 0.5}] [expr {$trunk + 0.2}] [expr {$cell_top + 0.25}]
     label $net center metal4
     port make
 }
 
+# port class and use, for the LEF
+foreach {net class use} {
+    VIN inout power  VSS inout ground  VOUT input analog  FB input analog
+    VREF input analog  GP output analog  GN output analog  EN_AMP input signal
+    RELEASE input signal  NB input analog  PB input analog
+} {
+    port $net class $class
+    port $net use $use
+}
+
+# every cell, so that ldo_core.mag reopens with its devices
 select top cell
-puts "ldo_core: [placed_box] um"
-save ldo_core
+lassign [placed_box] left bottom right top
+puts "ldo_core: [format %.2f [expr {$right - $left}]] x [format %.2f [expr {$top - $bottom}]] um"
+writeall force
 gds write ldo_core.gds
+lef write ldo_core.lef -hide
 quit -noprompt

@@ -524,6 +524,9 @@ module tb_seq_bench;
     en = 1'b1;
     wait_pass(400);
     terminate(OverTermS, 0.0);
+    // power-good is counted from the short on: before release VOUT still
+    // floats where the last power-down left it, and may sit in the window
+    pg_rises = 0;
     p = pass_rise;
     while (cyc < p + FaultCycles + 60) @(posedge clk);
     #1;
@@ -532,7 +535,7 @@ module tb_seq_bench;
           $sformatf("en_pass at %0d, fault at %0d, VOUT %.3f V", p, fault_rise, vout_v));
     check("overload from release: keeps waiting (bias, amp, pass on, not ready), pg never high",
           {en_bias, en_amp, en_pass, ready, fault} === 5'b11101 && pg_rises == 0
-          && pass_fall < 0, outs());
+          && pg === 1'b0 && pass_fall < 0, outs());
     terminate(0.0, 0.0);
     wait_ready(400);
     check("overload removed: ready on qualified power-good, fault stays",

@@ -1,0 +1,22 @@
+* power-good delay measure: PG that falls only after UV has stepped back
+* (answering late, or the next step) must fail
+* expect fail
+VDD  vdd  0 1.8
+VUV  uv   0 PWL(0 0.63 20.005u 0.63 20.205u 0.57 40.005u 0.57 40.205u 0.642)
+VOV  ov   0 PWL(0 0.57 60.005u 0.57 60.205u 0.63 80.005u 0.63 80.205u 0.558)
+VPG  pg   0 PWL(0 1.8 40.305u 1.8 40.307u 0 50u 0 50.002u 1.8
++              60.405u 1.8 60.407u 0 80.305u 0 80.307u 1.8)
+.control
+tran 1n 100u
+let half_vdd = 0.5*v(vdd)[0]
+let uv_out_at = 20.005u
+let uv_in_at = 40.005u
+let ov_out_at = 60.005u
+let ov_in_at = 80.005u
+let uv_out_trip = 0.6
+let uv_in_trip = 0.606
+let ov_out_trip = 0.6
+let ov_in_trip = 0.594
+.endc
+.include benches/measure/pg_delay.inc
+.end
