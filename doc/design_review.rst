@@ -3,14 +3,14 @@
 ===============
 
 The plan was reviewed before any design work (findings R1 to R9), the sequencer and the
-power-good block once more after the first cut (three cases), and the first cut itself by
+power-good block once more after the first cut (three cases), the first cut itself by
 reading its netlists and benches and by running them at crossings of the specified ranges
-(findings C1 to C10). The tables below give each finding's failing case, its severity, the
+(findings C1 to C10), and the signed macro with its core drawn (findings D1 to D10). The tables below give each finding's failing case, its severity, the
 fix as built and the run or row that covers it.
 
 "CI run" is the sign-off run of `make test` on a clean clone whose figures stand in the
-README's results section; its rows are judged on the whole macro with the drawn core's
-extraction. "Recorded run" is a make target outside CI (`make review-runs`, `make
+README's results section; its rows are judged on the whole macro with the extraction of
+every drawn leaf. "Recorded run" is a make target outside CI (`make review-runs`, `make
 crossings`, `make step-mismatch`, `make pg-mismatch`), whose logs are written to build/review.
 
 Plan review
@@ -201,6 +201,100 @@ Review of the first cut
        (design notes, section 3, with the well's effect on supply rejection).
      - Recorded run `make pg-mismatch` (200 samples at tt); rows pg_undervoltage_trip_3sigma
        and pg_overvoltage_trip_3sigma (30 samples, every corner) in the CI run.
+
+Signed macro review
+===================
+
+The macro as signed with the core alone drawn (commit a1409b0) was reviewed by reading its
+layout scripts, netlists, extraction and documents (findings D1 to D10). "CI run" below is
+the sign-off run whose figures stand in the README's results section, with the core, the pass
+stage, the bias block and the power-good block each simulated from its extraction.
+
+.. list-table:: Findings D1 to D10
+   :header-rows: 1
+
+   * - Id and failing case
+     - Severity
+     - Fix as built
+     - Run or row
+   * - D1. The core was placed by device type: GP 74 fF and GN 92 fF of wire, the floating
+       pair's switched drains 54 to 56 fF, XL 37 fF; the extraction cost 20 to 25 mV of
+       load step.
+     - Serious
+     - Rows by function: the floating pairs stacked with the output devices and the four
+       drain switches between them; mirrors, degeneration resistors and input pair above; the
+       step's nets on the lowest track of each channel with an empty track above and a free
+       place beside their trunks. Wire now GP 50, GN 60, FPD 30, FND 29, XL 25 fF (design
+       notes, section 8.1). Open: the mirrors are interdigitated rows of single devices,
+       each in its own ring, not shared-diffusion groups.
+     - Rows step_source_deviation_margin and step_sink_deviation_margin (180 mV, nominal) and
+       the specification's step rows in the CI run; the capacitance table in the design notes.
+   * - D2. The replicas of MP and MN were lone fingers far from arrays not yet drawn.
+     - Moderate
+     - MRP (10 um) and MRN (3 um) each stand between two shorted dummies of their own size,
+       the same finger width and orientation as a finger of the pass arrays, which are now
+       drawn with MP in 48 fingers of 10 um. They stand on the core's east side, beside the
+       trunk bay; the bay and the capacitor column lie between them and the east edge. Open
+       until the assembly: the edge that faces the arrays.
+     - layout/ldo_core.tcl, layout/ldo_pass.tcl; signoff/ldo_core.toml and
+       signoff/ldo_pass.toml (LVS) in the CI run.
+   * - D3. The input pair's halves saw different neighbours (FB to SPA 6.6 fF, to SPB
+       1.0 fF); the source nets ran 55 um of metal4 to resistors three rows down.
+     - Moderate
+     - Degeneration resistors in the row under the pair, in its order: SPA 43 to 27 fF, SPB
+       38 to 19 fF. Open: FB still couples 5.0 fF to SPA and 0.9 fF to SPB; the halves do not
+       use the tracks as mirror images.
+     - Design notes, section 8.1.
+   * - D4. The output mirror and both floating-pair rows ended without dummies.
+     - Minor
+     - A shorted dummy at each end of every matched row: output mirror, both floating
+       pairs, the mirrors, the pair, the degeneration resistors, the tail, and MRP and MRN.
+     - layout/ldo_core.tcl; LVS of signoff/ldo_core.toml in the CI run.
+   * - D5. ldo_core.mag did not reopen on its own; its LEF had no pin classes.
+     - Moderate
+     - Every leaf's script saves every cell it makes (writeall) and writes its LEF in the
+       same Magic session, after giving each port its class and use.
+     - The lef check of signoff/ldo_core.toml, ldo_pass.toml, ldo_bias.toml and ldo_pg.toml
+       in the CI run.
+   * - D6. The extraction seemed to count each MIM's top plate twice.
+     - Moderate
+     - Confirmed: Magic adds the top plate's metal4 over metal3 at 84.03 aF/um2, 4.2% of the
+       MIM, as wiring (0.42 pF on the 10 pF output). On a stand-in extraction without it the
+       source steps at ff_hot and ff_hot_low are 0.6 to 1.2 mV worse and the sink steps
+       0.4 mV better; the phase margin moves by 0.2 deg. No row is met only because of it (design notes,
+       section 8.2), so no 'tool:' row stands.
+     - Recorded in the design notes, section 8.2 (scratch runs of `signoff sim`).
+   * - D7. No substrate tap in the upper half of the core; the Miller capacitors' bottom
+       plates coupled into the substrate.
+     - Moderate
+     - A p-tap ring round the core's capacitor column, and one round the whole of each drawn
+       leaf: core, pass stage, bias and power-good.
+     - DRC and LVS of each leaf's configuration in the CI run.
+   * - D8. The pass quiescent current spread with sigma near 20%, and the worst source step
+       followed it (207.2 mV at ff_hot with 10 samples).
+     - Serious
+     - MRFN as four units (two parallel pairs in series) at the unit's W/L, with five MFN
+       copies in place of six: the same current (19.18 uA from VIN at tt on the schematic),
+       sigma of the source step 16% lower. Three other arrangements were tried and not kept
+       (design notes, section 8.3). Open: MRFP's share, which needs room for VBFP at 1.62 V,
+       -40 C.
+     - Rows step_source_deviation_mismatch and step_sink_deviation_mismatch (10 samples, every
+       corner) and iq_typical in the CI run.
+   * - D9. The README did not say that only the core was drawn; sizes, the clamped current
+       and the soft-start resistor differed between documents; `make sim` prints "met on the
+       schematic" beside an extracted core.
+     - Minor
+     - The README's first paragraph says what is drawn, and it has a prerequisites section
+       with the tools, PDK_ROOT and FLOW_HOME, run times and what `make sim` prints; sizes
+       come from the layout scripts' own output, the clamped current from the CI run, and the
+       soft start is 183 kOhm in the design notes as in the netlist.
+     - README and datasheet.
+   * - D10. No view a chip team needs beyond the core's GDS.
+     - Serious
+     - Open: the pass stage, bias block and power-good block are drawn and signed, each with
+       its GDS and LEF; the assembled macro with its pins is not built yet.
+     - Kind-analog configurations of each leaf in the CI run; the assembly's configuration
+       when it is built.
 
 Crossings
 =========

@@ -5,7 +5,12 @@ RAVLO is an analog hard macro that holds a 0.9 V termination rail within 4% from
 is an output-capacitorless class-AB LDO: a pfet_01v8 sources, an nfet_01v8 sinks, and
 a floating class-AB control with Vds-matched replica stacks sets their quiescent current
 whatever the supply. It draws under 20 uA unloaded at the typical corner and sleeps
-between traffic bursts behind a SystemVerilog wake-up sequencer.
+between traffic bursts behind a SystemVerilog wake-up sequencer. Four leaves are drawn in
+Magic, each by its own script under layout/ and signed on its own (DRC, LVS, LEF and one row):
+the core (amplifier, class-AB control and compensation), the pass stage with its ladder, the
+bias block and the power-good block. Every macro bench simulates all four from their
+extractions. The assembled macro (a top cell placing the four leaves, with its pins, GDS and
+LEF) is not drawn yet, and nor is the production trim.
 
 ## 1. Block diagram
 
@@ -37,112 +42,158 @@ between traffic bursts behind a SystemVerilog wake-up sequencer.
 ## 2. Results
 
 Every row, with its limit and its figure at each corner. Every macro bench simulates
-ldo_core from its extraction (layout/ldo_core.tcl drawn in Magic, with wiring capacitance);
-the other blocks are schematic, with wire-load estimates between them. The model's rows set
+ldo_core, ldo_pass (with its ladder), ldo_bias and ldo_pg from their extractions (drawn in
+Magic by layout/*.tcl, with wiring capacitance); the wires between the leaves, which the
+assembly will draw, are still estimated loads in ip/ldo_top.spice. The model's rows set
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit d7eced9 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1238 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 6885b05 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1653 s on 8 cores of a shared machine, last line of the macro's configuration SIGNOFF PASS). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 19.5 (30) | 20.62 (30) | 20.98 (30) | 21.76 (30) | extracted core | met |
-| load_regulation | ≤ 20 mV | 8.482 | 11.35 | 11.54 | 11.62 | extracted core | met |
-| step_source_deviation | ≤ 200 mV | 159.3 | 127.6 | 187.4 | 185.1 | extracted core | met |
-| step_sink_deviation | ≤ 200 mV | 152.7 | 131.9 | 184.5 | 185.4 | extracted core | met |
-| step_source_settling | ≤ 10 us | 1.001 | 1.109 | 0.8833 | 1.031 | extracted core | met |
-| step_sink_settling | ≤ 10 us | 1.111 | 1.175 | 1.103 | 1.211 | extracted core | met |
-| phase_margin | ≥ 45 deg | 67.39 (5) | 67.56 (5) | 66.78 (5) | 70.81 (5) | extracted core | met |
-| iq_typical | ≤ 20 uA | 19.58 | – | – | – | extracted core | met |
-| iq_corners | ≤ 60 uA | 24.73 (30) | 22.77 (30) | 24.75 (30) | 24.29 (30) | extracted core | met |
-| pd_current | ≤ 200 nA | 2.909 | – | – | – | extracted core | met |
-| wakeup_settle | ≤ 20 us | 8.566 (2) | 9.015 (2) | 8.715 (2) | 9.388 (2) | extracted core | met |
-| wakeup_pg | ≤ 20 us | 8.598 (2) | 8.956 (2) | 8.43 (2) | 9.414 (2) | extracted core | met |
-| function_typical | ≤ 36 mV | 5.032 | – | – | – | extracted core | met |
-| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.283 | extracted core | met |
-| model_agreement | ≤ 25 mV | 8.669 | 5.618 | 11.93 | 11.31 | model, extracted core | met |
+| vout_accuracy | ≤ 36 mV | 17.89 (30) | 19.69 (30) | 19.41 (30) | 19.26 (30) | extracted bias, core, pass, pg | met |
+| load_regulation | ≤ 20 mV | 8.499 | 11.43 | 11.47 | 11.67 | extracted bias, core, pass, pg | met |
+| step_source_deviation | ≤ 200 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
+| step_sink_deviation | ≤ 200 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
+| step_source_settling | ≤ 10 us | 1.017 | 1.151 | 1.007 | 1.109 | extracted bias, core, pass, pg | met |
+| step_sink_settling | ≤ 10 us | 1.105 | 1.191 | 1.111 | 1.221 | extracted bias, core, pass, pg | met |
+| phase_margin | ≥ 45 deg | 68.41 (5) | 67.11 (5) | 68.38 (5) | 72.29 (5) | extracted bias, core, pass, pg | met |
+| iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | met |
+| iq_corners | ≤ 60 uA | 24.15 (30) | 21.96 (30) | 24.86 (30) | 24.08 (30) | extracted bias, core, pass, pg | met |
+| pd_current | ≤ 200 nA | 3.123 | – | – | – | extracted bias, core, pass, pg | met |
+| wakeup_settle | ≤ 20 us | 9.085 (2) | 10.85 (2) | 8.925 (2) | 9.725 (2) | extracted bias, core, pass, pg | met |
+| wakeup_pg | ≤ 20 us | 8.723 (2) | 9.555 (2) | 8.619 (2) | 9.739 (2) | extracted bias, core, pass, pg | met |
+| function_typical | ≤ 36 mV | 5.035 | – | – | – | extracted bias, core, pass, pg | met |
+| function_corners | ≤ 36 mV | 5.035 | 6.048 | 6.646 | 7.297 | extracted bias, core, pass, pg | met |
+| model_agreement | ≤ 25 mV | 1.086 | 4.193 | 7.055 | 7.473 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_setup_slack | ≥ 0 ns | 77.7 | – | – | – | logic | met |
 | seq_hold_slack | ≥ 0 ns | 0.1089 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 34.36 | 34.92 | 32.68 | 30.12 | extracted core | stretch, met |
-| iq_typical_10ua | ≤ 10 uA | 19.58 | – | – | – | extracted core | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 56.16 (30) | 51.51 (30) | 58.15 (30) | 62.41 (30) | extracted core | met |
-| ready_step_deviation | ≤ 200 mV | 101.8 | 98.69 | 109.6 | 135.8 | extracted core | met |
-| ready_step_settling | ≤ 10 us | 1.107 | 1.284 | 1.103 | 1.264 | extracted core | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.64 (30) | 92.65 (30) | 92.66 (30) | 92.66 (30) | extracted core | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.1 (30) | 107.1 (30) | 107.1 (30) | 107.1 (30) | extracted core | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.43 (3sigma, 30) | 92.45 (3sigma, 30) | 92.45 (3sigma, 30) | extracted core | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | extracted core | met |
-| pg_good_in_band_low | ≤ 96 % | 94.65 (30) | 94.53 (30) | 94.74 (30) | 94.75 (30) | extracted core | met |
-| pg_good_in_band_high | ≥ 104 % | 105 (30) | 105.1 (30) | 104.9 (30) | 104.9 (30) | extracted core | met |
-| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8971 (30) | 0.7587 (30) | 0.9778 (30) | 0.9812 (30) | extracted core | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.031 (30) | 0.8821 (30) | 1.129 (30) | 1.128 (30) | extracted core | met |
-| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| psr_100k | ≥ 30 dB | 30.42 | 31.14 | 29.26 | 26.82 | extracted bias, core, pass, pg | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 60.13 (30) | 55.44 (30) | 62.34 (30) | 66.36 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 103.2 | 109.2 | 110.8 | 135.6 | extracted bias, core, pass, pg | met |
+| ready_step_settling | ≤ 10 us | 1.164 | 1.407 | 1.153 | 1.384 | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.61 (30) | 92.62 (30) | 92.64 (30) | 92.63 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.6 (30) | 107.6 (30) | 107.6 (30) | 107.6 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.42 (3sigma, 30) | 92.44 (3sigma, 30) | 92.43 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 94.67 (30) | 94.54 (30) | 94.74 (30) | 94.75 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.6 (30) | 104.7 (30) | 104.5 (30) | 104.5 (30) | extracted bias, core, pass, pg | met |
+| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8725 (30) | 1.077 (30) | 1.107 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.106 (30) | 0.9473 (30) | 1.207 (30) | 1.201 (30) | extracted bias, core, pass, pg | met |
+| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 181.5 (10) | 149.4 (10) | 207.2 (10) | 203.7 (10) | extracted core | pending |
-| step_sink_deviation_mismatch | ≤ 200 mV | 164.5 (10) | 142.2 (10) | 197.4 (10) | 197.9 (10) | extracted core | met |
-| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.593 | extracted core | met |
-| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.19 | 13.4 | 8.695 | extracted core | met |
-| vbfp_loop_overshoot | ≤ 23 % | 1.45 | 0.4872 | 3.016 | 0.2063 | extracted core | met |
-| vbfn_loop_overshoot | ≤ 23 % | 1.789 | 1.07 | 0.9156 | 0.7587 | extracted core | met |
-| iq_vin_spread | ≤ 15 % | 1.555 | 8.197 | 1.439 | 1.436 | extracted core | met |
-| clamped_ivin | ≤ 10 uA | 7.528 | 7.352 | 8.754 | 7.493 | extracted core | met |
-| clamped_gp | ≤ 20 mV | -0.00455 | -0.01011 | 0.9449 | 0.5133 | extracted core | met |
-| clamped_gn | ≤ 20 mV | 0.008973 | 0.008399 | 0.5423 | 0.2984 | extracted core | met |
-| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.171 (2) | 1.497 (2) | extracted core | met |
-| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.377e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
-| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.774e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
-| model_step_deviation | ≤ 200 mV | 151.7 | 127.3 | 184.6 | 185.2 | model, extracted core | met |
-| model_parameters_committed | ≤ 0 | 0 | – | – | – | model, extracted core | met |
+| step_source_deviation_margin | ≤ 180 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 167.7 (10) | 140.2 (10) | 190 (10) | 188.2 (10) | extracted bias, core, pass, pg | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 156 (10) | 135.1 (10) | 186 (10) | 187.6 (10) | extracted bias, core, pass, pg | met |
+| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.01 | extracted bias, core, pass, pg | met |
+| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.548 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.912 | 0.646 | 4.034 | 0.5638 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 5.674 | 2.656 | 1.473 | 0.7018 | extracted bias, core, pass, pg | met |
+| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted bias, core, pass, pg | met |
+| clamped_ivin | ≤ 10 uA | 7.369 | 7.201 | 8.621 | 7.357 | extracted bias, core, pass, pg | met |
+| clamped_gp | ≤ 20 mV | -0.006718 | -0.01292 | 0.9436 | 0.5112 | extracted bias, core, pass, pg | met |
+| clamped_gn | ≤ 20 mV | 0.008874 | 0.008211 | 0.5422 | 0.2982 | extracted bias, core, pass, pg | met |
+| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted bias, core, pass, pg | met |
+| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.553e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted bias, core, pass, pg | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.334e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted bias, core, pass, pg | met |
+| model_step_deviation | ≤ 200 mV | 154.9 | 127.2 | 178.5 | 179.1 | model; extracted bias, core, pass, pg | met |
+| model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-One row is not met: step_source_deviation_mismatch, the project's own row on the source
-step with 10 mismatch samples, reaches 207.2 mV at ff_hot (2 of 20 samples at ff_hot and
-ff_hot_low above 200 mV). It stands in signoff/pending with its best figure after three
-recorded attempts (design notes, section 8); the nominal steps are at most 187.4 mV. The
-stretch row iq_typical_10ua is missed (19.58 uA); the stretch row psr_100k is met.
+Every row is met, the specification's and the project's own, and signoff/pending holds no row. Of the stretch rows, which gate nothing: psr_100k missed (30.42, 31.14, 29.26, 26.82 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
-The drawn core measures 158.8 x 157.0 um, ldo_core.area_um2 = 24627 (signoff/ldo_core.toml,
-in the CI run above): about 23% over the plan's 0.02 mm2, mostly for the soft start's 2 pF and
-183 kOhm.
+The drawn leaves measure (each configuration's area in the CI run above): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 114.00 x 80.00 um (9120 um2), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 65.90 x 136.97 um (9043 um2), 0.062 mm2 in all before the assembly. The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
 
-The table below sets the schematic core against its extraction on the tree of commit 368da67
-(before the power-good comparator was enlarged), each cell "schematic /
-extracted", worst over loads and samples. The extracted figures are from the CI run of that
-commit (`.ci/run` on a clean clone, 1356 s on 8 cores); the schematic figures from `signoff run
-signoff/ldo.toml --only spec` on the tree of commit 368da67 with ldo_core's layout key
-removed; that copy had no sequencer image built, so the rows of the sequencer-driven benches
-(wakeup, function, ready step, power-down) gave no figure there and are not compared. The
-DC rows (load regulation, iq_typical, iq_vin_spread, clamped_ivin) agree within
-0.3%, since the extraction adds only capacitance.
+The table below sets the macro with the core alone extracted against the macro with every leaf extracted, each cell "core alone / every leaf", worst over loads and samples with their count in parentheses. The first figures are from the CI run of commit d7eced9, whose tree commit a1409b0 changes in comments only; the second from the CI run above.
 
 | row | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| vout_accuracy (mV) | 16.91 / 19.5 | 17.9 / 20.62 | 18.65 / 20.98 | 19.59 / 21.76 |
-| load_regulation (mV) | 8.467 / 8.46 | 11.36 / 11.35 | 11.52 / 11.52 | 11.64 / 11.62 |
-| step_source_deviation (mV) | 142.1 / 159.2 | 113.2 / 127.6 | 167.6 / 187.5 | 165.2 / 185.1 |
-| step_sink_deviation (mV) | 139.8 / 152.5 | 121 / 131.8 | 169 / 184.3 | 171.3 / 185.2 |
-| step_source_settling (us) | 1.015 / 1.007 | 1.165 / 1.135 | 1.011 / 1.003 | 1.073 / 1.047 |
-| step_sink_settling (us) | 1.097 / 1.103 | 1.157 / 1.159 | 1.101 / 1.101 | 1.221 / 1.219 |
-| phase_margin (deg) | 69.47 / 65.89 | 69.8 / 66.52 | 68.68 / 64.85 | 72.54 / 69.35 |
-| phase_margin_mismatch (deg) | 62.7 / 54.13 | 57.65 / 50.01 | 62.92 / 55.73 | 67.36 / 60.47 |
-| step_source_deviation_mismatch (mV) | 166.3 / 181.6 | 137.8 / 149.5 | 192 / 207.1 | 189.3 / 203.7 |
-| step_sink_deviation_mismatch (mV) | 149.7 / 164.4 | 127.3 / 142.1 | 180.6 / 197.3 | 182.2 / 197.8 |
-| iq_corners (uA) | 23.89 / 24.72 | 21.13 / 22.75 | 24.26 / 24.74 | 23.81 / 24.28 |
-| psr_100k (dB, stretch) | 27.59 / 27.21 | 25.57 / 25.29 | 30.34 / 29.89 | 27.11 / 26.7 |
-| vbfp_loop_overshoot (%) | 0.7462 / 2.061 | 0.7483 / 0.9555 | 1.211 / 3.731 | 0.2011 / 1.206 |
-| vbfn_loop_overshoot (%) | 1.681 / 0.8256 | 1.022 / 0.4745 | 1.967 / 0.7601 | 1.017 / 0.4815 |
+| vout_accuracy (mV) | 19.5 (30) / 17.89 (30) | 20.62 (30) / 19.69 (30) | 20.98 (30) / 19.41 (30) | 21.76 (30) / 19.26 (30) |
+| load_regulation (mV) | 8.482 / 8.499 | 11.35 / 11.43 | 11.54 / 11.47 | 11.62 / 11.67 |
+| step_source_deviation (mV) | 159.3 / 155.3 | 127.6 / 128 | 187.4 / 178.3 | 185.1 / 177.8 |
+| step_sink_deviation (mV) | 152.7 / 147.7 | 131.9 / 128.8 | 184.5 / 176.8 | 185.4 / 178.6 |
+| step_source_settling (us) | 1.001 / 1.017 | 1.109 / 1.151 | 0.8833 / 1.007 | 1.031 / 1.109 |
+| step_sink_settling (us) | 1.111 / 1.105 | 1.175 / 1.191 | 1.103 / 1.111 | 1.211 / 1.221 |
+| phase_margin (deg) | 67.39 (5) / 68.41 (5) | 67.56 (5) / 67.11 (5) | 66.78 (5) / 68.38 (5) | 70.81 (5) / 72.29 (5) |
+| iq_typical (uA) | 19.58 / 19.25 | – / – | – / – | – / – |
+| iq_corners (uA) | 24.73 (30) / 24.15 (30) | 22.77 (30) / 21.96 (30) | 24.75 (30) / 24.86 (30) | 24.29 (30) / 24.08 (30) |
+| pd_current (nA) | 2.909 / 3.123 | – / – | – / – | – / – |
+| wakeup_settle (us) | 8.566 (2) / 9.085 (2) | 9.015 (2) / 10.85 (2) | 8.715 (2) / 8.925 (2) | 9.388 (2) / 9.725 (2) |
+| wakeup_pg (us) | 8.598 (2) / 8.723 (2) | 8.956 (2) / 9.555 (2) | 8.43 (2) / 8.619 (2) | 9.414 (2) / 9.739 (2) |
+| function_typical (mV) | 5.032 / 5.035 | – / – | – / – | – / – |
+| function_corners (mV) | 5.032 / 5.035 | 6.048 / 6.048 | 6.644 / 6.646 | 7.283 / 7.297 |
+| model_agreement (mV) | 8.669 / 1.086 | 5.618 / 4.193 | 11.93 / 7.055 | 11.31 / 7.473 |
+| seq_bench | 0 / 0 | – / – | – / – | – / – |
+| seq_reset | 0 / 0 | – / – | – / – | – / – |
+| seq_route | 0 / 0 | – / – | – / – | – / – |
+| seq_setup_slack (ns) | 77.7 / 77.7 | – / – | – / – | – / – |
+| seq_hold_slack (ns) | 0.1089 / 0.1089 | – / – | – / – | – / – |
+| psr_100k (dB) | 34.36 / 30.42 | 34.92 / 31.14 | 32.68 / 29.26 | 30.12 / 26.82 |
+| iq_typical_10ua (uA) | 19.58 / 19.25 | – / – | – / – | – / – |
+| phase_margin_mismatch (deg) | 56.16 (30) / 60.13 (30) | 51.51 (30) / 55.44 (30) | 58.15 (30) / 62.34 (30) | 62.41 (30) / 66.36 (30) |
+| ready_step_deviation (mV) | 101.8 / 103.2 | 98.69 / 109.2 | 109.6 / 110.8 | 135.8 / 135.6 |
+| ready_step_settling (us) | 1.107 / 1.164 | 1.284 / 1.407 | 1.103 / 1.153 | 1.264 / 1.384 |
+| pg_undervoltage_trip (%) | 92.64 (30) / 92.61 (30) | 92.65 (30) / 92.62 (30) | 92.66 (30) / 92.64 (30) | 92.66 (30) / 92.63 (30) |
+| pg_overvoltage_trip (%) | 107.1 (30) / 107.6 (30) | 107.1 (30) / 107.6 (30) | 107.1 (30) / 107.6 (30) | 107.1 (30) / 107.6 (30) |
+| pg_undervoltage_trip_3sigma (%) | 92.42 (3sigma, 30) / 92.42 (3sigma, 30) | 92.43 (3sigma, 30) / 92.42 (3sigma, 30) | 92.45 (3sigma, 30) / 92.44 (3sigma, 30) | 92.45 (3sigma, 30) / 92.43 (3sigma, 30) |
+| pg_overvoltage_trip_3sigma (%) | 107.5 (3sigma, 30) / 107.7 (3sigma, 30) | 107.5 (3sigma, 30) / 107.7 (3sigma, 30) | 107.5 (3sigma, 30) / 107.7 (3sigma, 30) | 107.5 (3sigma, 30) / 107.7 (3sigma, 30) |
+| pg_good_in_band_low (%) | 94.65 (30) / 94.67 (30) | 94.53 (30) / 94.54 (30) | 94.74 (30) / 94.74 (30) | 94.75 (30) / 94.75 (30) |
+| pg_good_in_band_high (%) | 105 (30) / 104.6 (30) | 105.1 (30) / 104.7 (30) | 104.9 (30) / 104.5 (30) | 104.9 (30) / 104.5 (30) |
+| pg_low_outside | 1 (30) / 1 (30) | 1 (30) / 1 (30) | 1 (30) / 1 (30) | 1 (30) / 1 (30) |
+| pg_hysteresis_undervoltage (%) | 0.8971 (30) / 1.03 (30) | 0.7587 (30) / 0.8725 (30) | 0.9778 (30) / 1.077 (30) | 0.9812 (30) / 1.107 (30) |
+| pg_hysteresis_overvoltage (%) | 1.031 (30) / 1.106 (30) | 0.8821 (30) / 0.9473 (30) | 1.129 (30) / 1.207 (30) | 1.128 (30) / 1.201 (30) |
+| pg_clean_edges | 1 (30) / 1 (30) | 1 (30) / 1 (30) | 1 (30) / 1 (30) | 1 (30) / 1 (30) |
+| sequencer_rtl_cases | 0 / 0 | – / – | – / – | – / – |
+| step_source_deviation_mismatch (mV) | 181.5 (10) / 167.7 (10) | 149.4 (10) / 140.2 (10) | 207.2 (10) / 190 (10) | 203.7 (10) / 188.2 (10) |
+| step_sink_deviation_mismatch (mV) | 164.5 (10) / 156 (10) | 142.2 (10) / 135.1 (10) | 197.4 (10) / 186 (10) | 197.9 (10) / 187.6 (10) |
+| nb_loop_overshoot (%) | 10.9 / 10.12 | 8.526 / 8.151 | 13.11 / 11.97 | 9.593 / 9.01 |
+| pb_loop_overshoot (%) | 10.09 / 14.37 | 7.19 / 9.548 | 13.4 / 20.86 | 8.695 / 12.37 |
+| vbfp_loop_overshoot (%) | 1.45 / 1.912 | 0.4872 / 0.646 | 3.016 / 4.034 | 0.2063 / 0.5638 |
+| vbfn_loop_overshoot (%) | 1.789 / 5.674 | 1.07 / 2.656 | 0.9156 / 1.473 | 0.7587 / 0.7018 |
+| iq_vin_spread (%) | 1.555 / 2.54 | 8.197 / 9.935 | 1.439 / 2.242 | 1.436 / 2.238 |
+| clamped_ivin (uA) | 7.528 / 7.369 | 7.352 / 7.201 | 8.754 / 8.621 | 7.493 / 7.357 |
+| clamped_gp (mV) | -0.00455 / -0.006718 | -0.01011 / -0.01292 | 0.9449 / 0.9436 | 0.5133 / 0.5112 |
+| clamped_gn (mV) | 0.008973 / 0.008874 | 0.008399 / 0.008211 | 0.5423 / 0.5422 | 0.2984 / 0.2982 |
+| pd_termination_current (uA) | 1.081 (2) / 1.082 (2) | 1.024 (2) / 1.024 (2) | 1.171 (2) / 1.172 (2) | 1.497 (2) / 1.514 (2) |
+| pd_gp (mV) | 0.002841 (2) / 0.002832 (2) | 1.377e-05 (2) / 6.553e-06 (2) | 0.9337 (2) / 0.9336 (2) | 0.5007 (2) / 0.5006 (2) |
+| pd_gn (mV) | 0.001479 (2) / 0.001485 (2) | -1.774e-05 (2) / -1.334e-05 (2) | 0.5487 (2) / 0.5487 (2) | 0.2979 (2) / 0.2979 (2) |
+| model_step_deviation (mV) | 151.7 / 154.9 | 127.3 / 127.2 | 184.6 / 178.5 | 185.2 / 179.1 |
+| model_parameters_committed | 0 / 0 | – / – | – / – | – / – |
 
-## 3. Commands
+## 3. Prerequisites
+
+- **Tools on the machine:** ngspice (with d_cosim), Icarus Verilog (iverilog, vvp), Magic,
+  netgen, KLayout, Yosys (read_slang built in), OpenROAD and `signoff`. `.ci/run` stops with a
+  message if one is missing. It installs make, python3, rsync, patch, coreutils, GNU time and
+  PyYAML from Debian where they are missing.
+- **PDK_ROOT:** the folder that holds sky130A (default /opt/pdk).
+- **FLOW_HOME:** the flow folder of OpenROAD-flow-scripts, for the sequencer's flow (default
+  /opt/orfs/flow).
+- **PYTHON_EXE:** a Python with the klayout module, only for the layout pictures
+  (`$PYTHON_EXE doc/plots/layout_png.py CELL`).
+- **Run times, on 8 cores of a shared machine:** `make` (sequencer build, ladder check, the
+  four layouts) takes about a minute; `make sim` a few minutes; `make test`, the whole sign-off,
+  28 minutes (the CI run of the results above; ldo.toml takes all but about 2 minutes of it).
+- **What `make sim` prints:** the function bench at tt on the whole macro, its figures (the time to ready, en_pass after power-down, and VOUT's worst error over the run's checkpoints) and a line for each row it
+  feeds. signoff words each of those rows "met on the schematic", also where a leaf's layout
+  key made the bench simulate its extraction. Its last line, "Not a sign-off. Schematic of
+  sky130_fd_sc_hd__buf_1; runs in ...", lists the cells that were not extracted: only the
+  bench's standard-cell buffer on PG, so every drawn leaf ran from its extraction.
+
+## 4. Commands
 
 The make targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer for ngspice's d_cosim, checks the generated ladder, and draws the core (`make layout`) |
-| `make layout` | runs layout/ldo_core.tcl in Magic and writes build/layout/ldo_core.gds |
+| `make` | builds the sequencer for ngspice's d_cosim, checks the generated ladder, and draws the four leaves (`make layout`) |
+| `make layout` | runs each script layout/CELL.tcl in Magic in build/layout/CELL/, which saves every cell it makes and writes CELL.gds and CELL.lef there, and prints each cell's size |
 | `make sim` | the whole macro doing its job at the typical corner (function bench), printing its figures |
 | `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the datasheet's curves in doc/plots from fresh bench runs, with matplotlib in a venv under build/ |
@@ -157,27 +208,30 @@ The make targets are listed below.
 
 `make test` is the test command; `.ci/run` installs what is missing and calls it.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 It runs the benches at every corner and with mismatch and judges each figure against the
 limits. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending. There are three configurations:
+that everything that failed stands in signoff/pending. There are six configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with the drawn core's extraction, the model against the transistors at each corner, the sequencer's benches and its flow; the circuit faults and the logic fault |
-| signoff/ldo_core.toml | analog | the drawn core alone: DRC, LVS, extraction, its area, one row on its own bench, and the layout fault |
+| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with every drawn leaf's extraction, the model against the transistors at each corner, the sequencer's benches and its flow; the circuit faults and the logic fault |
+| signoff/ldo_core.toml | analog | the drawn core alone: DRC, LVS, LEF, extraction, its area, its phase margin on the pass stage (row core_phase_margin), and a layout fault (a pair drain on the wrong mirror) |
+| signoff/ldo_pass.toml | analog | the drawn pass stage with its ladder: DRC, LVS, LEF, the capacitance at GP (row pass_gp_capacitance, at most 2.5 pF), and a layout fault (an enable gate fed from the wrong pin) |
+| signoff/ldo_bias.toml | analog | the drawn bias block: DRC, LVS, LEF, and its wake-up (row bias_settle_us, at most 2 us) |
+| signoff/ldo_pg.toml | analog | the drawn power-good block: DRC, LVS, LEF, and its delay (row pg_delay_us, at most 1 us, from the UV or OV pin crossing its trip by 30 mV) |
 | signoff/ldo_crossings.toml | models | a few rows at crossings of the specified ranges outside the four corners |
 
-## 5. Files
+## 6. Files
 
 The folders hold the following.
 
 | folder | contents |
 |---|---|
 | ip/ | the analog blocks, one hand-written ngspice subcircuit each; ip/ldo_ladder.spice is generated by ip/ldo_ladder.py |
-| layout/ | the Magic script that draws the core |
+| layout/ | one Magic script per drawn leaf: ldo_core.tcl, ldo_pass.tcl, ldo_bias.tcl, ldo_pg.tcl |
 | rtl/ | the wake-up sequencer and its make fragment |
 | model/ | the real-number model, its fit (model/fit.py) and the generated typical parameters (model/ldo_model_params.svh) |
 | flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs the flow and reads its reports |

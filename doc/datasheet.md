@@ -15,12 +15,13 @@ A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports po
 A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
 
 Every figure in this datasheet is tagged by its source. "Extracted" figures come from
-transistor-level ngspice runs in which the drawn core (amplifier, class-AB control and
-compensation) is its layout's extraction, with wiring capacitance, and the other blocks are
-their hand-written netlists with estimated wire loads. "Schematic" figures come from runs
-with every block as its hand-written netlist. "Model" figures come from the real-number
-SystemVerilog model (section 12) in Icarus, with its parameters fitted from block simulations
-of the extracted core and the other blocks at the same corner. "Logic" figures come from the
+transistor-level ngspice runs in which the four drawn leaves (the core with the amplifier,
+class-AB control and compensation; the pass stage with its ladder; the bias block; the
+power-good block) are their layouts' extractions, with wiring capacitance. The wires between
+the leaves are still estimated loads, since the assembled macro is not drawn yet. "Schematic"
+figures come from runs with every block as its hand-written netlist. "Model" figures come
+from the real-number SystemVerilog model (section 12) in Icarus, with its parameters fitted
+from block simulations of the extracted leaves at the same corner. "Logic" figures come from the
 sequencer's benches in Icarus and its run through the stock OpenROAD flow.
 
 ## 2. Pins
@@ -57,71 +58,65 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The table below was written by doc/results_table.py from the values of the sign-off run of commit d7eced9 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1238 s on 8 cores, last line of the macro's configuration SIGNOFF OPEN). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 6885b05 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1653 s on 8 cores of a shared machine, last line of the macro's configuration SIGNOFF PASS). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 19.5 (30) | 20.62 (30) | 20.98 (30) | 21.76 (30) | extracted core | met |
-| load_regulation | ≤ 20 mV | 8.482 | 11.35 | 11.54 | 11.62 | extracted core | met |
-| step_source_deviation | ≤ 200 mV | 159.3 | 127.6 | 187.4 | 185.1 | extracted core | met |
-| step_sink_deviation | ≤ 200 mV | 152.7 | 131.9 | 184.5 | 185.4 | extracted core | met |
-| step_source_settling | ≤ 10 us | 1.001 | 1.109 | 0.8833 | 1.031 | extracted core | met |
-| step_sink_settling | ≤ 10 us | 1.111 | 1.175 | 1.103 | 1.211 | extracted core | met |
-| phase_margin | ≥ 45 deg | 67.39 (5) | 67.56 (5) | 66.78 (5) | 70.81 (5) | extracted core | met |
-| iq_typical | ≤ 20 uA | 19.58 | – | – | – | extracted core | met |
-| iq_corners | ≤ 60 uA | 24.73 (30) | 22.77 (30) | 24.75 (30) | 24.29 (30) | extracted core | met |
-| pd_current | ≤ 200 nA | 2.909 | – | – | – | extracted core | met |
-| wakeup_settle | ≤ 20 us | 8.566 (2) | 9.015 (2) | 8.715 (2) | 9.388 (2) | extracted core | met |
-| wakeup_pg | ≤ 20 us | 8.598 (2) | 8.956 (2) | 8.43 (2) | 9.414 (2) | extracted core | met |
-| function_typical | ≤ 36 mV | 5.032 | – | – | – | extracted core | met |
-| function_corners | ≤ 36 mV | 5.032 | 6.048 | 6.644 | 7.283 | extracted core | met |
-| model_agreement | ≤ 25 mV | 8.669 | 5.618 | 11.93 | 11.31 | model, extracted core | met |
+| vout_accuracy | ≤ 36 mV | 17.89 (30) | 19.69 (30) | 19.41 (30) | 19.26 (30) | extracted bias, core, pass, pg | met |
+| load_regulation | ≤ 20 mV | 8.499 | 11.43 | 11.47 | 11.67 | extracted bias, core, pass, pg | met |
+| step_source_deviation | ≤ 200 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
+| step_sink_deviation | ≤ 200 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
+| step_source_settling | ≤ 10 us | 1.017 | 1.151 | 1.007 | 1.109 | extracted bias, core, pass, pg | met |
+| step_sink_settling | ≤ 10 us | 1.105 | 1.191 | 1.111 | 1.221 | extracted bias, core, pass, pg | met |
+| phase_margin | ≥ 45 deg | 68.41 (5) | 67.11 (5) | 68.38 (5) | 72.29 (5) | extracted bias, core, pass, pg | met |
+| iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | met |
+| iq_corners | ≤ 60 uA | 24.15 (30) | 21.96 (30) | 24.86 (30) | 24.08 (30) | extracted bias, core, pass, pg | met |
+| pd_current | ≤ 200 nA | 3.123 | – | – | – | extracted bias, core, pass, pg | met |
+| wakeup_settle | ≤ 20 us | 9.085 (2) | 10.85 (2) | 8.925 (2) | 9.725 (2) | extracted bias, core, pass, pg | met |
+| wakeup_pg | ≤ 20 us | 8.723 (2) | 9.555 (2) | 8.619 (2) | 9.739 (2) | extracted bias, core, pass, pg | met |
+| function_typical | ≤ 36 mV | 5.035 | – | – | – | extracted bias, core, pass, pg | met |
+| function_corners | ≤ 36 mV | 5.035 | 6.048 | 6.646 | 7.297 | extracted bias, core, pass, pg | met |
+| model_agreement | ≤ 25 mV | 1.086 | 4.193 | 7.055 | 7.473 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_setup_slack | ≥ 0 ns | 77.7 | – | – | – | logic | met |
 | seq_hold_slack | ≥ 0 ns | 0.1089 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 34.36 | 34.92 | 32.68 | 30.12 | extracted core | stretch, met |
-| iq_typical_10ua | ≤ 10 uA | 19.58 | – | – | – | extracted core | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 56.16 (30) | 51.51 (30) | 58.15 (30) | 62.41 (30) | extracted core | met |
-| ready_step_deviation | ≤ 200 mV | 101.8 | 98.69 | 109.6 | 135.8 | extracted core | met |
-| ready_step_settling | ≤ 10 us | 1.107 | 1.284 | 1.103 | 1.264 | extracted core | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.64 (30) | 92.65 (30) | 92.66 (30) | 92.66 (30) | extracted core | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.1 (30) | 107.1 (30) | 107.1 (30) | 107.1 (30) | extracted core | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.43 (3sigma, 30) | 92.45 (3sigma, 30) | 92.45 (3sigma, 30) | extracted core | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | 107.5 (3sigma, 30) | extracted core | met |
-| pg_good_in_band_low | ≤ 96 % | 94.65 (30) | 94.53 (30) | 94.74 (30) | 94.75 (30) | extracted core | met |
-| pg_good_in_band_high | ≥ 104 % | 105 (30) | 105.1 (30) | 104.9 (30) | 104.9 (30) | extracted core | met |
-| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.8971 (30) | 0.7587 (30) | 0.9778 (30) | 0.9812 (30) | extracted core | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.031 (30) | 0.8821 (30) | 1.129 (30) | 1.128 (30) | extracted core | met |
-| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted core | met |
+| psr_100k | ≥ 30 dB | 30.42 | 31.14 | 29.26 | 26.82 | extracted bias, core, pass, pg | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 60.13 (30) | 55.44 (30) | 62.34 (30) | 66.36 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 103.2 | 109.2 | 110.8 | 135.6 | extracted bias, core, pass, pg | met |
+| ready_step_settling | ≤ 10 us | 1.164 | 1.407 | 1.153 | 1.384 | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.61 (30) | 92.62 (30) | 92.64 (30) | 92.63 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.6 (30) | 107.6 (30) | 107.6 (30) | 107.6 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.42 (3sigma, 30) | 92.44 (3sigma, 30) | 92.43 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 94.67 (30) | 94.54 (30) | 94.74 (30) | 94.75 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.6 (30) | 104.7 (30) | 104.5 (30) | 104.5 (30) | extracted bias, core, pass, pg | met |
+| pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8725 (30) | 1.077 (30) | 1.107 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.106 (30) | 0.9473 (30) | 1.207 (30) | 1.201 (30) | extracted bias, core, pass, pg | met |
+| pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 181.5 (10) | 149.4 (10) | 207.2 (10) | 203.7 (10) | extracted core | pending |
-| step_sink_deviation_mismatch | ≤ 200 mV | 164.5 (10) | 142.2 (10) | 197.4 (10) | 197.9 (10) | extracted core | met |
-| nb_loop_overshoot | ≤ 23 % | 10.9 | 8.526 | 13.11 | 9.593 | extracted core | met |
-| pb_loop_overshoot | ≤ 23 % | 10.09 | 7.19 | 13.4 | 8.695 | extracted core | met |
-| vbfp_loop_overshoot | ≤ 23 % | 1.45 | 0.4872 | 3.016 | 0.2063 | extracted core | met |
-| vbfn_loop_overshoot | ≤ 23 % | 1.789 | 1.07 | 0.9156 | 0.7587 | extracted core | met |
-| iq_vin_spread | ≤ 15 % | 1.555 | 8.197 | 1.439 | 1.436 | extracted core | met |
-| clamped_ivin | ≤ 10 uA | 7.528 | 7.352 | 8.754 | 7.493 | extracted core | met |
-| clamped_gp | ≤ 20 mV | -0.00455 | -0.01011 | 0.9449 | 0.5133 | extracted core | met |
-| clamped_gn | ≤ 20 mV | 0.008973 | 0.008399 | 0.5423 | 0.2984 | extracted core | met |
-| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.171 (2) | 1.497 (2) | extracted core | met |
-| pd_gp | ≤ 20 mV | 0.002841 (2) | 1.377e-05 (2) | 0.9337 (2) | 0.5007 (2) | extracted core | met |
-| pd_gn | ≤ 20 mV | 0.001479 (2) | -1.774e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted core | met |
-| model_step_deviation | ≤ 200 mV | 151.7 | 127.3 | 184.6 | 185.2 | model, extracted core | met |
-| model_parameters_committed | ≤ 0 | 0 | – | – | – | model, extracted core | met |
+| step_source_deviation_margin | ≤ 180 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 167.7 (10) | 140.2 (10) | 190 (10) | 188.2 (10) | extracted bias, core, pass, pg | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 156 (10) | 135.1 (10) | 186 (10) | 187.6 (10) | extracted bias, core, pass, pg | met |
+| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.01 | extracted bias, core, pass, pg | met |
+| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.548 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.912 | 0.646 | 4.034 | 0.5638 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 5.674 | 2.656 | 1.473 | 0.7018 | extracted bias, core, pass, pg | met |
+| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted bias, core, pass, pg | met |
+| clamped_ivin | ≤ 10 uA | 7.369 | 7.201 | 8.621 | 7.357 | extracted bias, core, pass, pg | met |
+| clamped_gp | ≤ 20 mV | -0.006718 | -0.01292 | 0.9436 | 0.5112 | extracted bias, core, pass, pg | met |
+| clamped_gn | ≤ 20 mV | 0.008874 | 0.008211 | 0.5422 | 0.2982 | extracted bias, core, pass, pg | met |
+| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted bias, core, pass, pg | met |
+| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.553e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted bias, core, pass, pg | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.334e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted bias, core, pass, pg | met |
+| model_step_deviation | ≤ 200 mV | 154.9 | 127.2 | 178.5 | 179.1 | model; extracted bias, core, pass, pg | met |
+| model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-Every row of the specification is built and met, the model's and the logic's among them. Of
-the stretch rows, rejection from VIN at 100 kHz is met (30.1 to 34.9 dB against 30 dB), and
-the enabled current at tt, 19.6 uA against 10 uA, is not. The project's own row
-step_source_deviation_mismatch is not met (207.2 mV at ff_hot in the worst of 10 samples, 2
-of 20 at ff_hot and ff_hot_low above 200 mV) and stands in the pending list with its best
-figure after three recorded attempts (design notes, section 8); the nominal load steps are
-at most 187.4 mV. At VIN = 1.98 V and tt the enabled current is 19.7 uA, and 19.4 uA at
-1.62 V (recorded run of `make review-runs` on the tree of commit 368da67, extracted core);
-the specification's 20 uA bound is at 1.8 V.
+Every row is met, the specification's and the project's own, and signoff/pending holds no row. Of the stretch rows, which gate nothing: psr_100k missed (30.42, 31.14, 29.26, 26.82 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
 ## 5. Typical curves
 
@@ -154,7 +149,7 @@ The sequencer runs on the 10 MHz clock. Its steps are given in the table below.
 Power-down needs two clock edges after en falls, or three if en falls within a flop's
 setup or hold window. Without the clock the output is already high-impedance, with both
 gates clamped off and the floating pair open, but the bias and amplifier stay on and draw
-7.2 to 8.3 uA from VIN (row clamped_ivin). Any low pulse on en, however short,
+7.20 to 8.62 uA from VIN (row clamped_ivin, CI run of section 4). Any low pulse on en, however short,
 runs the whole power-down before a new wake-up. A high pulse on en shorter than a clock
 period is ignored, since the synchroniser is cleared while en is low before its second flop
 passes the pulse on (sequencer bench, 50 ns and 60 ns pulses). A drop of power-good in READY does not
@@ -187,21 +182,55 @@ that comes up before VIN is not supported; an undervoltage lock-out on VIN is la
 
 ## 10. Area
 
-The drawn core (amplifier, class-AB control and compensation) measures 158.8 x 157.0 um,
-ldo_core.area_um2 = 24627 from signoff/ldo_core.toml (extracted). The rest of the macro is
-not drawn. An estimate of the macro, not a drawn figure: the MIM capacitors outside the core
-take about 5,600 um2 (the 10 pF output capacitor alone 4,984 um2), the pass devices and the
-ladder a few thousand more, so the macro is estimated at 0.04 to 0.05 mm2.
+Each drawn leaf's size is what its script prints (`make layout`), and its area the figure of
+its own configuration in the CI run (section 4):
+
+| leaf | size (um) | area (um2) | configuration |
+|---|---|---|---|
+| ldo_core: amplifier, class-AB control, compensation | 193.69 x 203.94 | 39552 | signoff/ldo_core.toml |
+| ldo_pass: MP, MN, 10 pF output MIM, Cff, clamps, ladder | 114.00 x 80.00 | 9120 | signoff/ldo_pass.toml |
+| ldo_bias | 68.06 x 62.04 | 4223 | signoff/ldo_bias.toml |
+| ldo_pg | 65.90 x 136.97 | 9043 | signoff/ldo_pg.toml |
+
+The leaves add up to 0.062 mm2. The assembled macro is not drawn yet: with its straps
+and the space between the leaves it is estimated, not drawn, at about 0.08 mm2. The core grew
+from 158.6 x 155.3 um when its rows were ordered by function and the step's nets given quiet
+tracks (design notes, section 8.1).
 
 ## 11. Layout
 
-The core is drawn by layout/ldo_core.tcl from the kit's device generators in Magic: devices
-in rows of one type, each in its own guard ring, the input pair in common centroid with
-dummies, the recycling mirrors interdigitated with dummies, each replica amid its floating
-pair's copies, and the capacitors beside the trunk bay. The picture is drawn by
+Each leaf is drawn by its own script in layout/, from the kit's device generators in Magic,
+and signed on its own with DRC, LVS and its LEF. The pictures are drawn by
 doc/plots/layout_png.py.
 
+- **Core (layout/ldo_core.tcl).** Rows of one device type each, in guard rings, ordered by
+  function: the floating pairs stacked with the amplifier's output devices and the four drain
+  switches between them; the recycling mirrors (interdigitated), the degeneration resistors and
+  the input pair (common centroid) above. Every matched row has a dummy at each end, and the
+  replicas of MP and MN each stand between two dummies of their own size. The nets that leave
+  a row run on metal4 trunks in a bay east of the rows, and the MIM capacitors stand east of
+  the bay, in a p-tap ring; GP and GN leave on the east edge in metal5, the other pins on the
+  north edge. A p-tap ring runs round the cell.
+- **Pass stage (layout/ldo_pass.tcl).** MP as 48 fingers of 10 um and MN as 40 fingers of
+  3 um, each array with a shorted dummy at each end and its source and drain sheets, via
+  arrays sized for 10 mA at 85 C; the 10 pF MIM with Cff, and the ladder's equal units with
+  dummies, each code-0 ratio common-centroid; GP, GN, FB, UV, OV, RELEASE, EN_PASS and BIAS_OK
+  on the west edge, VIN north, VSS south, VOUT east. The estimated bus drop from the VIN pin
+  through MP to VOUT and the ladder's top, with the ladder's own VSS branch, is 1.37 mV at
+  10 mA (design notes, section 11).
+- **Bias block (layout/ldo_bias.tcl).** The NB and PB groups and the pull-down mirror each a
+  common-centroid stack between shorted dummies; NB, PB and BIAS_OK on the east edge.
+- **Power-good block (layout/ldo_pg.tcl).** One comparator cell placed twice, its input
+  pair common-centroid in its own n-well on the tail, its mirror interdigitated with end
+  dummies; the signal pins on the east edge.
+
 ![The drawn core](plots/ldo_core_layout.png)
+
+![The drawn pass stage](plots/ldo_pass_layout.png)
+
+![The drawn bias block](plots/ldo_bias_layout.png)
+
+![The drawn power-good block](plots/ldo_pg_layout.png)
 
 ## 12. Model
 

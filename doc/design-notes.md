@@ -3,7 +3,13 @@
 Each design failure met while building the macro, with its cause and its fix. Figures are
 from `signoff sim` runs of one bench on the schematic without mismatch, unless said. Sections
 1 to 6 cover the first cut; section 7 covers the work that brought every row to the four
-corners (tt, ss_cold, ff_hot and ff_hot_low) and the crossings between them.
+corners (tt, ss_cold, ff_hot and ff_hot_low) and the crossings between them. Section 8 covers
+the drawn core, and section 11 the other drawn leaves.
+
+In sections 8 and 11, W0 to W9 name the working trees of the drawing work in the order
+they were run (W0 before it began). They were committed on a machine that was shut down
+before they landed, so none of them is in the project's history; their changes landed
+together, in the commits that hold these sections.
 
 ## 1. Amplifier and class-AB control
 
@@ -135,6 +141,17 @@ passed through an unknown state and Verilog saw two rising edges. Fix: one thres
 amplifier was on, which left the bias on for good if en returned during power-down. Fix: a
 new wake-up waits for both en_bias and en_amp to be low.
 
+**A bench check that counted power-good before its fault.** With the parameters refitted on
+the drawn leaves, the sequencer bench's case "overload from release" failed: power-good had
+risen once. It rose before release, with the amplifier on and VOUT still floating at 0.865 V,
+where the previous power-down had left it, inside the window. The case's 10 ohm short only
+comes with en_pass, and its check counted rises from the start of the case. With the earlier
+parameters VOUT had floated just below the window's rising trip. VOUT to GP's direct
+capacitance alone moved it across (bisected parameter by parameter). Fix: the case counts
+power-good's rises from the short on, and now also needs power-good low at its end. The
+bench passes with the earlier and the new parameters, and still catches the planted logic
+fault (5 failures).
+
 ## 6. Benches
 
 **A failed measure in a loop.** The checkpoint measure runs `meas` in a loop, where a failed
@@ -196,7 +213,7 @@ gates are clamped: 4.9 to 6.1 uA in that state (row clamped_ivin). That first fi
 and VBFN a full volt at each release, at 0.5 V/us, and VOUT overshot to 111.7% of 0.9 V on
 wake-up into 90 ohm to ground at tt (108.1% with VBFP and VBFN left biased). Fix: the floating
 pair's drains are switched instead, so its gates stay biased, and a soft start feeds VREF to
-the amplifier through 350 kOhm into 2 pF, held at VSS until release: the peak is 99.1 to 99.4%
+the amplifier through 183 kOhm (ten res_high_po units, 0.35 x 20 um) into 2 pF, held at VSS until release: the peak is 99.1 to 99.4%
 of 0.9 V at the four corners, and the wake-up takes 9.5 us at tt. In that state the stacks stay
 biased, so the VIN current is 7.2 to 8.3 uA.
 
@@ -264,6 +281,189 @@ error in Magic's rules, so the kept resistor is 0.6 um long.
 called `snap`, which is also a Magic command; the device generators call it, and broke. Fix:
 the proc is `on_grid`.
 
+### 8.1 The core re-floored by function
+
+Review findings D1, D3, D4 and D7. The rows of layout/ldo_core.tcl now follow the signal:
+from the bottom, the soft start, the NMOS enables and bias, the NMOS floating pair, the NMOS
+drain switches with the MRN stack, the output mirror with the PMOS drain switches and the MRP
+stack, the PMOS floating pair, then the recycling mirrors, the degeneration resistors and the
+input pair, the tail units and the PMOS enables. So the floating pairs are stacked with the
+output devices and the four drain switches between them. The mirrors and the degeneration
+resistors stand under the input pair. In each row the devices on the step's nets stand
+nearest the trunk bay. Every matched row ends in a dummy at each end. The output mirror and
+both floating-pair rows now have them too, and MRP and MRN each stand between two dummies
+of their own size. A p-tap ring runs round the capacitor column and round the cell. GP and
+GN leave on the east edge on metal5, towards the pass stage.
+
+**What the wiring costs, net by net.** The earlier group-by-group removal (above) gave the
+order; one net at a time says how much. 50 fF was added from one net to VSS on the schematic,
+with `signoff sim signoff/ldo.toml loadstep --schematic`: the source step at ff_hot (169.46 mV
+without) and the sink step at ff_hot_low (172.01 mV without).
+
+| net | source step, ff_hot (mV per 50 fF) | sink step, ff_hot_low (mV per 50 fF) |
+|---|---|---|
+| GP | +4.4 | +0.7 |
+| FND (NMOS floating pair's drain) | +4.5 | +0.7 |
+| Y (output mirror's gate) | +2.6 | +2.2 |
+| XL | +2.2 | +1.3 |
+| GN | +1.3 | +1.8 |
+| FPD (PMOS floating pair's drain) | +1.3 | +1.8 |
+| ZP (Rz-Cc node on the GP branch) | +1.5 | +0.2 |
+| DR, DL (mirror diodes) | +0.9, +0.5 | +1.6, +0.8 |
+| DN (MRN's drain) | -2.3 | 0.0 |
+| every other net of ldo_classab and ldo_ea | within 0.4 | within 0.4 |
+
+The MIM over-count (section 8.2) on GN-ZN and GP-ZP moved the step by under 0.7 mV, so
+those capacitors' extracted "wire" is left out of the table below.
+
+**Wire and device capacitance before and after.** Wire is Magic's extraction
+(`signoff run signoff/ldo_core.toml`), less the MIM over-count on GP and GN. "Before" is the
+layout of commit a1409b0. "After" is the committed layout, as signed in the CI run
+that the README's results name. Device is a hand estimate from the netlist: gates at W L x 8.33 fF/um2 (tox
+4.148 nm) plus 0.15 fF/um of overlap a side, and junctions at 1 fF/um2 and 0.1 fF/um. It
+leaves out MP's and MN's gates in the pass stage, whose GP and GN capacitance are
+0.415 and 0.140 pF at tt (ldo_pass sign-off).
+
+| net | wire before (fF) | wire after (fF) | device (fF) |
+|---|---|---|---|
+| GP | 73.8 | 49.6 | 16.4 |
+| GN | 91.6 | 60.3 | 13.4 |
+| FPD | 53.9 | 30.1 | 12.2 |
+| FND | 56.3 | 29.3 | 11.2 |
+| Y | 45.0 | 26.8 | 91.6 |
+| XL | 36.8 | 25.4 | 9.1 |
+| DL | 49.1 | 34.1 | 76.9 |
+| DR | 43.9 | 28.7 | 89.3 |
+| SPA, SPB (pair's sources) | 42.9, 37.8 | 26.7, 19.2 | 4.0 each |
+| TAIL | 59.7 | 44.5 | 10.4 |
+
+The extraction names SNA and SNB only by position after the re-floor, so they are not in
+the table. FB still couples more to SPA (5.0 fF) than to SPB (0.9 fF). The degeneration
+resistors are under the pair, in its order, but the two halves do not use the tracks as
+mirror images. D3 stays open in the review table.
+
+**Steps taken, with the source and sink steps at ff_hot on the extraction.** Each figure is
+from `signoff sim signoff/ldo.toml loadstep --corner ff_hot` with every drawn leaf that had a
+layout key at the time. Each line adds its change to the one above. W0 to W9 are the
+working trees named at the top of these notes; "final" is the tree that holds them.
+
+| tree | change | source / sink (mV) |
+|---|---|---|
+| a1409b0 | core extracted, rows by device type | 187.4 / 184.5 |
+| W1, W2 | D8 below (MRFN of four units, five MFN copies) and a first order by function, with the replicas at the field's far edge | 190.4 / 184.3 |
+| W2 | the replicas beside the bay, GP and GN out on metal5, bias block extracted too | 187.9 / 183.3 |
+| W2 | 0.2 pF MIM from MRN's drain to VSS (below) | 186.3 / 183.4 |
+| W3, W4 | shorter Y and FND tracks; GP, GN, FPD, FND, Y and XL on the lowest track of each channel with an empty track above, and a free place beside their trunks | 182.3 / 180.2 |
+| W5, W6 | pass stage extracted as well | 179.0 / 179.2 |
+| W6 | drain switches at half width (NMOS 2 um, PMOS 4 um) | 178.1 / 178.7 |
+| W7 | DL and DR on quiet tracks as well | 177.8 / - |
+| W8 | power-good block extracted as well | 177.8 / 178.3 |
+| final | drain switches back at full width (the model's fit, below) | 178.8 / 178.8 |
+| final | Miller capacitor on the GP branch 2.6 pF in place of 2 pF | 178.3 / 176.8 |
+
+At ff_hot_low the same lines gave, source / sink: 177.2 / 179.9 (W8), 178.1 / 180.4
+(full-width switches) and 177.8 / 178.6 mV (as signed). The sink step at ff_hot_low is the
+closest to the 180 mV of the project's own nominal row. The larger Miller capacitor raised
+the phase margin at ss_cold, zero load, from 66.8 to 67.1 deg, and its worst of 30 mismatch
+samples there is 55.4 deg (was 58.6 deg with 2 pF and the half-width switches). With 10
+mismatch samples, the source step at ff_hot reaches 190.0 mV and the sink step at ff_hot_low
+187.6 mV.
+
+**Half-width drain switches broke the model's fit at ss_cold.** At half width (NMOS 2 um,
+PMOS 4 um) the switches took 1.0 mV off the source step at ff_hot and 0.5 mV off the sink
+step at ff_hot_low, and were kept for a while. The CI run of that tree then missed the
+model's agreement at ss_cold: 485.3 mV against 25 mV. At -40 C the smaller switches' series
+resistance shapes the floating pair's current against GP and GN. The model's EKV law for the
+pair then no longer fits: rms 3.25 and 1.52 against 0.03 and 0.17 at tt, and the fitted
+conductance between the gates came out negative. Fix: the switches at full width again
+(`signoff sim signoff/ldo.toml model --corner ss_cold` gave 4.3 mV agreement). The 1.5 mV
+of sink step they cost at ff_hot_low was won back with the larger Miller capacitor on the GP
+branch.
+
+**A capacitor on MRN's drain.** During a source step the falling copy of VOUT lowers XCN's
+gate. XCN then pinches and VBFN rises, against the step. 0.2 pF from DN to VSS holds DN
+through the step. On the schematic at ff_hot, the source step went from 169.46 to 166.42 mV
+and the sink step stayed at 169.5 mV. 0.5 pF gave 166.19 mV. VBFN's loop overshoot at ss_cold
+went from 1.6% to 3.5% (limit 23%). No node of the PMOS replica does the same for the sink
+step. 200 fF on AP, DP, SP, QP, VCP, VBFP, NBA, PBA, BN, VCN or RFNA moved the sink step at
+ff_hot_low by under 0.1 mV.
+
+**Tried and not kept** (schematic, on the tree W5):
+- Cff at 1.5 pF: the ff_hot source step went from 164.75 to 164.47 mV and the ff_hot_low sink
+  step from 170.96 to 170.17 mV, with 1.6 deg less phase margin at ss_cold.
+- The output mirror at W = 1, L = 0.5 um: VOUT at zero load fell from 0.9005 to 0.894 V. The
+  amplifier's gain dropped.
+- An eleventh tail unit: the sink step at ff_hot_low was 0.6 mV worse.
+- Both Miller capacitors 8% larger on a side (tree W1): source -2.1 mV, sink +1.8 mV
+  at ff_hot. The GN branch's alone at 8% either way traded 2.3 to 2.9 mV between the two
+  steps.
+- The mirrors moved down beside the floating pairs, with the pair above the MFP row: GN's
+  wire fell by 3.5 fF, but XL, DL and DR grew by 6 to 13 fF each.
+
+**A via4 drawn at its cut size.** GP's and GN's metal5 ports first did not connect: LVS
+found the port nets empty. Magic draws a contact as its cut plus the metal enclosure, so a
+0.8 um via4 square left no cut in the GDS. Fix: via4 drawn 1.18 um square.
+
+### 8.2 The MIM capacitors in the extraction (D6)
+
+Magic's extraction adds the top plate's metal4 over metal3 (the kit's overlap figure
+84.03 aF/um2, 4.2% of the MIM's 2 fF/um2) as wiring across every MIM. The kit's
+cap_mim_m3_1 model is already the whole capacitance, w x l x 2 fF/um2, so that part is
+counted twice. Across each MIM, on the extractions of the tree W5:
+
+| MIM | device (pF) | wire across it (fF) | of which over-count (fF) |
+|---|---|---|---|
+| output, 70.6 um | 10.0 | 496.3 (VOUT-VSS) | 418.8 |
+| Cff, 22.3 um | 1.0 | 54.3 (FB-VOUT) | 41.8 |
+| Cc on GN, 44.7 um | 4.0 | 174.6 (GN-ZN) | 167.9 |
+| Cc on GP, 31.5 um | 2.0 | 88.3 (GP-ZP) | 83.4 |
+| soft start, 31.6 um | 2.0 | 103.3 (INS-VSS) | 83.9 |
+| VBFP and VBFN filters, 15 um | 0.45 each | 33.7, 38.7 | 18.9 each |
+| MRN's drain, 10 um | 0.2 | 17.7 | 8.4 |
+
+On the two Miller capacitors the extra 4% moved the step by under 0.7 mV on the schematic.
+On the output it adds 0.42 pF to VOUT. A stand-in extraction has these overlaps taken out
+(build/scr, from the netlists that `signoff extract` writes, with `extracted =` keys in a copy
+of signoff/ldo.toml). It was set against Magic's own extraction on the tree W8,
+with every leaf extracted (`signoff sim ... loadstep`, nominal):
+
+| step | Magic's extraction (mV) | without the over-count (mV) |
+|---|---|---|
+| source, ff_hot | 177.79 | 179.01 |
+| sink, ff_hot | 178.26 | 177.88 |
+| source, ff_hot_low | 177.20 | 177.82 |
+| sink, ff_hot_low | 179.89 | 179.43 |
+
+The phase margin at ss_cold, zero load, was 66.54 deg without the over-count and 66.76 deg
+with it (tree W5). So the over-count makes the source steps 0.6 to 1.2 mV better
+than they are, and the sink steps 0.4 mV worse. Every specification row holds on the
+stand-in, and so do the project's 180 mV nominal rows. No row is met only because of the
+over-count, so no 'tool:' row stands. The stand-in is a scratch run, not a check of the
+project; the CI run judges Magic's extraction.
+
+### 8.3 The pass quiescent current's spread (D8)
+
+Each attempt is on the schematic, with `signoff sim signoff/ldo.toml loadstep --corner ff_hot
+--samples 10 --schematic` for the source step and operating points (a scratch deck) for the
+currents. Before (tree W0): VIN current 19.325 uA at tt. Source step 167.63 mV
+nominal, 157.85 to 191.96 mV over 10 samples, sigma 9.72 mV.
+
+| attempt | change | VIN current, tt | source step, nominal / worst of 10 (sigma) |
+|---|---|---|---|
+| 1 | MRFP and MRFN each four units, two in series twice (the unit's W/L at 4x area) | 23.04 uA: a series pair runs weaker than one unit, so the pass current rose 37% | 162.98 / 171.13 (5.63) |
+| 2 | both as three parallel pairs in series | 19.55 uA | 175.05 / 190.12 (9.27): the split moved to MFN |
+| 3 | MRFP three parallel pairs, MRFN two, five copies of each floating device | 19.495 uA | 169.3 / 177.44 (5.35), but VBFP clipped near 0.07 V at ss_cold, 1.62 V, and the VIN current's spread over the supply at ss_cold reached 14.7% of the 15% allowed |
+| kept | MRFN two parallel pairs in series, five MFN copies, MRFP and six MFP as before | 19.181 uA | 169.46 / 181.78 (8.16) |
+
+The kept change halves MRFN's threshold mismatch, which the review counted at 18% of the
+variance. It costs no current: the fifth MFN copy in place of a sixth brings the pass current
+back, and the split between MFP and MFN with it. The VIN current's spread over the supply at
+ss_cold is 9.98%. On the extraction (core, bias and pass) the source step
+at ff_hot over 10 samples was 164.8 to 186.4 mV (sigma 7.71), on the tree W5 with the pass stage's layout key. The third attempt's PMOS
+composite would take MRFP's share too, but only with VBFP's sink given room at 1.62 V,
+-40 C: that stays open. Nothing was taken from the bias block or the power-good comparators,
+since the kept change needs no current.
+
 ## 9. Model
 
 Figures from `signoff sim signoff/ldo.toml model --corner X -j 1` on the extracted core.
@@ -296,3 +496,56 @@ hold them. VOUT then sits at 0.65 V under the short, and the sequencer bench's 7
 detailed-route iterations (19 violations, then 0). Fix: a 50 x 50 um core, 57% full, clean
 in three. Hold slack at the fast corner stays near the flow's 0.1 ns repair margin, on the
 reset synchroniser's flop-to-flop path.
+
+## 11. The drawn leaves
+
+**The pass stage (layout/ldo_pass.tcl).** MP is 48 fingers of 10 um, the replica MRP's
+width, so W stays 480 um and the ratio with it. MN is 40 fingers of 3 um. Each array has a
+shorted dummy at each end, source and drain sheets, and via arrays. The 10 pF MIM has Cff and
+the ladder under its VSS edge. The clamps and the release gate stand in a PMOS row over the
+arrays.
+- *Two shorts on the first cut.* The MIM generator draws each bottom-plate contact as a
+  metal4 strip, and the VOUT metal4 ran over them (FB-VOUT and VSS-VOUT). Fix: Cff sits in a
+  0.45 um slot of the VOUT metal4, and the 10 pF MIM is turned so that its strip runs along
+  its VSS edge.
+- *A bench that found no bias.* The GP capacitance bench first fed its gate bias through
+  1 GOhm. At 85 C the clamp's leakage of a few nA pulled GP to VIN. Fix: 1 MOhm.
+
+**Bus resistance (E5).** Extraction is capacitance only, so this is a hand estimate at 10 mA
+from the kit's nominal sheet and via resistances: metal1 and metal2 0.125, metal3 and metal4
+0.047, metal5 0.0285 ohm/sq; mcon 9.3, via1 4.5, via2 and via3 3.41, via4 0.38 ohm a cut.
+Squares and cuts are counted on the drawn layout of tree W9. The three metal sheets
+were also checked with a numerical solve of the drawn shapes.
+
+| path | main terms | total |
+|---|---|---|
+| VIN pin to MP | metal4 13 mOhm, via3 5.1 (671 cuts), via2 12.4 (275), via1 5.8 (775), strips 8, mcon 12.8 (725) | 57 mOhm, 0.57 mV |
+| MP to VOUT pin and the ladder's top | mcon 13.4, via1 6.0, strips 8, via2 12.9, via3 5.1, metal4 with metal5 33 | 78 mOhm, 0.78 mV |
+| MN's VSS return, as the ladder's bottom sees it | the strap between the ring's via row and the edge, about 0.03 square | 0.02 mV |
+| sum | | 1.37 mV, against 2 mV |
+
+This holds if the assembly's straps meet the north and east edges along the arrays. Fed
+only at the pin labels, the sum is about 2.1 mV. MN's whole return to its pin is 113 mOhm
+(1.13 mV), but none of it lies in the ladder's path. The ladder's bottom and the amplifier's
+ground leave on their own VSS branch. The ladder's top carries 0.5 uA, so its wire adds
+nothing.
+
+**The bias block (layout/ldo_bias.tcl).** When the Miller MIM first stood in a north
+column, LVS shorted pb_core to VIN. The MIM's metal4 plate wire crossed a VIN metal4 track,
+because the track the two shared had been placed beyond the cap's own tracks. Fix: a plate
+never takes a shared track; it gets a track of its own nearest the cap. The drawn block
+takes 1.42 to 1.67 us from EN_BIAS to NB and PB within 1 mV, against the 1 us that the
+schematic gave. The wake-up rows take it in, and the bias block's own row (2 us, with
+BIAS_OK) is met at every corner.
+
+**The power-good block (layout/ldo_pg.tcl).** The first drawing put every device in its own
+ring: 20 fF of wire on stage1 and 100 fF on the mirror's diode node. Its delay row measured
+1.12 to 1.30 us, against 1 us. A first compact redraw made stage1 worse (23 fF): the diode
+line and stage1 ran side by side, and full-width drain contacts coupled onto the gates. What
+fixed it, in order of effect: the diode units' drains tied at their gates, with no diode
+line; the two middle units of the pair sharing a drain; the pair contacted over the middle
+of each unit only; the kick capacitor on the stage1 spine. The diode node's remaining 33 fF is
+mostly the fringe of the mirror's 8 um gate poly, which comes with the unit. The row's
+delay runs from the UV or OV pin crossing its trip to PG changing. From the source's own
+edge, through the ladder's 400 kOhm, the worst is 1.002 us at ff_hot_low (printed as
+pg_delay_edge_us, no row), 0.935 us from the pin.
