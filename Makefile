@@ -6,7 +6,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch pg-mismatch plots layout clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch pg-mismatch trim-range trim-test plots layout clean-build
 all: seq-build ladder-check layout
 
 include rtl/seq.mk
@@ -14,10 +14,13 @@ include flow/flow.mk
 include benches/seq/seq_benches.mk
 include model/model.mk
 
-# the output divider is generated; the committed netlist must match its script
+# the output divider and the benches' drive of its trim lines are generated;
+# the committed files must match their scripts
 ladder-check:
 	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
 	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
+	@$(PYTHON) benches/trim_lines.py | cmp -s - benches/trim_lines.inc || \
+	  { echo "benches/trim_lines.inc differs from benches/trim_lines.py's output"; exit 1; }
 
 # the drawn leaves: each script in layout/ runs in Magic from build/layout/CELL,
 # saves every cell that it makes and writes CELL.gds and CELL.lef there; always
@@ -38,7 +41,7 @@ layout:
 sim: all
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 
-unit: seq-test seq-figure-test measure-test flow-test seq-bench-test model-test
+unit: seq-test seq-figure-test measure-test flow-test seq-bench-test model-test trim-test
 
 # the sequencer test's figure: a known count, and a log with no closing line
 seq-figure-test:
@@ -94,6 +97,19 @@ pg-mismatch: all
 	@mkdir -p build/review
 	-$(SIGNOFF) sim signoff/ldo.toml pgwin --corner tt --samples 200 > build/review/pg_mismatch.log 2>&1
 	@grep "^row" build/review/pg_mismatch.log
+
+# the trim code range against the untrimmed output level: 200 mismatch samples
+# of the trim search at tt, outside CI; mean +- 4.5 sigma of the untrimmed
+# centre must lie inside the codes' reach (benches/trim/range.py)
+trim-range: all
+	@mkdir -p build/review
+	$(SIGNOFF) sim signoff/ldo.toml trim --corner tt --samples 200 > build/review/trim_range.log 2>&1 \
+	  || { tail -n 20 build/review/trim_range.log; exit 1; }
+	$(PYTHON) benches/trim/range.py build/review/trim_range.log
+
+# the range check's own cases
+trim-test:
+	$(PYTHON) tests/trim/test_range.py
 
 # the datasheet's curves, from fresh bench runs; matplotlib in a venv under build/
 PLOT_PYTHON := build/venv/bin/python

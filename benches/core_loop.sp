@@ -7,6 +7,7 @@
 * loop.sp, so the ladder still loads the amplifier's gate.
 .include ip/ldo_pass.spice
 .include ip/ldo_ladder.spice
+.include benches/trim_lines.inc
 .param vdd=1.8 iload=0
 .options itl1=500 itl2=500
 
@@ -29,7 +30,10 @@ IPB   pb 0 250n
 
 * the core and its next stage, with the probe in the FB net
 XCORE vin 0 vout inp vref gp gn en_amp release nb pb ldo_core
-XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release ldo_pass
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_pass
 Vinj  inp fb  DC 0 AC 0
 Iinj  0   fb  DC 0 AC 0
 

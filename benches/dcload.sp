@@ -12,6 +12,7 @@
 * time step may grow to 5 us: at 2 us the error and span at tt and ff_hot
 * came out within 0.02 mV, in 1.3 times the time.
 .include ip/ldo_top.spice
+.include benches/trim_lines.inc
 .param vdd=1.8
 
 * supplies and bench references
@@ -29,7 +30,10 @@ REB   ebs   en_bias 1k
 REA   eas   en_amp  1k
 REP   eps   en_pass 1k
 
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 * load, positive is sourced; its levels are set below

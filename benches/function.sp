@@ -32,8 +32,15 @@ RENI  ensi  ens 1k
 CENI  ens   0 5p
 RENS  ens   en 1k
 
-XSEQ  vdd 0 clk rst_n en pg en_bias en_amp en_pass ready fault ldo_seq_cosim
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+* test low and every trim pin at 0: code 0, the untrimmed design
+XSEQ  vdd 0 clk rst_n en pg 0 0 0 0 0 0 0 0 0 0 0 0 en_bias en_amp en_pass ready fault
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_seq_cosim
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_top
 XPGL  pg 0 0 vdd vdd pgbuf sky130_fd_sc_hd__buf_1
 
 * load with 1 us edges: +10 mA from 8 us after ready, 0 from 20, -10 mA from 32, 0 from 44

@@ -3,6 +3,7 @@
 * The enables come from bench sources in the sequencer's order and timing,
 * with real edges and a source resistance; no clocked logic runs.
 .include ip/ldo_top.spice
+.include benches/trim_lines.inc
 .param vdd=1.8
 
 * supplies and bench references
@@ -20,7 +21,10 @@ REB   ebs   en_bias 1k
 REA   eas   en_amp  1k
 REP   eps   en_pass 1k
 
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 

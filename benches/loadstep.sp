@@ -1,6 +1,7 @@
 * loadstep.sp  load step with 1 us edges after settling at 0 mA
 * ------------------------------------------------------------------------------
 .include ip/ldo_top.spice
+.include benches/trim_lines.inc
 .param vdd=1.8 istep=10m
 
 * supplies and bench references
@@ -16,7 +17,10 @@ REB   ens   en_bias 1k
 REA   ens   en_amp  1k
 REP   ens   en_pass 1k
 
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg ldo_top
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 

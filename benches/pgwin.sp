@@ -3,6 +3,7 @@
 * The pass devices stay clamped off (EN_PASS low), so a bench source moves
 * VOUT through the macro's own divider while ldo_pg watches its taps.
 .include ip/ldo_top.spice
+.include benches/trim_lines.inc
 .param vdd=1.8
 
 * supplies and bench references
@@ -20,7 +21,10 @@ REA   eas   en_amp  1k
 REP   0     en_pass 1k
 
 XBIAS vin 0 ibias en_bias bias_ok nb pb ldo_bias
-XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release ldo_pass
+XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_pass
 XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CwGP  gp  0 20f

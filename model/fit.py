@@ -31,9 +31,10 @@ class FitError(Exception):
 # ---- deck generation ---------------------------------------------------------
 
 def ports_netlist(text):
-    """ldo_top with its inner nets appended to the port list, renamed
-    ldo_top_ports; the wiring is left exactly as it is."""
-    head = re.compile(r"^\.subckt\s+ldo_top\s+(.*)$", re.M | re.I)
+    """ldo_top with its inner nets appended to the port list (after any
+    continuation lines of it), renamed ldo_top_ports; the wiring is left
+    exactly as it is."""
+    head = re.compile(r"^\.subckt\s+ldo_top\s+(.*(?:\n\+.*)*)$", re.M | re.I)
     tail = re.compile(r"^\.ends(\s+ldo_top)?\s*$", re.M | re.I)
     if len(head.findall(text)) != 1 or len(tail.findall(text)) != 1:
         raise FitError("ip/ldo_top.spice: no single .subckt ldo_top ... .ends")
@@ -49,10 +50,11 @@ def ports_netlist(text):
 def step_deck(text, root, vdd, istep):
     """benches/loadstep.sp with the corner's models and cells: its include of
     ldo_top gets corner.spice before it, its own .param line takes the corner's
-    supply and the step, and the kit's buffer on PG goes (the netlist of the
+    supply and the step, the trim lines' drive is included from the root, and
+    the kit's buffer on PG goes (the netlist of the
     listed cells does not hold it, and it loads PG alone, not VOUT)."""
     lines = text.splitlines()
-    out, seen = [], {"include": 0, "param": 0, "pgbuf": 0, "measure": 0}
+    out, seen = [], {"include": 0, "param": 0, "pgbuf": 0, "measure": 0, "trim lines": 0}
     for line in lines:
         words = line.split()
         if words[:2] == [".include", "ip/ldo_top.spice"]:
@@ -67,6 +69,9 @@ def step_deck(text, root, vdd, istep):
         elif words[:1] == [".include"] and words[1:2] == ["benches/measure/loadstep.inc"]:
             out.append(f".include {root}/benches/measure/loadstep.inc")
             seen["measure"] += 1
+        elif words[:1] == [".include"] and words[1:2] == ["benches/trim_lines.inc"]:
+            out.append(f".include {root}/benches/trim_lines.inc")
+            seen["trim lines"] += 1
         else:
             out.append(line)
     for what, count in seen.items():

@@ -1,9 +1,10 @@
 * blocks.sp  block simulations that fit the real-number model, one corner
 * ------------------------------------------------------------------------------
 * Run by benches/model/run.sh in $SIGNOFF_DIR, where corner.spice includes the
-* corner's header and netlist and ldo_top_ports.spice is ip/ldo_top.spice with
-* its inner nets GP, GN, FB, UV, OV and BIAS_OK brought out as ports, so that
-* the blocks are wired exactly as in the macro. Each of VOUT, GP, GN and FB can
+* corner's header and netlist and the trim lines' drive at code 0, and
+* ldo_top_ports.spice is ip/ldo_top.spice with its inner nets GP, GN, FB, UV,
+* OV and BIAS_OK brought out as ports after the select lines, so that the
+* blocks are wired exactly as in the macro. Each of VOUT, GP, GN and FB can
 * be held by a source behind a resistance switched between 1 mOhm (held) and
 * 1 TOhm (free). The files that model/fit.py reads are written here:
 *   op.txt      the regulating operating point at zero load, nothing held
@@ -34,7 +35,10 @@ REB   ebs   en_bias 1k
 REA   eas   en_amp  1k
 REP   eps   en_pass 1k
 
-XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg gp gn fb uv ov bias_ok ldo_top_ports
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ gp gn fb uv ov bias_ok ldo_top_ports
 * the bench's 5 pF is not here: the model adds it, so the fit sees the macro alone
 
 * holding sources

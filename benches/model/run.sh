@@ -43,8 +43,8 @@ spice() {
 }
 
 # the corner's models and cells, and the macro's top with its inner nets as ports
-printf '* the corner from signoff: models, then the listed cells\n.include %s\n.include %s\n' \
-  "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" > "$work/corner.spice"
+printf '* the corner from signoff: models, then the listed cells; the trim lines at code 0\n.include %s\n.include %s\n.include %s\n' \
+  "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/trim_lines.inc" > "$work/corner.spice"
 "$python" model/fit.py ports ip/ldo_top.spice "$work/ldo_top_ports.spice"
 cp benches/model/blocks.sp "$work/blocks.sp"
 rm -f "$work"/op.txt "$work"/ac_*.txt "$work"/sweeps.txt "$work"/pgramp.txt "$work"/wake.txt

@@ -296,6 +296,15 @@ def ports_are_appended_to_ldo_top():
 
 
 @case
+def ports_follow_a_continued_port_list():
+    with open(path("ldo_top_trim_lines.spice")) as handle:
+        text = fit.ports_netlist(handle.read())
+    assert ".subckt ldo_top_ports VIN VSS VOUT VREF IBIAS EN_BIAS EN_AMP EN_PASS PG\n" \
+           "+ SVF0 SOV7 GP GN FB UV OV BIAS_OK\n" in text, "inner nets after the continuation"
+    assert "+ SVF0 SOV7 ldo_pass" in text, "wiring kept"
+
+
+@case
 def ldo_top_without_an_inner_net_fails():
     with open(path("ldo_top_no_bias_ok.spice")) as handle:
         text = handle.read()
@@ -310,6 +319,7 @@ def step_deck_from_the_project_bench():
     assert ".param vdd=1.62 istep=-10m" in lines, "corner supply and step"
     assert ".include corner.spice" in lines, "corner include"
     assert ".include /root/of/project/ip/ldo_top.spice" in lines, "top include"
+    assert ".include /root/of/project/benches/trim_lines.inc" in lines, "trim lines include"
     assert not any(line.split()[:1] == ["XPGL"] for line in lines), "PG buffer left in"
 
 

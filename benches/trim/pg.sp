@@ -1,0 +1,125 @@
+* pg.sp  trim of the power-good trips on one sample, then the trips judged
+* ------------------------------------------------------------------------------
+* Run by benches/trim/run.sh after corner.spice, as vout.sp is. The macro as a
+* tester sees it in the sequencer's test state: bias and amplifier enabled,
+* the pass devices clamped off (EN_PASS low), VOUT forced by a bench source
+* through the divider while ldo_pg watches its taps: down from 0.9 V past the
+* undervoltage trip, then up past the overvoltage trip, at 0.25 mV/us. A trip
+* at code 0 moves with its tap's share of VOUT, so tap t of a group trips at
+* trip(0) * r(code 0) / r(t); the codes nearest 93.3% and 106.5% are taken
+* at 27 C and 1.8 V on the corner's process and judged at the corner itself.
+.include corner.spice
+.param vdd=1.8
+
+* supplies and bench references
+VIN   vin   0 {vdd}
+VBR   vbr   0 1.8
+IB    vbr   ibias 500n
+VREF  vrefs 0 0.6
+RREF  vrefs vref 1k
+
+* bias and amplifier enabled, pass devices clamped off
+VEB   ebs   0 PWL(0 0 1u 0 1.02u {vdd})
+VEA   eas   0 PWL(0 0 5u 0 5.02u {vdd})
+REB   ebs   en_bias 1k
+REA   eas   en_amp  1k
+REP   0     en_pass 1k
+
+XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
++ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
++ ldo_top
+XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
+
+* VOUT: 0.9 V, down to 0.82 V, then up to 0.99 V, at 0.25 mV/us
+VOUT  vout  0 PWL(0 0.9 30u 0.9 350u 0.82 1030u 0.99)
+
+.control
+set num_threads=1
+save v(vout) v(pg) v(vin)
++ v(@TAPS@ut0) v(@TAPS@ut1) v(@TAPS@ut2) v(@TAPS@ut3)
++ v(@TAPS@ut4) v(@TAPS@ut5) v(@TAPS@ut6) v(@TAPS@ut7)
++ v(@TAPS@ot0) v(@TAPS@ot1) v(@TAPS@ot2) v(@TAPS@ot3)
++ v(@TAPS@ot4) v(@TAPS@ot5) v(@TAPS@ot6) v(@TAPS@ot7)
+* the search at 27 C and 1.8 V (the deck's vdd)
+reset
+option temp=27
+tran 20n 1030u 0 0.5u
+let half_vdd = 0.5*v(vin)[0]
+let t_uv = -1
+let t_ov = -1
+meas tran t_uv when v(pg)=$&half_vdd fall=1 td=30u
+meas tran t_ov when v(pg)=$&half_vdd fall=2 td=30u
+if t_uv <= 0 or t_ov <= 0
+  echo "Error: power-good did not trip twice in the search"
+end
+meas tran v_uv find v(vout) at=$&t_uv
+meas tran v_ov find v(vout) at=$&t_ov
+let uv_trip_pct = 100*v_uv/0.9
+let ov_trip_pct = 100*v_ov/0.9
+
+* tap shares of VOUT at 0.9 V, before the ramp
+let uv_share = vector(8)
+let ov_share = vector(8)
+let tap = 0
+foreach node ut0 ut1 ut2 ut3 ut4 ut5 ut6 ut7
+  let v_tap = -1
+  meas tran v_tap find v(@TAPS@$node) at=29u
+  let uv_share[tap] = v_tap/0.9
+  let tap = tap + 1
+end
+let tap = 0
+foreach node ot0 ot1 ot2 ot3 ot4 ot5 ot6 ot7
+  let v_tap = -1
+  meas tran v_tap find v(@TAPS@$node) at=29u
+  let ov_share[tap] = v_tap/0.9
+  let tap = tap + 1
+end
+if vecmin(uv_share) <= 0 or vecmin(ov_share) <= 0
+  echo "Error: a power-good tap was not measured"
+end
+
+* the codes nearest the nominal trips
+let uv_best = -1
+let ov_best = -1
+let uv_error = 100
+let ov_error = 100
+let tap = 0
+while tap < 8
+  let uv_at = abs(uv_trip_pct*uv_share[4]/uv_share[tap] - 93.3)
+  if uv_at < uv_error
+    let uv_error = uv_at
+    let uv_best = tap
+  end
+  let ov_at = abs(ov_trip_pct*ov_share[4]/ov_share[tap] - 106.5)
+  if ov_at < ov_error
+    let ov_error = ov_at
+    let ov_best = tap
+  end
+  let tap = tap + 1
+end
+let uv_code = uv_best - 4
+let ov_code = ov_best - 4
+
+* the judge: those codes at the corner
+alterparam trim_uv = $&uv_code
+alterparam trim_ov = $&ov_code
+alterparam vdd = $&corner_vdd
+reset
+option temp=$&corner_temp
+tran 20n 1030u 0 0.5u
+let half_vdd = 0.5*v(vin)[0]
+let t_uv = -1
+let t_ov = -1
+meas tran t_uv when v(pg)=$&half_vdd fall=1 td=30u
+meas tran t_ov when v(pg)=$&half_vdd fall=2 td=30u
+if t_uv <= 0 or t_ov <= 0
+  echo "Error: power-good did not trip twice in the judge"
+end
+meas tran v_uv find v(vout) at=$&t_uv
+meas tran v_ov find v(vout) at=$&t_ov
+let trimmed_uv_trip_pct = 100*v_uv/0.9
+let trimmed_ov_trip_pct = 100*v_ov/0.9
+print uv_code ov_code uv_trip_pct ov_trip_pct trimmed_uv_trip_pct trimmed_ov_trip_pct
+.endc
+.end

@@ -14,6 +14,7 @@ that is not a row of numbers.
 | tran_source.log, tran_sink.log | the lines that benches/measure/loadstep.inc prints in an ngspice log, with the figures of a tt run | 159.2 and 152.5 mV |
 | tran_no_dev.log | an ngspice log where the measure printed nothing | fails |
 | ldo_top_small.spice | an ldo_top with every inner net | ports appended |
+| ldo_top_trim_lines.spice | the same with two select lines on a continuation of its .subckt line | ports appended after SOV7, the continuation kept |
 | ldo_top_no_bias_ok.spice | an ldo_top whose BIAS_OK net is missing | fails |
 | loadstep_no_param.sp | benches/loadstep.sp with its .param line taken out | fails |
 | op_missing_gp.txt | an operating point without gp0 | fails |
