@@ -6,7 +6,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check review-runs crossings step-mismatch pg-mismatch trim-range trim-test plots layout clean-build
+.PHONY: all sim test unit measure-test seq-figure-test signoff ladder-check lef-check review-runs crossings step-mismatch pg-mismatch trim-range trim-test plots layout clean-build
 all: seq-build ladder-check layout
 
 include rtl/seq.mk
@@ -37,11 +37,17 @@ layout:
 	  grep "^$$cell: " build/layout/$$cell/magic.log; \
 	done
 
+# the macro's LEF pins against ldo_top's ports: the known cases, then the LEF
+# that make layout wrote (missing, it fails)
+lef-check:
+	$(PYTHON) tests/lef_pins.py --cases tests/cases/lef
+	$(PYTHON) tests/lef_pins.py build/layout/ldo_top/ldo_top.lef ip/ldo_top.spice
+
 # the whole macro doing its job at the typical corner
 sim: all
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 
-unit: seq-test seq-figure-test measure-test flow-test seq-bench-test model-test trim-test
+unit: seq-test seq-figure-test measure-test flow-test seq-bench-test model-test lef-check trim-test
 
 # the sequencer test's figure: a known count, and a log with no closing line
 seq-figure-test:
