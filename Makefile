@@ -105,15 +105,14 @@ pg-mismatch: all
 	@grep "^row" build/review/pg_mismatch.log
 
 # the trim code range against the untrimmed output level: 200 mismatch samples
-# of the trim search at tt, outside CI; mean +- 4.5 sigma of the untrimmed
-# centre must lie inside the codes' reach (benches/trim/range.py)
+# of benches/trim/untrimmed.sp at tt, outside CI; mean +- 4.5 sigma of the
+# untrimmed centre must lie inside the codes' reach (benches/trim/range.py)
 trim-range: all
 	@mkdir -p build/review
-	$(SIGNOFF) sim signoff/ldo.toml trim --corner tt --samples 200 > build/review/trim_range.log 2>&1 \
+	$(SIGNOFF) sim signoff/ldo.toml untrimmed --corner tt --samples 200 > build/review/trim_range.log 2>&1 \
 	  || { tail -n 20 build/review/trim_range.log; exit 1; }
-	$(PYTHON) benches/trim/range.py build/review/trim_range.log
+	$(PYTHON) benches/trim/range.py build/signoff/ldo.sim.untrimmed/spec/untrimmed --count 200
 
-# the range check's own cases
 trim-test:
 	$(PYTHON) tests/trim/test_range.py
 

@@ -3,8 +3,11 @@
 * Run by benches/trim/run.sh after corner.spice, as vout.sp is. The macro as a
 * tester sees it in the sequencer's test state: bias and amplifier enabled,
 * the pass devices clamped off (EN_PASS low), VOUT forced by a bench source
-* through the divider while ldo_pg watches its taps: down from 0.9 V past the
-* undervoltage trip, then up past the overvoltage trip, at 0.25 mV/us. A trip
+* through the divider while ldo_pg watches its taps: at 0.25 mV/us down from
+* 95.6% past the undervoltage trip to 91.1%, then up from 104.4% past the
+* overvoltage trip to 110%. The ramps cover every trip that a code-0 sample
+* with mismatch or a trimmed code gives (92.4-94.0% and 105.8-107.8%); the
+* 0.25 mV/us ramp puts the comparator's 1 us delay at 0.03% of a trip. A trip
 * at code 0 moves with its tap's share of VOUT, so tap t of a group trips at
 * trip(0) * r(code 0) / r(t); the codes nearest 93.3% and 106.5% are taken
 * at 27 C and 1.8 V on the corner's process and judged at the corner itself.
@@ -31,8 +34,9 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 
-* VOUT: 0.9 V, down to 0.82 V, then up to 0.99 V, at 0.25 mV/us
-VOUT  vout  0 PWL(0 0.9 30u 0.9 350u 0.82 1030u 0.99)
+* VOUT: 0.9 V while bias and amplifier start, 0.86 V down to 0.82 V from 30 us
+* to 190 us, 0.94 V up to 0.99 V from 210 us to 410 us
+VOUT  vout  0 PWL(0 0.9 20u 0.9 21u 0.86 30u 0.86 190u 0.82 200u 0.82 201u 0.94 210u 0.94 410u 0.99)
 
 .control
 set num_threads=1
@@ -44,7 +48,7 @@ save v(vout) v(pg) v(vin)
 * the search at 27 C and 1.8 V (the deck's vdd)
 reset
 option temp=27
-tran 20n 1030u 0 0.5u
+tran 20n 410u 0 0.5u
 let half_vdd = 0.5*v(vin)[0]
 let t_uv = -1
 let t_ov = -1
@@ -58,20 +62,20 @@ meas tran v_ov find v(vout) at=$&t_ov
 let uv_trip_pct = 100*v_uv/0.9
 let ov_trip_pct = 100*v_ov/0.9
 
-* tap shares of VOUT at 0.9 V, before the ramp
+* tap shares of VOUT at 0.9 V, before the ramps
 let uv_share = vector(8)
 let ov_share = vector(8)
 let tap = 0
 foreach node ut0 ut1 ut2 ut3 ut4 ut5 ut6 ut7
   let v_tap = -1
-  meas tran v_tap find v(@TAPS@$node) at=29u
+  meas tran v_tap find v(@TAPS@$node) at=19u
   let uv_share[tap] = v_tap/0.9
   let tap = tap + 1
 end
 let tap = 0
 foreach node ot0 ot1 ot2 ot3 ot4 ot5 ot6 ot7
   let v_tap = -1
-  meas tran v_tap find v(@TAPS@$node) at=29u
+  meas tran v_tap find v(@TAPS@$node) at=19u
   let ov_share[tap] = v_tap/0.9
   let tap = tap + 1
 end
@@ -100,6 +104,8 @@ while tap < 8
 end
 let uv_code = uv_best - 4
 let ov_code = ov_best - 4
+* the search's figures stay in its own plot; the judge's transient makes another
+set search = $curplot
 
 * the judge: those codes at the corner
 alterparam trim_uv = $&uv_code
@@ -107,7 +113,7 @@ alterparam trim_ov = $&ov_code
 alterparam vdd = $&corner_vdd
 reset
 option temp=$&corner_temp
-tran 20n 1030u 0 0.5u
+tran 20n 410u 0 0.5u
 let half_vdd = 0.5*v(vin)[0]
 let t_uv = -1
 let t_ov = -1
@@ -120,6 +126,10 @@ meas tran v_uv find v(vout) at=$&t_uv
 meas tran v_ov find v(vout) at=$&t_ov
 let trimmed_uv_trip_pct = 100*v_uv/0.9
 let trimmed_ov_trip_pct = 100*v_ov/0.9
+let uv_code = {$search}.uv_code
+let ov_code = {$search}.ov_code
+let uv_trip_pct = {$search}.uv_trip_pct
+let ov_trip_pct = {$search}.ov_trip_pct
 print uv_code ov_code uv_trip_pct ov_trip_pct trimmed_uv_trip_pct trimmed_ov_trip_pct
 .endc
 .end

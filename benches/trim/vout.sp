@@ -12,9 +12,10 @@
 * VOUT(c) = VOUT(0) * V(FB) / V(tap c) at each load, and the code whose span
 * from -10 to +10 mA is centred nearest 0.9 V is taken. Judge: that code at
 * the corner itself over the same load levels.
-* Both runs are one staircase in time, as in benches/dcload.sp: -10 to +10 mA
-* in 5 mA levels, each ending on a 100 us mark, two time constants of VOUT
-* near zero load; the search reads the levels at -10, 0 and +10 mA.
+* Both runs are a staircase in time, as in benches/dcload.sp, each level ending
+* on a 100 us mark, two time constants of VOUT near zero load: the search's
+* -10, 0 and +10 mA, the judge's -10 to +10 mA in 5 mA levels. Each level is
+* read 0.5 us before its mark, inside the transient's last point.
 .include corner.spice
 .param vdd=1.8
 
@@ -39,9 +40,9 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
-* load, positive is sourced: -10 mA from 21 us, 5 mA more after each 100 us mark
-IL    vout 0 PWL(0 0 20u 0 21u -10m 100u -10m 101u -5m 200u -5m 201u 0 300u 0
-+ 301u 5m 400u 5m 401u 10m)
+* load, positive is sourced: the search's levels, -10 mA from 21 us, then 0 and
+* +10 mA after the 100 us marks; the judge sets its own below
+IL    vout 0 PWL(0 0 20u 0 21u -10m 100u -10m 101u 0 200u 0 201u 10m)
 
 .control
 set num_threads=1
@@ -55,7 +56,7 @@ save v(vout) v(xtop.fb)
 * the search at 27 C and 1.8 V (the deck's vdd)
 reset
 option temp=27
-tran 2u 500u 0 5u uic
+tran 2u 300u 0 5u uic
 
 * code 0 at the ends of the levels at -10, 0 and +10 mA: VOUT, FB, every tap
 let vout0 = vector(3)
@@ -63,7 +64,7 @@ let vfb0 = vector(3)
 let taps = vector(96)
 let k = 0
 while k < 3
-  let t_end = 200u*(k + 1) - 100u
+  let t_end = 100u*(k + 1) - 0.5u
   let v_end = -1
   meas tran v_end find v(vout) at=$&t_end
   let vout0[k] = v_end
@@ -101,17 +102,21 @@ let trim_code = best - 16
 let untrimmed_centre_mv = 1000*(0.5*(vout0[0] + vout0[2]) - 0.9)
 let untrimmed_error_mv = 1000*vecmax(abs(vout0 - 0.9))
 let predicted_centre_mv = 1000*best_error
+* the search's figures stay in its own plot; the judge's transient makes another
+set search = $curplot
 
 * the judge: that code at the corner
 alterparam trim_vout = $&trim_code
 alterparam vdd = $&corner_vdd
 reset
 option temp=$&corner_temp
+* -10 mA from 21 us, 5 mA more after each 100 us mark, to +10 mA
+alter @il[pwl] = [ 0 0 20u 0 21u -10m 100u -10m 101u -5m 200u -5m 201u 0 300u 0 301u 5m 400u 5m 401u 10m ]
 tran 2u 500u 0 5u uic
 let judged = vector(5)
 let k = 0
 while k < 5
-  let t_end = 100u*(k + 1)
+  let t_end = 100u*(k + 1) - 0.5u
   let v_end = -1
   meas tran v_end find v(vout) at=$&t_end
   let judged[k] = v_end
@@ -122,6 +127,10 @@ if vecmin(judged) <= 0
 end
 let trimmed_error_mv = 1000*vecmax(abs(judged - 0.9))
 let trimmed_span_mv = 1000*(vecmax(judged) - vecmin(judged))
+let trim_code = {$search}.trim_code
+let untrimmed_centre_mv = {$search}.untrimmed_centre_mv
+let untrimmed_error_mv = {$search}.untrimmed_error_mv
+let predicted_centre_mv = {$search}.predicted_centre_mv
 print trim_code untrimmed_centre_mv untrimmed_error_mv predicted_centre_mv
 print trimmed_error_mv trimmed_span_mv
 .endc
