@@ -22,7 +22,7 @@ REA   eas   en_amp  1k
 REP   eps   en_pass 1k
 
 XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
-+ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1

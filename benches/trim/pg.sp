@@ -29,7 +29,7 @@ REA   eas   en_amp  1k
 REP   0     en_pass 1k
 
 XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
-+ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
@@ -40,11 +40,14 @@ VOUT  vout  0 PWL(0 0.9 20u 0.9 21u 0.86 30u 0.86 190u 0.82 200u 0.82 201u 0.94 
 
 .control
 set num_threads=1
+* the power-good taps share the string's nodes with FB's: UT0 and UT1 (107 and
+* 106.5 units) are nodes of their own, UT2-UT7 are VT0-VT10 (106 to 103.5
+* units, every other node) and OT0-OT7 are VT48-VT62 (94 to 90.5 units)
 save v(vout) v(pg) v(vin)
-+ v(@TAPS@ut0) v(@TAPS@ut1) v(@TAPS@ut2) v(@TAPS@ut3)
-+ v(@TAPS@ut4) v(@TAPS@ut5) v(@TAPS@ut6) v(@TAPS@ut7)
-+ v(@TAPS@ot0) v(@TAPS@ot1) v(@TAPS@ot2) v(@TAPS@ot3)
-+ v(@TAPS@ot4) v(@TAPS@ot5) v(@TAPS@ot6) v(@TAPS@ot7)
++ v(@TAPS@ut0) v(@TAPS@ut1) v(@TAPS@vt0) v(@TAPS@vt2)
++ v(@TAPS@vt4) v(@TAPS@vt6) v(@TAPS@vt8) v(@TAPS@vt10)
++ v(@TAPS@vt48) v(@TAPS@vt50) v(@TAPS@vt52) v(@TAPS@vt54)
++ v(@TAPS@vt56) v(@TAPS@vt58) v(@TAPS@vt60) v(@TAPS@vt62)
 * the search at 27 C and 1.8 V (the deck's vdd)
 reset
 option temp=27
@@ -66,14 +69,14 @@ let ov_trip_pct = 100*v_ov/0.9
 let uv_share = vector(8)
 let ov_share = vector(8)
 let tap = 0
-foreach node ut0 ut1 ut2 ut3 ut4 ut5 ut6 ut7
+foreach node ut0 ut1 vt0 vt2 vt4 vt6 vt8 vt10
   let v_tap = -1
   meas tran v_tap find v(@TAPS@$node) at=19u
   let uv_share[tap] = v_tap/0.9
   let tap = tap + 1
 end
 let tap = 0
-foreach node ot0 ot1 ot2 ot3 ot4 ot5 ot6 ot7
+foreach node vt48 vt50 vt52 vt54 vt56 vt58 vt60 vt62
   let v_tap = -1
   meas tran v_tap find v(@TAPS@$node) at=19u
   let ov_share[tap] = v_tap/0.9

@@ -9,10 +9,11 @@
 # what the trim can take out.
 #
 # The trim's reach follows from the divider as drawn (ip/ldo_ladder.py): FB
-# takes 98 of 147 units at code 0, and code c moves its tap by -c quarter-units,
-# so VOUT is trimmed by the factor 98 / (98 - c/4). A sample whose untrimmed
-# level is 0.9 V + e is centred by the code with 98 (0.9 + e) = 0.9 (98 - c/4),
-# e = -0.9 c / 392 V: code +15 takes out e = -34.44 mV, code -16 e = +36.73 mV.
+# takes 98 of 147 units at code 0, and TRIM_VOUT code c (-32 to 31) moves its
+# tap by -c quarter-units, so VOUT is trimmed by the factor 98 / (98 - c/4). A
+# sample whose untrimmed level is 0.9 V + e is centred by the code with
+# 98 (0.9 + e) = 0.9 (98 - c/4), e = -0.9 c / 392 V: code +31 takes out
+# e = -71.17 mV, code -32 e = +73.47 mV.
 #
 #   range.py FOLDER [--count N]      exit 0 inside, 1 outside, 2 on bad input
 import argparse
@@ -22,7 +23,7 @@ import sys
 from pathlib import Path
 
 UNITS_TO_FB = 98
-CODES = range(-16, 16)
+CODES = range(-32, 32)
 SIGMAS = 4.5
 FIGURE = re.compile(r"^untrimmed_centre_mv\s*=\s*(\S+)\s*$", re.M)
 

@@ -34,14 +34,14 @@ fail() {
 #   ldo_pass extracted: xtop.xpass.xlad_vt5
 #   schematic:          xtop.xpass.xlad.vt5
 if grep -Eqi '^\.subckt +ldo_top ' "$SIGNOFF_NETLIST"; then
-  grep -Eqi '(^| )xpass_xlad_vt16( |$)' "$SIGNOFF_NETLIST" \
-    || fail "ldo_top's netlist has no net xpass_xlad_vt16, the divider's tap VT16"
+  grep -Eqi '(^| )xpass_xlad_vt63( |$)' "$SIGNOFF_NETLIST" \
+    || fail "ldo_top's netlist has no net xpass_xlad_vt63, the divider's tap VT63"
   taps="xtop.xpass_xlad_"
 elif grep -Eqi '^\.subckt +ldo_ladder ' "$SIGNOFF_NETLIST"; then
   taps="xtop.xpass.xlad."
 elif grep -Eqi '^\.subckt +ldo_pass ' "$SIGNOFF_NETLIST"; then
-  grep -Eqi '(^| )xlad_vt16( |$)' "$SIGNOFF_NETLIST" \
-    || fail "ldo_pass's netlist has no net xlad_vt16, the divider's tap VT16"
+  grep -Eqi '(^| )xlad_vt63( |$)' "$SIGNOFF_NETLIST" \
+    || fail "ldo_pass's netlist has no net xlad_vt63, the divider's tap VT63"
   taps="xtop.xpass.xlad_"
 else
   fail "neither ldo_top nor ldo_pass is in $SIGNOFF_NETLIST"

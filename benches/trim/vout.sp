@@ -35,7 +35,7 @@ REA   eas   en_amp  1k
 REP   eps   en_pass 1k
 
 XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
-+ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
@@ -52,7 +52,12 @@ save v(vout) v(xtop.fb)
 + v(@TAPS@vt12) v(@TAPS@vt13) v(@TAPS@vt14) v(@TAPS@vt15) v(@TAPS@vt16) v(@TAPS@vt17)
 + v(@TAPS@vt18) v(@TAPS@vt19) v(@TAPS@vt20) v(@TAPS@vt21) v(@TAPS@vt22) v(@TAPS@vt23)
 + v(@TAPS@vt24) v(@TAPS@vt25) v(@TAPS@vt26) v(@TAPS@vt27) v(@TAPS@vt28) v(@TAPS@vt29)
-+ v(@TAPS@vt30) v(@TAPS@vt31)
++ v(@TAPS@vt30) v(@TAPS@vt31) v(@TAPS@vt32) v(@TAPS@vt33) v(@TAPS@vt34) v(@TAPS@vt35)
++ v(@TAPS@vt36) v(@TAPS@vt37) v(@TAPS@vt38) v(@TAPS@vt39) v(@TAPS@vt40) v(@TAPS@vt41)
++ v(@TAPS@vt42) v(@TAPS@vt43) v(@TAPS@vt44) v(@TAPS@vt45) v(@TAPS@vt46) v(@TAPS@vt47)
++ v(@TAPS@vt48) v(@TAPS@vt49) v(@TAPS@vt50) v(@TAPS@vt51) v(@TAPS@vt52) v(@TAPS@vt53)
++ v(@TAPS@vt54) v(@TAPS@vt55) v(@TAPS@vt56) v(@TAPS@vt57) v(@TAPS@vt58) v(@TAPS@vt59)
++ v(@TAPS@vt60) v(@TAPS@vt61) v(@TAPS@vt62) v(@TAPS@vt63)
 * the search at 27 C and 1.8 V (the deck's vdd)
 reset
 option temp=27
@@ -61,7 +66,7 @@ tran 2u 300u 0 5u uic
 * code 0 at the ends of the levels at -10, 0 and +10 mA: VOUT, FB, every tap
 let vout0 = vector(3)
 let vfb0 = vector(3)
-let taps = vector(96)
+let taps = vector(192)
 let k = 0
 while k < 3
   let t_end = 100u*(k + 1) - 0.5u
@@ -72,10 +77,10 @@ while k < 3
   meas tran v_end find v(xtop.fb) at=$&t_end
   let vfb0[k] = v_end
   let tap = 0
-  foreach node vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31
+  foreach node vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31 vt32 vt33 vt34 vt35 vt36 vt37 vt38 vt39 vt40 vt41 vt42 vt43 vt44 vt45 vt46 vt47 vt48 vt49 vt50 vt51 vt52 vt53 vt54 vt55 vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63
     let v_end = -1
     meas tran v_end find v(@TAPS@$node) at=$&t_end
-    let taps[32*k + tap] = v_end
+    let taps[64*k + tap] = v_end
     let tap = tap + 1
   end
   let k = k + 1
@@ -88,9 +93,9 @@ end
 let best = -1
 let best_error = 1
 let tap = 0
-while tap < 32
+while tap < 64
   let low = vout0[0]*vfb0[0]/taps[tap]
-  let high = vout0[2]*vfb0[2]/taps[64 + tap]
+  let high = vout0[2]*vfb0[2]/taps[128 + tap]
   let centre_error = abs(0.5*(low + high) - 0.9)
   if centre_error < best_error
     let best_error = centre_error
@@ -98,7 +103,7 @@ while tap < 32
   end
   let tap = tap + 1
 end
-let trim_code = best - 16
+let trim_code = best - 32
 let untrimmed_centre_mv = 1000*(0.5*(vout0[0] + vout0[2]) - 0.9)
 let untrimmed_error_mv = 1000*vecmax(abs(vout0 - 0.9))
 let predicted_centre_mv = 1000*best_error

@@ -30,7 +30,7 @@ def figure(text, name):
 
 def test_reach_from_the_divider():
     low, high = trim_range.reach_mv()
-    assert abs(low + 34.44) < 0.01 and abs(high - 36.73) < 0.01, (low, high)
+    assert abs(low + 71.17) < 0.01 and abs(high - 73.47) < 0.01, (low, high)
 
 
 def test_known_answer_inside():
@@ -45,13 +45,13 @@ def test_known_answer_inside():
 def test_above_reach_fails():
     code, text = run(CASES / "above_reach")
     assert code == 1, text
-    assert abs(figure(text, "band_high_mv") - 37.31) < 0.01, text
+    assert abs(figure(text, "band_high_mv") - 74.31) < 0.01, text
 
 
 def test_below_reach_fails():
     code, text = run(CASES / "below_reach")
     assert code == 1, text
-    assert abs(figure(text, "band_low_mv") + 37.31) < 0.01, text
+    assert abs(figure(text, "band_low_mv") + 71.31) < 0.01, text
 
 
 def test_near_high_edge_holds():
