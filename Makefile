@@ -15,9 +15,12 @@ include benches/seq/seq_benches.mk
 include model/model.mk
 
 # the output divider is generated; the committed netlist must match its script
+# and its selector comment gives the measured leakage, not a placeholder
 ladder-check:
 	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
 	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
+	@! grep -n "LEAKAGE" ip/ldo_ladder.spice || \
+	  { echo "ip/ldo_ladder.spice still holds the leakage placeholder"; exit 1; }
 
 # the drawn leaves: each script in layout/ runs in Magic from build/layout/CELL,
 # saves every cell that it makes and writes CELL.gds and CELL.lef there; always

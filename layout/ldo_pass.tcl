@@ -70,183 +70,375 @@ proc metal3_pad {x y} {
 }
 
 # ------------------------------------------------------------------------------
-# ldo_ladder: 147 equal units in three rows of 49, a dummy at each row end
+# ldo_ladder: whole units under the MIM, trim segments and selectors east of it
 # ------------------------------------------------------------------------------
-# The chain from VSS to VOUT is A (92 units) OV B (6) FB C (7) UV D (42).
-# Each segment is placed point-symmetric about the centre unit, row 1 column
-# 24, so the four centroids coincide and every tap ratio is common-centroid:
-# C in row 1 columns 21-27, B in 18-20 and 28-30, A in the rest of row 1 and
-# in row 0 columns 21-48 and row 2 columns 0-27, D in row 0 columns 0-20 and
-# row 2 columns 28-48. A unit joins its neighbour in the chain by a metal1
-# bridge across the pad ends, or a metal1 link across a channel, or a metal2
-# track in the channel between rows; D crosses from row 0 to row 2 round
-# the west end. The taps leave west in the channels and drop on metal2 to
-# the cell's bottom edge; the channels keep two free tracks each and the
-# ground west of the taps is left for trim selector switches.
+# Drawn in ldo_pass's coordinates. Positions count units from VSS (VOUT at
+# 147). The whole units, A (0-90) and D (107-147), fill two rows of 65 under
+# the MIM, each point-symmetric about the array's centre, so their ratio is
+# common-centroid: A in row 1 columns 0-44 and row 0 columns 20-64, D in row 0
+# columns 0-19 and row 1 columns 45-64. The trim segments (90-107) are
+# contiguous and stand east of the MIM, where metal3 is free: the FB segment's
+# 32 quarter-units in two rows of 64 (FB_A west to east, FB_B back), the OV and
+# UV half-units with the unit 102-103 (C) in a row of 33 above them:
+#   columns 0-15 UV, h7 at 0; 16 C; 17-32 OV, h0 at 31.
+# Their centroid lies some 60 um from the array's; at a gradient of 1%/mm that
+# moves the code-0 FB ratio by 0.06 of a step, inside what the trim absorbs.
+# Every tap has its selector beside it in the channel along the row's edge;
+# select lines run east in the channels to their pins on the east edge.
 set unit_pitch 0.83       ;# strip to strip, from the generator
-set row_pitch 20.0
-set pad_end 8.15          ;# from a row's centre to the outer end of a pad
-set ring_half 21.49       ;# row ring centre line, west and east of the row centre
-set slot_top 8.45         ;# first track below the upper row's pads
 set slot_pitch 0.6
+set ladder_edge 177.0     ;# ldo_pass's east edge
 
-proc unit_x {column} { return [expr {($column + 1 - 25) * $::unit_pitch}] }
-proc row_y {row} { return [expr {$row * $::row_pitch}] }
-proc pad_end_y {row side} {
-    return [expr {[row_y $row] + ($side eq "top" ? $::pad_end : -$::pad_end)}]
+proc col_x {row column} {
+    lassign [dict get $::rows $row] cx cy n
+    return [expr {$cx + ($column - ($n - 1) / 2.0) * $::unit_pitch}]
 }
-proc slot_y {channel slot} {
-    # channel n lies below row n
-    return [expr {[row_y $channel] - $::slot_top - $slot * $::slot_pitch}]
+proc row_cy {row} { return [lindex [dict get $::rows $row] 1] }
+# the ring's centre line, west and east of the row's centre
+proc ring_half {n} { return [expr {($n + 2) * $::unit_pitch / 2.0 + 0.325}] }
+# a bridge across pad ends, on a row's top or bottom, from one column to another
+proc bridge {row side from to} {
+    set y [expr {[row_cy $row] + ($side eq "top" ? 7.85 : -8.15)}]
+    paint_box metal1 [expr {min([col_x $row $from], [col_x $row $to]) - 0.125}] $y \
+        [expr {max([col_x $row $from], [col_x $row $to]) + 0.125}] [expr {$y + 0.3}]
 }
-
-proc run {row from to} {
-    set step [expr {$to >= $from ? 1 : -1}]
-    set units {}
-    for {set column $from} {$column != $to + $step} {incr column $step} {
-        lappend units [list $row $column]
-    }
-    return $units
-}
-set chain [concat [run 2 27 0] [run 1 0 16] [run 1 31 48] [run 0 48 21] [run 1 17 17] \
-               [run 1 18 20] [run 1 30 28] [run 1 27 21] [run 0 20 0] [run 2 28 48]]
-if {[llength $chain] != 147} { error "the ladder has [llength $chain] units" }
-set taps {92 OV 98 FB 105 UV}
-
-# metal2 tracks: the unit (from 0 at VSS) whose next it joins, and the
-# channel and slot from the top; the taps' own tracks; VSS and VOUT
-set tracks {44 {1 3} 90 {1 2} 94 {1 0} 104 {1 1} 125 {0 0}}
-set tap_tracks {OV {2 2} FB {2 3} UV {1 1}}
-set crossing_slot {2 0}
-set vss_slot {2 1}
-
-load ldo_ladder -force
-cellname delete (UNNAMED)
-for {set row 0} {$row < 3} {incr row} {
-    box [on_grid [expr {-$ring_half}]]um [on_grid [expr {[row_y $row] - 8.745}]]um \
-        [on_grid [expr {-$ring_half}]]um [on_grid [expr {[row_y $row] - 8.745}]]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ladder_row$row l 12.2 nx 51 \
-        guard 1 viagl 100 viagr 100
-    # dummies: both ends to the ring
-    foreach side {top bottom} {
-        set y [expr {[pad_end_y $row $side] + ($side eq "top" ? -0.3 : 0)}]
-        paint_box metal1 [expr {-$ring_half}] $y [expr {[unit_x -1] + 0.125}] [expr {$y + 0.3}]
-        paint_box metal1 [expr {[unit_x 49] - 0.125}] $y $ring_half [expr {$y + 0.3}]
-    }
-}
-
-# the side of each unit that its current enters, from the VSS end
-proc opposite {side} { return [expr {$side eq "top" ? "bottom" : "top"}] }
-proc channel_of {unit side} {
-    return [expr {[lindex $unit 0] + ($side eq "top" ? 1 : 0)}]
-}
-proc pad_stub {unit side y} {
-    # metal1 from a pad's end into a channel, landing on a via to metal2
-    lassign $unit row column
-    set x [unit_x $column]
-    set end [pad_end_y $row $side]
+proc pad_y {row side} { return [expr {[row_cy $row] + ($side eq "top" ? 8.0 : -8.0)}] }
+# metal1 from a pad's end into a channel, landing on a via to metal2
+proc pad_stub {row column side y} {
+    set x [col_x $row $column]
+    set end [expr {[row_cy $row] + ($side eq "top" ? 8.15 : -8.15)}]
     paint_box metal1 [expr {$x - 0.125}] [expr {min($end, $y) - ($side eq "top" ? 0.3 : 0)}] \
         [expr {$x + 0.125}] [expr {max($end, $y) + ($side eq "top" ? 0 : 0.3)}]
     stack $x $y 1 2
 }
-set entry bottom
-set ends {}
-for {set index 0} {$index < [llength $chain]} {incr index} {
-    set unit [lindex $chain $index]
-    set exit [opposite $entry]
-    lappend ends [list $entry $exit]
-    if {$index == [llength $chain] - 1} { break }
-    set next [lindex $chain [expr {$index + 1}]]
-    lassign $unit row column
-    lassign $next next_row next_column
-    if {[dict exists $tracks $index]} {
-        lassign [dict get $tracks $index] channel slot
-        if {$channel != [channel_of $unit $exit]} { error "unit $index leaves into the wrong channel" }
-        set next_entry [expr {$channel == $next_row ? "bottom" : "top"}]
-        if {$channel != [channel_of $next $next_entry]} {
-            # D's crossing from row 0 to row 2 round the west end, on
-            # metal1 between the channel's tracks
-            set low [slot_y $channel $slot]
-            set next_entry bottom
-            set high [slot_y {*}$crossing_slot]
-            set west [expr {-$ring_half - 0.8}]
-            pad_stub $unit $exit $low
-            paint_box metal2 $west [expr {$low - 0.15}] [unit_x $column] [expr {$low + 0.15}]
-            stack $west $low 1 2
-            paint_box metal1 [expr {$west - 0.15}] $low [expr {$west + 0.15}] $high
-            stack $west $high 1 2
-            paint_box metal2 $west [expr {$high - 0.15}] [unit_x $next_column] [expr {$high + 0.15}]
-            pad_stub $next $next_entry $high
-            set entry $next_entry
-            continue
-        }
-        set y [slot_y $channel $slot]
-        pad_stub $unit $exit $y
-        pad_stub $next $next_entry $y
-        paint_box metal2 [expr {min([unit_x $column], [unit_x $next_column])}] [expr {$y - 0.15}] \
-            [expr {max([unit_x $column], [unit_x $next_column])}] [expr {$y + 0.15}]
-        set entry $next_entry
-    } elseif {$row == $next_row && abs($column - $next_column) == 1} {
-        # bridge across the pad ends
-        set y [expr {[pad_end_y $row $exit] + ($exit eq "top" ? -0.3 : 0)}]
-        paint_box metal1 [expr {min([unit_x $column], [unit_x $next_column]) - 0.125}] $y \
-            [expr {max([unit_x $column], [unit_x $next_column]) + 0.125}] [expr {$y + 0.3}]
-        set entry $exit
-    } elseif {$column == $next_column && abs($row - $next_row) == 1} {
-        set up [expr {$next_row > $row}]
-        if {($exit eq "top") != $up} { error "unit $index leaves on the wrong side for the next row" }
-        set x [unit_x $column]
-        paint_box metal1 [expr {$x - 0.125}] [pad_end_y $row $exit] [expr {$x + 0.125}] \
-            [pad_end_y $next_row [opposite $exit]]
-        set entry [opposite $exit]
-    } else {
-        error "unit $index has no way to unit [expr {$index + 1}]"
+proc res_row {row} {
+    lassign [dict get $::rows $row] cx cy n
+    set half [ring_half $n]
+    box [on_grid [expr {$cx - $half}]]um [on_grid [expr {$cy - 8.745}]]um \
+        [on_grid [expr {$cx - $half}]]um [on_grid [expr {$cy - 8.745}]]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ladder_$row l 12.2 nx [expr {$n + 2}] \
+        guard 1 viagl 100 viagr 100
+    # dummies: both ends to the ring
+    foreach side {top bottom} {
+        set y [expr {$cy + ($side eq "top" ? 7.85 : -8.15)}]
+        paint_box metal1 [expr {$cx - $half}] $y [expr {[col_x $row -1] + 0.125}] [expr {$y + 0.3}]
+        paint_box metal1 [expr {[col_x $row $n] - 0.125}] $y [expr {$cx + $half}] [expr {$y + 0.3}]
     }
 }
-
-# VSS: the first unit to the west ring bars, joined into a spine
-set spine_bottom [expr {[row_y 0] - 10.6}]
-paint_box metal1 [expr {-$ring_half - 0.115}] $spine_bottom [expr {-$ring_half + 0.115}] \
-    [expr {[row_y 2] + 8.72}]
-set y [slot_y {*}$vss_slot]
-pad_stub [lindex $chain 0] [lindex $ends 0 0] $y
-paint_box metal2 [expr {-$ring_half}] [expr {$y - 0.15}] [unit_x [lindex $chain 0 1]] [expr {$y + 0.15}]
-stack [expr {-$ring_half}] $y 1 2
-box [on_grid [expr {-$ring_half - 0.115}]]um [on_grid $spine_bottom]um \
-    [on_grid [expr {-$ring_half + 0.115}]]um [on_grid [expr {$spine_bottom + 0.3}]]um
-label VSS center metal1
-port make
-
-# taps: west in their channel, then down to the bottom edge
-set tap_drops {UV -23.0 FB -23.6 OV -24.2}
-foreach {after net} $taps {
-    set y [slot_y {*}[dict get $tap_tracks $net]]
-    set unit [lindex $chain [expr {$after - 1}]]
-    set x [expr {[dict get $tap_drops $net]}]
-    paint_box metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [unit_x [lindex $unit 1]] [expr {$y + 0.15}]
-    paint_box metal2 [expr {$x - 0.15}] $spine_bottom [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box [on_grid [expr {$x - 0.15}]]um [on_grid $spine_bottom]um \
-        [on_grid [expr {$x + 0.15}]]um [on_grid [expr {$spine_bottom + 0.3}]]um
-    label $net center metal2
+proc track {x1 x2 y} {
+    paint_box metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
+}
+proc column3 {x y1 y2} {
+    paint_box metal3 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+}
+proc label_net {net layer x y} {
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $net center $layer
+}
+# a port of ldo_ladder, named as in its subcircuit
+proc label_pin {net layer x y} {
+    label_net $net $layer $x $y
     port make
 }
-# the tap's own track: the unit that ends the lower segment meets it there
-foreach {after net} $taps {
-    set unit [lindex $chain [expr {$after - 1}]]
-    set side [lindex $ends [expr {$after - 1}] 1]
-    pad_stub $unit $side [slot_y {*}[dict get $tap_tracks $net]]
+
+# selectors: nfet_01v8 W 1 L 1 in its own p-tap ring (li only), drain on the
+# west strip under its tap, source on the east strip; up is +1 where the row
+# is above the switch (the gate contact then faces away from it)
+proc selector {name x y up} {
+    set ends [expr {$up > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    box [on_grid [expr {$x - 1.215}]]um [on_grid [expr {$y - 1.13}]]um \
+        [on_grid [expr {$x - 1.215}]]um [on_grid [expr {$y - 1.13}]]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 1 l 1 nf 1 m 1 guard 1 {*}$ends \
+        viagb 0 viagt 0 viagl 0 viagr 0
+}
+# a tap at a column's pad end through its selector: the drain's stub from the
+# bridge, the source up to its common track, the gate away from the row to its
+# select track; returns the source's x
+proc tap_switch {name net row column side common line} {
+    set up [expr {$side eq "bottom" ? 1 : -1}]
+    set xt [col_x $row $column]
+    set x [expr {$xt + 0.645}]
+    set y [expr {[row_cy $row] - $up * [dict get $::switch_offset $row]}]
+    selector $name $x $y $up
+    set end [expr {[row_cy $row] - $up * 8.15}]
+    set strip [expr {$y + $up * 0.655}]
+    paint_box metal1 [expr {$xt - 0.115}] [expr {min($end, $strip)}] [expr {$xt + 0.115}] [expr {max($end, $strip)}]
+    label_net $net metal1 $xt [expr {($end + $strip) / 2.0}]
+    set xs [expr {$x + 0.645}]
+    paint_box metal1 [expr {$xs - 0.115}] [expr {min($strip, $common)}] [expr {$xs + 0.115}] [expr {max($strip, $common)}]
+    stack $xs $common 1 2
+    set gate [expr {$y - $up * 0.62}]
+    paint_box metal1 [expr {$x - 0.115}] [expr {min($gate, $line)}] [expr {$x + 0.115}] [expr {max($gate, $line)}]
+    stack $x $line 1 2
+    return $xs
 }
 
-# VOUT: the last unit, east along the channel above row 2
-set last [lindex $chain end]
-set y [expr {[row_y 2] + $slot_top}]
-set ladder_east [expr {$ring_half + 1.5}]
-pad_stub $last [lindex $ends end 1] $y
-paint_box metal2 [unit_x [lindex $last 1]] [expr {$y - 0.15}] $ladder_east [expr {$y + 0.15}]
-box [on_grid [expr {$ladder_east - 0.3}]]um [on_grid [expr {$y - 0.15}]]um \
-    [on_grid $ladder_east]um [on_grid [expr {$y + 0.15}]]um
-label VOUT center metal2
-port make
+# rows: centre x, centre y, units
+set xm 76.0
+set ym 30.0
+set trim_x 118.8          ;# column 0 of the trim rows
+set rows [dict create M0 [list $xm $ym 65] M1 [list $xm [expr {$ym + 20}] 65] \
+    FA [list [expr {$trim_x + 31.5 * $unit_pitch}] 28.0 64] \
+    FB [list [expr {$trim_x + 31.5 * $unit_pitch}] 58.0 64] \
+    PG [list [expr {$trim_x + 16 * $unit_pitch}] 85.0 33]]
+# the selector rows' centres from their tap row's centre
+set switch_offset {FA 10.9 FB 10.9 PG 11.5}
+
+load ldo_ladder -force
+cellname delete (UNNAMED)
+foreach row {M0 M1 FA FB PG} { res_row $row }
+
+# ------------------------------------------------------------------------------
+# whole units
+# ------------------------------------------------------------------------------
+# A from VSS: row 1 east, over to row 0 column 20, east to the trim rows' N90;
+# D from UT0: row 1 column 64 west, over to row 0 column 19, west to VOUT.
+# Channel n lies below row n; slot k is k tracks under the upper row's pads.
+proc slot_y {channel slot} { return [expr {$::ym + 20 * $channel - 8.45 - $slot * $::slot_pitch}] }
+proc run {row from to} {
+    set step [expr {$to >= $from ? 1 : -1}]
+    set units {}
+    for {set column $from} {$column != $to + $step} {incr column $step} { lappend units [list $row $column] }
+    return $units
+}
+proc chain_rows {units entry tracks} {
+    # bridges between neighbours, a metal2 track in channel 1 where the run
+    # changes row; returns the last unit's exit side
+    for {set index 0} {$index < [llength $units]} {incr index} {
+        set exit [expr {$entry eq "top" ? "bottom" : "top"}]
+        if {$index == [llength $units] - 1} { return $exit }
+        lassign [lindex $units $index] row column
+        lassign [lindex $units [expr {$index + 1}]] next_row next_column
+        if {[dict exists $tracks $index]} {
+            set y [slot_y 1 [dict get $tracks $index]]
+            pad_stub M$row $column $exit $y
+            pad_stub M$next_row $next_column top $y
+            track [col_x M$row $column] [col_x M$next_row $next_column] $y
+            set entry top
+        } elseif {$row == $next_row} {
+            bridge M$row $exit $column $next_column
+            set entry $exit
+        } else {
+            error "unit $index has no way to the next"
+        }
+    }
+}
+set a_exit [chain_rows [concat [run 1 0 44] [run 0 20 64]] top {44 0}]
+set d_exit [chain_rows [concat [run 1 64 45] [run 0 19 0]] bottom {19 1}]
+if {$a_exit ne "bottom" || $d_exit ne "top"} { error "the whole units end on the wrong sides" }
+
+# VSS: row 1 column 0 to the west ring side, a metal1 spine down the rings
+set ladder_west [expr {$xm - [ring_half 65]}]
+set spine_bottom [expr {$ym - 10.6}]
+paint_box metal1 [expr {$ladder_west - 0.115}] $spine_bottom [expr {$ladder_west + 0.115}] [expr {[slot_y 2 1] + 0.3}]
+set y [slot_y 2 1]
+pad_stub M1 0 top $y
+track $ladder_west [col_x M1 0] $y
+stack $ladder_west $y 1 2
+label_pin VSS metal1 $ladder_west [expr {$spine_bottom + 0.15}]
+# VOUT: row 0 column 0 east along channel 1 to beside the MIM
+set kelvin_x 112.5
+set kelvin_y [slot_y 1 2]
+pad_stub M0 0 top $kelvin_y
+track [col_x M0 0] $kelvin_x $kelvin_y
+stack $kelvin_x $kelvin_y 2 4
+metal3_pad $kelvin_x $kelvin_y
+# then on metal4 over the trim rows and down, beside VOUT's east strip, to
+# the pin's height: the pin lies between the select lines of the FB segment's
+# two rows, so that the assembly's VOUT strap (10 um) crosses none of them
+set vout_pin_y 28.3
+set jog_x 171.6
+paint_box metal4 [expr {$kelvin_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$kelvin_y + 0.2}]
+paint_box metal4 [expr {$jog_x - 0.2}] [expr {$vout_pin_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$kelvin_y + 0.2}]
+paint_box metal4 [expr {$jog_x - 0.2}] [expr {$vout_pin_y - 0.2}] $ladder_edge [expr {$vout_pin_y + 0.2}]
+label_pin VOUT metal2 [expr {$kelvin_x - 1.0}] $kelvin_y
+
+# ------------------------------------------------------------------------------
+# corridor between the MIM and the trim rows, metal3 columns
+# ------------------------------------------------------------------------------
+# west to east: N90 and UT0 to the whole units; OV, FB and UV down to the tap
+# channel along the south edge, the westmost turning highest
+set corridor {N90 114.1 UT0 114.8 OV 115.5 FB 116.2 UV 116.9}
+set tap_y {OV 5.6 FB 5.0 UV 4.4}
+set top_link {UT0 103.1 N90 103.8}
+foreach net {OV FB UV} {
+    set x [dict get $corridor $net]
+    stack $x 7.0 2 3
+    paint_box metal2 [expr {$x - 0.15}] [expr {[dict get $tap_y $net] - 0.15}] [expr {$x + 0.15}] 7.0
+    track 0 $x [dict get $tap_y $net]
+    label_pin $net metal2 [expr {$x - 1.0}] [dict get $tap_y $net]
+}
+# N90: row 0 column 64 down into channel 0, east, up, over the trim rows
+set y [slot_y 0 0]
+pad_stub M0 64 bottom $y
+set x [dict get $corridor N90]
+track [col_x M0 64] $x $y
+stack $x $y 2 3
+column3 $x $y [dict get $top_link N90]
+# UT0: from the corridor into channel 1 and row 1 column 64
+set y [slot_y 1 3]
+pad_stub M1 64 bottom $y
+set x [dict get $corridor UT0]
+track [col_x M1 64] $x $y
+stack $x $y 2 3
+column3 $x $y [dict get $top_link UT0]
+
+# ------------------------------------------------------------------------------
+# trim rows
+# ------------------------------------------------------------------------------
+# a link on metal3 from one pad end to another, by a column then a row
+proc link {from_row from_column from_side to_row to_column to_side via_y} {
+    set x1 [col_x $from_row $from_column]
+    set y1 [pad_y $from_row $from_side]
+    set x2 [col_x $to_row $to_column]
+    set y2 [pad_y $to_row $to_side]
+    stack $x1 $y1 1 3
+    stack $x2 $y2 1 3
+    column3 $x1 $y1 $via_y
+    paint_box metal3 [expr {min($x1, $x2) - 0.15}] [expr {$via_y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$via_y + 0.15}]
+    column3 $x2 $via_y $y2
+}
+proc metal3_row {x1 x2 y} {
+    paint_box metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+# a jumper's arm from a pad's via to the riser in the gap, as wide as the
+# via's metal2 (0.32 um) and over all of it, so that no notch is left
+proc jumper_arm {pad gap y} {
+    set out [expr {$pad < $gap ? -0.16 : 0.16}]
+    paint_box metal2 [expr {min($pad + $out, $gap)}] [expr {$y - 0.16}] [expr {max($pad + $out, $gap)}] [expr {$y + 0.16}]
+}
+# FB segment: quarter-units of four columns, entered at the top, left at the
+# bottom, where the tap is; a metal2 jumper over the gap joins a quarter-unit's
+# bottom to the next one's top. q 0-15 in FB_A eastward, 16-31 in FB_B back.
+# Tap VT(31-q), on line SVF(t mod 4), group VG(t div 4); each group's second
+# switch (on SVC g, to FB) stands under its four first ones.
+proc fb_y {row what} {
+    set cy [row_cy $row]
+    return [expr {$cy - [dict get {vg 9.3 svf 12.6 fb 15.0 second 16.6 svc 18.3} $what]}]
+}
+foreach row {FA FB} first {0 16} {
+    for {set k 0} {$k < 16} {incr k} {
+        set q [expr {$first + $k}]
+        set a [expr {$row eq "FA" ? 4 * $k : 60 - 4 * $k}]
+        bridge $row top $a [expr {$a + 3}]
+        bridge $row bottom $a [expr {$a + 3}]
+        if {$k < 15} {
+            # jumper from this bottom to the next top, over the gap between them
+            set near [expr {$row eq "FA" ? $a + 3 : $a}]
+            set next [expr {$row eq "FA" ? $a + 4 : $a - 1}]
+            set gap [expr {([col_x $row $near] + [col_x $row $next]) / 2.0}]
+            stack [col_x $row $near] [pad_y $row bottom] 1 2
+            stack [col_x $row $next] [pad_y $row top] 1 2
+            jumper_arm [col_x $row $near] $gap [pad_y $row bottom]
+            paint_box metal2 [expr {$gap - 0.15}] [pad_y $row bottom] [expr {$gap + 0.15}] [pad_y $row top]
+            jumper_arm [col_x $row $next] $gap [pad_y $row top]
+        }
+        set t [expr {31 - $q}]
+        set xs [tap_switch XSF$t VT$t $row $a bottom [fb_y $row vg] \
+                    [expr {[fb_y $row svf] - 0.6 * ($t % 4)}]]
+        dict set group_row [expr {$t / 4}] $row
+        dict lappend group_xs [expr {$t / 4}] $xs
+    }
+}
+# VG tracks and the second level: each group's drop passes between its
+# middle two first switches to its second switch's drain
+set svc_slot {4 0 5 1 6 2 7 3 0 0 1 1 2 2 3 3}
+dict for {g row} $group_row {
+    set xs [lsort -real [dict get $group_xs $g]]
+    track [lindex $xs 0] [lindex $xs end] [fb_y $row vg]
+    label_net VG$g metal2 [lindex $xs 0] [fb_y $row vg]
+    set drop [expr {[lindex $xs 1] + 1.015}]
+    set x [expr {$drop + 0.645}]
+    set y [fb_y $row second]
+    selector XSC$g $x $y 1
+    stack $drop [fb_y $row vg] 1 2
+    paint_box metal1 [expr {$drop - 0.115}] [expr {$y + 0.655}] [expr {$drop + 0.115}] [fb_y $row vg]
+    set xs2 [expr {$x + 0.645}]
+    paint_box metal1 [expr {$xs2 - 0.115}] [expr {$y + 0.655}] [expr {$xs2 + 0.115}] [fb_y $row fb]
+    stack $xs2 [fb_y $row fb] 1 2
+    set line [expr {[fb_y $row svc] - 0.6 * [dict get $svc_slot $g]}]
+    paint_box metal1 [expr {$x - 0.115}] $line [expr {$x + 0.115}] [expr {$y - 0.62}]
+    stack $x $line 1 2
+    track $x $ladder_edge $line
+    dict set select_y SVC$g $line
+    dict lappend fb_ends $row $xs2
+}
+# FB tracks west to the corridor, joined there
+dict for {row xs} $fb_ends {
+    track [dict get $corridor FB] [tcl::mathfunc::max {*}$xs] [fb_y $row fb]
+    stack [dict get $corridor FB] [fb_y $row fb] 2 3
+}
+column3 [dict get $corridor FB] 7.0 [fb_y FB fb]
+# SVF lines: FB_A's run to the east edge, FB_B's join them on metal3
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {173.0 + 0.7 * $k}]
+    set low [expr {[fb_y FA svf] - 0.6 * $k}]
+    set high [expr {[fb_y FB svf] - 0.6 * $k}]
+    track [col_x FA 0] $ladder_edge $low
+    track [col_x FB 0] $x $high
+    stack $x $low 2 3
+    stack $x $high 2 3
+    column3 $x $low $high
+    dict set select_y SVF$k $low
+}
+# FB_A's first quarter-unit from OT0, FB_B's first from FB_A's last, VT0 on to C
+link FA 63 bottom FB 63 top [pad_y FB top]
+link PG 18 top FA 0 top [pad_y FA top]
+link FB 1 bottom PG 16 bottom [pad_y PG bottom]
+
+# power-good row: half-units of two columns in a plain serpentine, taps on
+# both edges; C from VT0 at the bottom to UV h0 at the top
+# OV: h0 (columns 31-32) in from N90 at the top ... h7 (17-18) out as OT0 at
+# the top; UV: h0 (14-15) ... h7 (0-1) out as UT0 at the top
+foreach {side spans} {
+    top    {31 32 27 30 23 26 19 22 17 18 14 16 10 13 6 9 2 5 0 1}
+    bottom {29 32 25 28 21 24 17 20 16 16 12 15 8 11 4 7 0 3}
+} {
+    foreach {from to} $spans { bridge PG $side $from $to }
+}
+# tap columns, top and bottom, left to right; UV tracks nearer the switches
+set pg_taps {
+    top    {UT0 0 UT2 4 UT4 8 UT6 12 OT0 17 OT2 21 OT4 25 OT6 29}
+    bottom {UT1 0 UT3 4 UT5 8 UT7 12 OT1 17 OT3 21 OT5 25 OT7 29}
+}
+foreach side {top bottom} {
+    set up [expr {$side eq "bottom" ? 1 : -1}]
+    set cy [row_cy PG]
+    set k 0
+    set ends {}
+    foreach {net column} [dict get $pg_taps $side] {
+        set seg [expr {[string index $net 0] eq "U" ? "UV" : "OV"}]
+        set t [string index $net 2]
+        set common [expr {$cy - $up * ($seg eq "UV" ? 9.9 : 9.3)}]
+        set line [expr {$cy - $up * (13.2 + 0.6 * $k)}]
+        set xs [tap_switch XS[string index $net 0]$t $net PG $column $side $common $line]
+        set port [expr {$seg eq "UV" ? "SUV$t" : "SOV$t"}]
+        track [expr {$xs - 0.645}] $ladder_edge $line
+        dict set select_y $port $line
+        dict lappend ends $seg $xs
+        incr k
+    }
+    foreach seg {UV OV} {
+        set common [expr {$cy - $up * ($seg eq "UV" ? 9.9 : 9.3)}]
+        set x [dict get $corridor $seg]
+        track $x [tcl::mathfunc::max {*}[dict get $ends $seg]] $common
+        stack $x $common 2 3
+    }
+}
+foreach seg {UV OV} { column3 [dict get $corridor $seg] 7.0 [expr {[row_cy PG] + 9.9}] }
+# N90 in at OV h0's top, UT0 out at UV h7's top, over the rows on metal3
+foreach {net column} {N90 32 UT0 1} {
+    set x [col_x PG $column]
+    set y [dict get $top_link $net]
+    stack $x [pad_y PG top] 1 3
+    column3 $x [pad_y PG top] $y
+    metal3_row [dict get $corridor $net] $x $y
+}
+
+# the select lines' ports at the east edge
+dict for {net y} $select_y { label_pin $net metal2 [expr {$ladder_edge - 0.1}] $y }
 
 select top cell
 set ladder_box [placed_box]
@@ -254,12 +446,11 @@ set ladder_box [placed_box]
 # ------------------------------------------------------------------------------
 # ldo_pass
 # ------------------------------------------------------------------------------
-set width 114.0
-set height 80.0
+set width $ladder_edge
+set height 108.6
 set vss_top 3.0           ;# VSS strap, metal3, from the south edge
-set vin_bottom 76.4       ;# VIN strap, metal4, to the north edge
+set vin_bottom [expr {$height - 3.6}]  ;# VIN strap, metal4, to the north edge
 set shield_top 6.5        ;# VSS metal3 over the tap channel
-set tap_y {OV 5.6 FB 5.0 UV 4.4}
 set ladder_vss_y 3.8      ;# the divider's own VSS branch, metal1
 set vss_pin_x 23.05       ;# the VSS pin, under MN
 set bar_x 11.25           ;# the gate bars, west of the arrays
@@ -270,9 +461,7 @@ set gp_y 66.0
 set gn_y 10.6
 set cff_at {12.5 20.0}
 set mim_at {40.0 3.0}     ;# lower left after turning it
-set ladder_at {72.5 18.0}
-set vout_west 110.3       ;# VOUT's east strip, metal4
-set kelvin_x 112.5        ;# where the divider's top meets it
+set vout_west [expr {$width - 3.7}]  ;# VOUT's east strip, metal4
 
 load ldo_pass -force
 
@@ -594,21 +783,10 @@ via_area 4 [expr {$vout_west + 0.6}] [expr {$mim_y + 1.5 + $gap}] [expr {$width 
 # ------------------------------------------------------------------------------
 # divider under the MIM, and the tap channel
 # ------------------------------------------------------------------------------
-lassign $ladder_at ladder_x ladder_y
-box [on_grid [expr {$ladder_x + [lindex $ladder_box 0]}]]um \
-    [on_grid [expr {$ladder_y + [lindex $ladder_box 1]}]]um \
-    [on_grid [expr {$ladder_x + [lindex $ladder_box 0]}]]um \
-    [on_grid [expr {$ladder_y + [lindex $ladder_box 1]}]]um
+box [on_grid [lindex $ladder_box 0]]um [on_grid [lindex $ladder_box 1]]um \
+    [on_grid [lindex $ladder_box 0]]um [on_grid [lindex $ladder_box 1]]um
 getcell ldo_ladder
-set ladder_bottom [expr {$ladder_y + $spine_bottom}]
-# the taps: down from the divider's bottom edge, west to their pins; the
-# westmost turns highest, so that none crosses another
-dict for {net drop} $tap_drops {
-    set x [expr {$ladder_x + $drop}]
-    set y [dict get $tap_y $net]
-    paint_box metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$ladder_bottom + 0.3}]
-    paint_box metal2 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-}
+identify XLAD
 # VSS metal3 over the channel, from the pins to the MIM's bottom plate
 paint_box metal3 1.0 $vss_top $mim_x $shield_top
 # FB to Cff's bottom plate: a via2 on the plate beside its strip, metal2
@@ -622,26 +800,28 @@ stack $riser_x $hop 1 2
 paint_box metal1 [expr {$riser_x - 0.15}] [dict get $tap_y FB] [expr {$riser_x + 0.15}] $hop
 stack $riser_x [dict get $tap_y FB] 1 2
 # the divider's VSS: its own metal1 branch to the ring at the VSS pin
-set x [expr {$ladder_x - $ring_half}]
-paint_box metal1 [expr {$x - 0.115}] [expr {$ladder_vss_y - 0.15}] [expr {$x + 0.115}] [expr {$ladder_bottom + 0.3}]
-paint_box metal1 [expr {$vss_pin_x - 0.15}] [expr {$ladder_vss_y - 0.15}] $x [expr {$ladder_vss_y + 0.15}]
+paint_box metal1 [expr {$ladder_west - 0.115}] [expr {$ladder_vss_y - 0.15}] [expr {$ladder_west + 0.115}] [expr {$spine_bottom + 0.3}]
+paint_box metal1 [expr {$vss_pin_x - 0.15}] [expr {$ladder_vss_y - 0.15}] $ladder_west [expr {$ladder_vss_y + 0.15}]
 paint_box metal1 [expr {$vss_pin_x - 0.15}] 0.5 [expr {$vss_pin_x + 0.15}] [expr {$ladder_vss_y + 0.15}]
-# the divider's top: east under the MIM to the VOUT strip beside the pin
-set kelvin_y [expr {$ladder_y + [row_y 2] + $slot_top}]
-paint_box metal2 [expr {$ladder_x + $ladder_east - 0.3}] [expr {$kelvin_y - 0.15}] $kelvin_x [expr {$kelvin_y + 0.15}]
-stack $kelvin_x $kelvin_y 2 4
-metal3_pad $kelvin_x $kelvin_y
 
 # ------------------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------------------
 label_port VIN metal4 24.0 [expr {$height - 0.15}]
 label_port VSS metal3 $vss_pin_x 0.15
-label_port VOUT metal4 [expr {$width - 0.15}] $kelvin_y
+label_port VOUT metal4 [expr {$width - 0.15}] $vout_pin_y
 label_port GP metal2 0.15 $gp_y
 label_port GN metal2 0.15 $gn_y
 dict for {net y} $tap_y { label_port $net metal2 0.15 $y }
 foreach net {RELEASE EN_PASS BIAS_OK} { label_port $net metal2 0.15 [dict get $track $net] }
+# the select lines on the east edge
+set select_lines [concat SVF0 SVF1 SVF2 SVF3 [lmap g {0 1 2 3 4 5 6 7} {string cat SVC $g}] \
+    [lmap t {0 1 2 3 4 5 6 7} {string cat SUV $t}] [lmap t {0 1 2 3 4 5 6 7} {string cat SOV $t}]]
+foreach net $select_lines {
+    label_port $net metal2 [expr {$width - 0.15}] [dict get $select_y $net]
+    port $net class input
+    port $net use signal
+}
 foreach {net class use} {
     VIN inout power  VSS inout ground  VOUT output power  GP input analog
     GN input analog  EN_PASS input signal  BIAS_OK input signal  RELEASE output signal
