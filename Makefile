@@ -15,10 +15,13 @@ include benches/seq/seq_benches.mk
 include model/model.mk
 
 # the output divider and the benches' drive of its trim lines are generated;
-# the committed files must match their scripts
+# the committed files must match their scripts, and the divider's selector
+# comment gives the measured leakage, not a placeholder
 ladder-check:
 	@$(PYTHON) ip/ldo_ladder.py | cmp -s - ip/ldo_ladder.spice || \
 	  { echo "ip/ldo_ladder.spice differs from ip/ldo_ladder.py's output"; exit 1; }
+	@! grep -n "LEAKAGE" ip/ldo_ladder.spice || \
+	  { echo "ip/ldo_ladder.spice still holds the leakage placeholder"; exit 1; }
 	@$(PYTHON) benches/trim_lines.py | cmp -s - benches/trim_lines.inc || \
 	  { echo "benches/trim_lines.inc differs from benches/trim_lines.py's output"; exit 1; }
 
