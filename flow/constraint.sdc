@@ -16,18 +16,28 @@ set_timing_derate -late  1.05
 # every input is driven by a kit buffer (the bench's or the analog's)
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# rst_n, en and pg are asynchronous: they may change at any point of the
-# clock, and each enters through a two-flop synchroniser (rst_n and en also
-# clear flops directly, which is their purpose). Their arrival has no bound
-# to check against clk, so they are referenced to the clock edge and their
-# paths are false; the synchronised copies inside are timed as usual.
-set async_inputs [get_ports {rst_n en pg}]
+# rst_n, en, pg and test are asynchronous: they may change at any point of
+# the clock, and each enters through a two-flop synchroniser (rst_n and en
+# also clear flops directly, which is their purpose). Their arrival has no
+# bound to check against clk, so they are referenced to the clock edge and
+# their paths are false; the synchronised copies inside are timed as usual.
+set async_inputs [get_ports {rst_n en pg test}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_false_path -from $async_inputs
 
-# Outputs are flop outputs into the analog macro's input buffers, which use
-# them with no clock: the bound is that they settle within 80% of the cycle
-# after the edge (20 ns left to the receiver), and a minimum of 0 ns.
+# The trim pins are static: driven and steady before en rises, and sampled
+# with no synchroniser by the latch on the edge that starts a wake-up, two
+# edges or more after en rises. They are timed as inputs that change at the
+# clock edge, so setup is checked against one period (tighter than the two
+# they have) and hold as for any synchronous input; the hold repair may add
+# a delay buffer on them.
+set static_inputs [get_ports {trim_vout[*] trim_uv[*] trim_ov[*]}]
+set_input_delay 0.0 -clock clk $static_inputs
+
+# Outputs (enables, ready, fault and the trim select lines) are flop outputs
+# into the analog macro's input buffers, which use them with no clock: the
+# bound is that they settle within 80% of the cycle after the edge (20 ns
+# left to the receiver), and a minimum of 0 ns.
 set out_ports [all_outputs]
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk $out_ports
 set_output_delay -min 0.0 -clock clk $out_ports

@@ -30,6 +30,17 @@
 //                   held: VOUT is high-impedance (ladder, load, termination)
 //   power-good      window comparator with hysteresis on VOUT, enabled by
 //                   en_amp and BIAS_OK, its edges PG_DELAY after VOUT's
+//   trim            the codes as the sequencer's select lines give them:
+//                   VOUT c = 4 svc + svf - 16, UV u = suv - 4, OV o = sov - 4
+//                   (the index of the line that is high). The ladder of
+//                   147 units has FB at 98 - c/4 units from VSS, UV at
+//                   105 - u/2 and OV at 92 - o/2, each trip where its tap
+//                   is at VREF, so
+//                     FB fraction  k(c) = k0 (98 - c/4)/98, the total kept
+//                     UV trips     x 105/(105 - u/2)
+//                     OV trips     x 92/(92 - o/2)
+//                   k0 and the trips the fit's, at code 0; VOUT at rest is
+//                   then VOUT0 x 98/(98 - c/4)
 //
 // The three coupling capacitors all meet at VOUT, so the capacitance matrix
 // is a star and solves in closed form: each node k with own capacitance Ck
@@ -39,36 +50,59 @@
 `timescale 1ns / 1ps
 
 module ldo_model (
-    input  logic clk,       // 10 MHz sequencer clock
-    input  logic rst_n,     // asynchronous, active low
-    input  logic en,        // wake request
-    input  real  iload_a,   // bench load, A, positive sourced from VOUT
-    input  real  gterm_s,   // termination conductance from VOUT to vterm_v, S (0: none)
-    input  real  vterm_v,   // termination voltage, V
-    output real  vout_v,    // V
-    output logic pg,
-    output logic ready,
-    output logic fault,
-    output logic en_bias,
-    output logic en_amp,
-    output logic en_pass
+    input  logic       clk,        // 10 MHz sequencer clock
+    input  logic       rst_n,      // asynchronous, active low
+    input  logic       en,         // wake request
+    input  logic       test,       // test state: amplifier and power-good on, pass clamped
+    input  logic [4:0] trim_vout,  // static trim pins, two's complement
+    input  logic [2:0] trim_uv,
+    input  logic [2:0] trim_ov,
+    input  real        iload_a,    // bench load, A, positive sourced from VOUT
+    input  real        gterm_s,    // termination conductance from VOUT to vterm_v, S (0: none)
+    input  real        vterm_v,    // termination voltage, V
+    output real        vout_v,     // V
+    output logic       pg,
+    output logic       ready,
+    output logic       fault,
+    output logic       en_bias,
+    output logic       en_amp,
+    output logic       en_pass,
+    output logic [3:0] svf,        // the sequencer's select lines
+    output logic [7:0] svc,
+    output logic [7:0] suv,
+    output logic [7:0] sov
 );
 
 `include "ldo_model_params.svh"
 
   localparam real StepS = MODEL_STEP_NS * 1e-9;
 
+  // ladder taps, in units of the 147-unit ladder from VSS, and trim steps
+  localparam real FbTapUnits  = 98.0;
+  localparam real UvTapUnits  = 105.0;
+  localparam real OvTapUnits  = 92.0;
+  localparam real FbStepUnits = 0.25;
+  localparam real PgStepUnits = 0.5;
+
   // ---- sequencer ----------------------------------------------------------
   ldo_seq u_seq (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .en     (en),
-      .pg     (pg),
-      .en_bias(en_bias),
-      .en_amp (en_amp),
-      .en_pass(en_pass),
-      .ready  (ready),
-      .fault  (fault)
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .en       (en),
+      .pg       (pg),
+      .test     (test),
+      .trim_vout(trim_vout),
+      .trim_uv  (trim_uv),
+      .trim_ov  (trim_ov),
+      .en_bias  (en_bias),
+      .en_amp   (en_amp),
+      .en_pass  (en_pass),
+      .ready    (ready),
+      .fault    (fault),
+      .svf      (svf),
+      .svc      (svc),
+      .suv      (suv),
+      .sov      (sov)
   );
 
   // ---- laws ------------------------------------------------------------------
@@ -107,6 +141,45 @@ module ldo_model (
                  + ekv(-gn_v, MFN_IS_A, MFN_VT_V, MFN_N, 0.0)
                  + G_PAIR_S * ((gp_v - gn_v) - (GP0_V - GN0_V));
   endfunction
+
+  // the index of the one high line, or -1 where none, more than one, or an
+  // unknown one is high
+  function automatic int hot(input logic [7:0] lines);
+    int n, at;
+    n = 0;
+    at = -1;
+    for (int i = 0; i < 8; i++)
+      if (lines[i] === 1'b1) begin
+        n = n + 1;
+        at = i;
+      end else if (lines[i] !== 1'b0) n = 8;
+    hot = (n == 1) ? at : -1;
+  endfunction
+
+  // ---- trim: the ladder and the trips at the latched codes -----------------------
+  // Updated when a select line moves; a group that is not one-hot (before
+  // reset) keeps the last codes, code 0 from the start.
+  int  code_vout = 0, code_uv = 0, code_ov = 0;
+  real r_up_ohm = R_LADDER_UP_OHM, r_down_ohm = R_LADDER_DOWN_OHM;
+  real uv_scale = 1.0, ov_scale = 1.0;
+
+  always @(svf or svc or suv or sov) begin : trim
+    int f, c, u, o;
+    real k0, k;
+    f = hot({4'b0000, svf});
+    c = hot(svc);
+    u = hot(suv);
+    o = hot(sov);
+    if (f >= 0 && c >= 0) code_vout = 4 * c + f - 16;
+    if (u >= 0) code_uv = u - 4;
+    if (o >= 0) code_ov = o - 4;
+    k0 = R_LADDER_DOWN_OHM / (R_LADDER_UP_OHM + R_LADDER_DOWN_OHM);
+    k  = k0 * (FbTapUnits - FbStepUnits * code_vout) / FbTapUnits;
+    r_down_ohm = (R_LADDER_UP_OHM + R_LADDER_DOWN_OHM) * k;
+    r_up_ohm   = (R_LADDER_UP_OHM + R_LADDER_DOWN_OHM) * (1.0 - k);
+    uv_scale = UvTapUnits / (UvTapUnits - PgStepUnits * code_uv);
+    ov_scale = OvTapUnits / (OvTapUnits - PgStepUnits * code_ov);
+  end
 
   // ---- state -------------------------------------------------------------------
   real v_out, v_gp, v_gn, v_fb;      // node voltages
@@ -150,8 +223,8 @@ module ldo_model (
          * (1.0 + MN_LAMBDA_PER_V * (v_out - VOUT0_V));
 
     // ladder and Miller branches
-    i_up   = (v_out - v_fb) / R_LADDER_UP_OHM;
-    i_down = v_fb / R_LADDER_DOWN_OHM;
+    i_up   = (v_out - v_fb) / r_up_ohm;
+    i_down = v_fb / r_down_ohm;
     i_zp   = (v_out - v_gp - v_mp) / R_MILLER_P_OHM;
     i_zn   = (v_out - v_gn - v_mn) / R_MILLER_N_OHM;
 
@@ -204,8 +277,9 @@ module ldo_model (
       pg_raw = 1'b0;
       t_pg_s = 0.0;
     end else begin
-      if (window_good) window_good = (v_out > PG_UV_FALL_V) && (v_out < PG_OV_RISE_V);
-      else window_good = (v_out > PG_UV_RISE_V) && (v_out < PG_OV_FALL_V);
+      if (window_good) window_good = (v_out > PG_UV_FALL_V * uv_scale)
+                                  && (v_out < PG_OV_RISE_V * ov_scale);
+      else window_good = (v_out > PG_UV_RISE_V * uv_scale) && (v_out < PG_OV_FALL_V * ov_scale);
       if (window_good == pg_raw) t_pg_s = 0.0;
       else begin
         t_pg_s = t_pg_s + StepS;

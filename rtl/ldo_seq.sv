@@ -1,18 +1,26 @@
 // -----------------------------------------------------------------------------
-// ldo_seq.sv  wake-up and power-down sequencer
+// ldo_seq.sv  wake-up sequencer, trim latch and decoder, test state
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module ldo_seq (
-    input  logic clk,      // 10 MHz
-    input  logic rst_n,    // asynchronous, active low
-    input  logic en,       // wake request, asynchronous
-    input  logic pg,       // power good, asynchronous
-    output logic en_bias,
-    output logic en_amp,
-    output logic en_pass,
-    output logic ready,
-    output logic fault
+    input  logic       clk,        // 10 MHz
+    input  logic       rst_n,      // asynchronous, active low
+    input  logic       en,         // wake request, asynchronous
+    input  logic       pg,         // power good, asynchronous
+    input  logic       test,       // hold in TEST in place of RELEASE, asynchronous
+    input  logic [4:0] trim_vout,  // static, two's complement; sampled as a wake-up starts
+    input  logic [2:0] trim_uv,    // static, two's complement
+    input  logic [2:0] trim_ov,    // static, two's complement
+    output logic       en_bias,
+    output logic       en_amp,
+    output logic       en_pass,
+    output logic       ready,
+    output logic       fault,
+    output logic [3:0] svf,        // FB fine select, one-hot
+    output logic [7:0] svc,        // FB coarse select, one-hot
+    output logic [7:0] suv,        // UV tap select, one-hot
+    output logic [7:0] sov         // OV tap select, one-hot
 );
 
   // sequence timing, in clocks
@@ -27,7 +35,8 @@ module ldo_seq (
     BIAS    = 3'd1,
     AMP     = 3'd2,
     RELEASE = 3'd3,
-    READY   = 3'd4
+    READY   = 3'd4,
+    TEST    = 3'd5     // amplifier and power-good on, pass gates clamped
   } phase_t;
 
   // reset synchroniser
@@ -55,6 +64,12 @@ module ldo_seq (
     if (!reset_sync_n) {pg_sync, pg_meta} <= 2'b00;
     else               {pg_sync, pg_meta} <= {pg_meta, pg};
 
+  // test synchroniser
+  logic test_meta, test_sync;
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) {test_sync, test_meta} <= 2'b00;
+    else               {test_sync, test_meta} <= {test_meta, test};
+
   // phase state
   phase_t     phase, phase_next;
   logic [7:0] count;             // clocks spent in the phase
@@ -71,7 +86,11 @@ module ldo_seq (
     case (phase)
       OFF:     if (!en_bias && !en_amp)         phase_next = BIAS;
       BIAS:    if (count == BiasCycles - 8'd1)  phase_next = AMP;
-      AMP:     if (count == AmpCycles - 8'd1)   phase_next = RELEASE;
+      AMP:     if (count == AmpCycles - 8'd1) begin
+                 if (test_sync)                 phase_next = TEST;
+                 else                           phase_next = RELEASE;
+               end
+      TEST:    if (!test_sync)                  phase_next = RELEASE;
       RELEASE: if (qualified)                   phase_next = READY;
       READY:   phase_next = READY;              // pg drop ignored: no auto-retry
       default: phase_next = OFF;
@@ -124,10 +143,62 @@ module ldo_seq (
       en_bias      <= 1'b0;
     end else begin
       en_sync_last <= en_sync;
-      en_amp       <= en_sync && (phase_next == AMP || phase_next == RELEASE
-                                  || phase_next == READY);
+      en_amp       <= en_sync && (phase_next == AMP || phase_next == TEST
+                                  || phase_next == RELEASE || phase_next == READY);
       en_bias      <= (en_sync && (phase_next != OFF))
                    || (en_bias && (en_amp || en_sync_last));
+    end
+
+  // trim latch
+  // Takes the pins on the edge that raises en_bias (OFF to BIAS), holds
+  // them while en_bias is high, and is zero from the edge after en_bias
+  // falls, so through the whole power-down. The pins are static and have no
+  // synchroniser: they must be steady before en rises, which is two edges
+  // or more before this one. The take decision sees en_sync's asynchronous
+  // fall, like en_bias, so each bit may decide alone on that edge; the
+  // decoder below reads these flops only, never that decision.
+  logic       take;
+  logic [4:0] code_vout;
+  logic [2:0] code_uv, code_ov;
+  assign take = en_sync && (phase == OFF) && (phase_next == BIAS);
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) begin
+      code_vout <= '0;
+      code_uv   <= '0;
+      code_ov   <= '0;
+    end else if (take) begin
+      code_vout <= trim_vout;
+      code_uv   <= trim_uv;
+      code_ov   <= trim_ov;
+    end else if (!en_bias) begin
+      code_vout <= '0;
+      code_uv   <= '0;
+      code_ov   <= '0;
+    end
+
+  // select decoder
+  // Offset binary: code + 16 (VOUT) or + 4 (UV, OV) is the code with its
+  // sign bit inverted. VOUT: t = c + 16 raises svf[t mod 4] and svc[t div 4];
+  // UV and OV: t = u + 4 raises suv[t]. Code 0 is svf[0], svc[4], suv[4],
+  // sov[4]. Registered a clock after the latch, so every line comes from a
+  // flop that samples settled codes; the reset value is code 0, one line
+  // high in each group.
+  logic [4:0] t_vout;
+  logic [2:0] t_uv, t_ov;
+  assign t_vout = {~code_vout[4], code_vout[3:0]};
+  assign t_uv   = {~code_uv[2], code_uv[1:0]};
+  assign t_ov   = {~code_ov[2], code_ov[1:0]};
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) begin
+      svf <= 4'b0001;
+      svc <= 8'b0001_0000;
+      suv <= 8'b0001_0000;
+      sov <= 8'b0001_0000;
+    end else begin
+      svf <= 4'b0001 << t_vout[1:0];
+      svc <= 8'b0000_0001 << t_vout[4:2];
+      suv <= 8'b0000_0001 << t_uv;
+      sov <= 8'b0000_0001 << t_ov;
     end
 
 endmodule

@@ -3,9 +3,10 @@
 // -----------------------------------------------------------------------------
 // The model wakes up through its sequencer (10 MHz clock, en from 0.5 us),
 // settles at 0 mA, and takes +STEP A with a 1 us edge from STEP_AT_US on; the
-// bench's 5 pF is in the model's parameters. Writes "time_s vout_v" every
-// 1 ns from 1.2 us before the edge to the end. Plusargs: +istep=<A>
-// +trace=<file>. Ends with $fatal when ready has not come 5 us before the edge.
+// bench's 5 pF is in the model's parameters. Trim pins at code 0, test low.
+// Writes "time_s vout_v" every 1 ns from 1.2 us before the edge to the end.
+// Plusargs: +istep=<A> +trace=<file>. Ends with $fatal when ready has not
+// come 5 us before the edge.
 `timescale 1ns / 1ps
 
 module model_step;
@@ -21,9 +22,11 @@ module model_step;
 
   ldo_model dut (
       .clk(clk), .rst_n(rst_n), .en(en),
+      .test(1'b0), .trim_vout(5'd0), .trim_uv(3'd0), .trim_ov(3'd0),
       .iload_a(iload_a), .gterm_s(0.0), .vterm_v(0.0),
       .vout_v(vout_v), .pg(pg), .ready(ready), .fault(fault),
-      .en_bias(en_bias), .en_amp(en_amp), .en_pass(en_pass)
+      .en_bias(en_bias), .en_amp(en_amp), .en_pass(en_pass),
+      .svf(), .svc(), .suv(), .sov()
   );
 
   always #50 clk = ~clk;

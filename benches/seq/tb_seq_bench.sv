@@ -3,7 +3,9 @@
 // -----------------------------------------------------------------------------
 // Drives model/ldo_model.sv (which wraps rtl/ldo_seq.sv) through wake-ups into
 // 90 ohm terminations, load steps at ready, a load it cannot hold, power-downs
-// with the clock running and stopped, and en pulses shorter than a clock period.
+// with the clock running and stopped, en pulses shorter than a clock period,
+// trimmed wake-ups with the pins moved while ready, and the test state, in
+// which VOUT is forced through 10 ohm to find the power-good trips.
 // Each case prints "PASS  name  (what it saw)" or "FAIL  name  (what it saw)";
 // the last line is "failures = N". The expected timing is the datasheet's
 // (doc/datasheet.md, section 6), written out below, not read from the RTL.
@@ -42,17 +44,32 @@ module tb_seq_bench;
   // power-good cases.
   localparam real OverTermS  = 1.0 / 10.0;
 
+  // trim: the divider's 147 units hold FB at 98 - c/4 units from VSS, UV at
+  // 105 - u/2 and OV at 92 - o/2, each trip where its tap is at VREF; so
+  // VOUT scales by 98/(98 - c/4), the UV trips by 105/(105 - u/2) and the OV
+  // trips by 92/(92 - o/2). The test state forces VOUT through the
+  // overload's 10 ohm, whose time constant the model can step, ramped at
+  // RampVPerUs.
+  localparam real RatioTol   = 0.001;            // relative; a code step is 0.25% or 0.48%
+  localparam real HoldTolV   = 0.0002;           // VOUT held while pins move
+  localparam real RampVPerUs = 2e-3;
+  localparam real SettleNs   = 10000.0;          // from ready to the VOUT reading
+
   // ---------------------------------------------------------------------------
   // stimulus and the model
-  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, test = 1'b0;
+  logic [4:0] trim_vout = '0;
+  logic [2:0] trim_uv = '0, trim_ov = '0;
   logic clk_run = 1'b1;
   real  iload_a = 0.0, gterm_s = 0.0, vterm_v = 0.0;
   real  vout_v;
   logic pg, ready, fault, en_bias, en_amp, en_pass;
+  logic [3:0] svf;
+  logic [7:0] svc, suv, sov;
 
   ldo_model dut (
-    .clk, .rst_n, .en, .iload_a, .gterm_s, .vterm_v,
-    .vout_v, .pg, .ready, .fault, .en_bias, .en_amp, .en_pass
+    .clk, .rst_n, .en, .test, .trim_vout, .trim_uv, .trim_ov, .iload_a, .gterm_s, .vterm_v,
+    .vout_v, .pg, .ready, .fault, .en_bias, .en_amp, .en_pass, .svf, .svc, .suv, .sov
   );
 
   // 10 MHz clock, rising edges at 50 + 100 k ns
@@ -188,6 +205,51 @@ module tb_seq_bench;
     pg_rises = 0; pg_falls = 0;
   endtask
 
+  // select lines: exactly one high in each group at every edge from the
+  // first edge after reset is released
+  int  lines_bad = 0, lines_seen = 0;
+  bit  lines_watch = 1'b0;
+  string lines_note = "";
+
+  function automatic int ones(input logic [7:0] v);
+    int n = 0;
+    for (int i = 0; i < 8; i++) if (v[i] === 1'b1) n = n + 1;
+    return n;
+  endfunction
+
+  function automatic string lines_text();
+    return $sformatf("svf %b svc %b suv %b sov %b", svf, svc, suv, sov);
+  endfunction
+
+  always @(posedge clk) begin
+    #0.001;
+    if (lines_watch) begin
+      lines_seen = lines_seen + 1;
+      if (!(ones({4'b0000, svf}) == 1 && ones(svc) == 1 && ones(suv) == 1 && ones(sov) == 1)) begin
+        lines_bad = lines_bad + 1;
+        if (lines_note == "") lines_note = $sformatf(", first at edge %0d: %s", cyc, lines_text());
+      end
+    end
+  end
+
+  // the lines that codes c, u, o give: t = c + 16 raises svf[t mod 4] and
+  // svc[t div 4]; suv[u + 4], sov[o + 4]
+  function automatic logic [27:0] lines_for(input int c, input int u, input int o);
+    return {4'b0001 << ((c + 16) % 4), 8'b0000_0001 << ((c + 16) / 4),
+            8'b0000_0001 << (u + 4), 8'b0000_0001 << (o + 4)};
+  endfunction
+
+  task automatic set_codes(input int c, input int u, input int o);
+    trim_vout = c[4:0];
+    trim_uv   = u[2:0];
+    trim_ov   = o[2:0];
+  endtask
+
+  // VOUT at power-good's latest edges
+  real v_pg_fell = -1.0, v_pg_rose = -1.0;
+  always @(negedge pg) v_pg_fell = vout_v;
+  always @(posedge pg) v_pg_rose = vout_v;
+
   // order at each rise: what is already on, what is still off
   logic [3:0] at_bias, at_amp, at_pass;   // {en_bias, en_amp, en_pass, ready}
   always @(posedge en_bias) #0.001 at_bias = {en_bias, en_amp, en_pass, ready};
@@ -249,6 +311,32 @@ module tb_seq_bench;
   task automatic terminate(input real g, input real v);
     gterm_s = g;
     vterm_v = v;
+  endtask
+
+  // the termination voltage ramped at RampVPerUs, in 10 ns steps
+  task automatic ramp_vterm(input real to_v);
+    real from_v;
+    int  n;
+    from_v = vterm_v;
+    n = $rtoi((to_v > from_v ? to_v - from_v : from_v - to_v) / (RampVPerUs * 0.01)) + 1;
+    for (int i = 1; i <= n; i++) begin
+      #10;
+      vterm_v = from_v + (to_v - from_v) * i / n;
+    end
+  endtask
+
+  // a settled VOUT at a code: wake with no termination and no load, read
+  // VOUT SettleNs after ready
+  task automatic trimmed_wake(input string tag, input int c, input int u, input int o,
+                              output real v);
+    int e;
+    set_codes(c, u, o);
+    wake(e);
+    check_wake(tag, e);
+    #(SettleNs);
+    v = vout_v;
+    check($sformatf("%s: select lines for codes %0d, %0d, %0d", tag, c, u, o),
+          {svf, svc, suv, sov} === lines_for(c, u, o), lines_text());
   endtask
 
   // a 1 us edge in 100 steps, as the transistor load-step bench
@@ -328,6 +416,8 @@ module tb_seq_bench;
   // ---------------------------------------------------------------------------
   int      e, t0, p, k;
   realtime t_fall;
+  real     v_code0, v_top, v_bottom, v_held;
+  real     uv_trip[2], ov_trip[2];
 
   initial begin
     clear_log();
@@ -341,6 +431,9 @@ module tb_seq_bench;
     #1;
     check("reset: all outputs low after release with en low",
           {en_bias, en_amp, en_pass, ready, fault} === 5'b00000, outs());
+    check("reset: select lines at code 0 (svf0, svc4, suv4, sov4)",
+          {svf, svc, suv, sov} === lines_for(0, 0, 0), lines_text());
+    lines_watch = 1'b1;
 
     // -------------------------------------------------------------------
     // wake-up sourcing 10 mA into 90 ohm to ground, power-down running
@@ -546,6 +639,131 @@ module tb_seq_bench;
     check("power-down clears fault with en_pass and ready, before a clock edge",
           fault === 1'b0 && en_pass === 1'b0 && ready === 1'b0, outs());
     edges(4);
+
+    // -------------------------------------------------------------------
+    // trim: VOUT at code 0, at the top code +15 and, after the pins moved
+    // while ready, at the bottom code -16; no termination, no load
+    edges(2);
+    terminate(0.0, 0.0);
+    iload_a = 0.0;
+    trimmed_wake("trim, code 0", 0, 0, 0, v_code0);
+    power_down_running("power-down at code 0");
+    edges(2);
+    trimmed_wake("trim, VOUT +15", 15, 0, 0, v_top);
+    check("trim, VOUT +15: VOUT x 98/94.25 of code 0's",
+          v_top / v_code0 > (98.0 / 94.25) * (1.0 - RatioTol)
+          && v_top / v_code0 < (98.0 / 94.25) * (1.0 + RatioTol),
+          $sformatf("%.5f V against %.5f V at code 0: ratio %.5f, wanted %.5f",
+                    v_top, v_code0, v_top / v_code0, 98.0 / 94.25));
+    clear_log();
+    mid();
+    set_codes(-16, -4, 3);    // pins moved while ready
+    #10000;
+    v_held = vout_v;
+    check("trim: pins moved while ready, lines and VOUT held at +15",
+          {svf, svc, suv, sov} === lines_for(15, 0, 0) && ready === 1'b1 && ready_fall < 0
+          && v_held > v_top - HoldTolV && v_held < v_top + HoldTolV,
+          $sformatf("VOUT %.5f V, %.5f V before; %s", v_held, v_top, lines_text()));
+    power_down_running("power-down at code +15");
+    edges(2);
+    #1;
+    check("trim: code 0 on the lines two edges after en_bias falls",
+          {svf, svc, suv, sov} === lines_for(0, 0, 0), lines_text());
+    edges(2);
+    trimmed_wake("trim, VOUT -16 taken at the next wake-up", -16, -4, 3, v_bottom);
+    check("trim, VOUT -16: VOUT x 98/102 of code 0's",
+          v_bottom / v_code0 > (98.0 / 102.0) * (1.0 - RatioTol)
+          && v_bottom / v_code0 < (98.0 / 102.0) * (1.0 + RatioTol),
+          $sformatf("%.5f V against %.5f V at code 0: ratio %.5f, wanted %.5f",
+                    v_bottom, v_code0, v_bottom / v_code0, 98.0 / 102.0));
+    power_down_running("power-down at code -16");
+
+    // -------------------------------------------------------------------
+    // test state: at code 0, then at UV +3 and OV -4, the wake-up holds in
+    // TEST after AMP; VOUT forced through 10 ohm, ramped down through the
+    // undervoltage trip and up through the overvoltage trip
+    for (int m = 0; m < 2; m++) begin
+      string tag;
+      tag = (m == 0) ? "test, code 0" : "test, UV +3 and OV -4";
+      edges(2);
+      set_codes(0, m ? 3 : 0, m ? -4 : 0);
+      test = 1'b1;
+      clear_log();
+      mid();
+      en = 1'b1;
+      e = cyc;
+      for (int i = 0; i < 200 && en_amp !== 1'b1; i++) @(posedge clk);
+      edges(AmpCycles + 5);
+      #1;
+      check({tag, ": BIAS, AMP, then held in TEST: en_bias, en_amp on, en_pass, ready low"},
+            bias_rise == e + LeadEdges && amp_rise - bias_rise == BiasCycles
+            && {en_bias, en_amp, en_pass, ready, fault} === 5'b11000 && pass_rise < 0, outs());
+      terminate(OverTermS, 0.86);
+      #3000;
+      check({tag, ": power-good on in TEST, VOUT forced to 0.86 V"},
+            pg === 1'b1 && vout_v > 0.859 && vout_v < 0.861, outs());
+      ramp_vterm(0.82);
+      #2000;
+      uv_trip[m] = v_pg_fell;
+      terminate(OverTermS, 0.935);
+      #3000;
+      ramp_vterm(0.98);
+      #2000;
+      ov_trip[m] = v_pg_fell;
+      terminate(OverTermS, 0.90);
+      #3000;
+      check({tag, ": both trips seen, power-good high again at 0.90 V, still in TEST"},
+            pg_falls == 2 && pg === 1'b1 && en_pass === 1'b0 && ready === 1'b0 && pass_rise < 0
+            && {svf, svc, suv, sov} === lines_for(0, m ? 3 : 0, m ? -4 : 0),
+            $sformatf("%0d pg falls, UV trip %.4f V, OV trip %.4f V; %s",
+                      pg_falls, uv_trip[m], ov_trip[m], outs()));
+      if (m == 0) begin
+        // power-down from TEST, VOUT still forced
+        clear_log();
+        mid();
+        t0 = cyc;
+        en = 1'b0;
+        #1;
+        check("test: en falls in TEST, en_pass and ready stay low",
+              en_pass === 1'b0 && ready === 1'b0 && en_amp === 1'b1, outs());
+        edges(3);
+        #1;
+        check("test: power-down from TEST, en_amp on the next edge, en_bias on the one after, pg low",
+              amp_fall == t0 + 1 && bias_fall == t0 + 2 && pg === 1'b0
+              && {en_bias, en_amp, en_pass, ready, fault} === 5'b00000,
+              $sformatf("en fell after %0d, en_amp fell at %0d, en_bias at %0d; %s",
+                        t0, amp_fall, bias_fall, outs()));
+        terminate(0.0, 0.0);
+      end else begin
+        // leave TEST: the termination off, then test falls between edges
+        terminate(0.0, 0.0);
+        clear_log();
+        mid();
+        t0 = cyc;
+        test = 1'b0;
+        wait_ready(400);
+        check("test: leaves TEST on test's fall, en_pass on the 3rd edge, then ready",
+              pass_rise == t0 + 3 && ready_rise >= pass_rise + IgnoreCycles + GoodSamples
+              && {en_bias, en_amp, en_pass, ready, fault} === 5'b11110 && in_window(vout_v),
+              $sformatf("test fell after %0d, en_pass at %0d, ready at %0d; %s",
+                        t0, pass_rise, ready_rise, outs()));
+        power_down_running("power-down after the test state");
+      end
+    end
+    check("test: UV trip at +3 is 105/103.5 of code 0's",
+          uv_trip[1] / uv_trip[0] > (105.0 / 103.5) * (1.0 - RatioTol)
+          && uv_trip[1] / uv_trip[0] < (105.0 / 103.5) * (1.0 + RatioTol),
+          $sformatf("%.5f V against %.5f V: ratio %.5f, wanted %.5f",
+                    uv_trip[1], uv_trip[0], uv_trip[1] / uv_trip[0], 105.0 / 103.5));
+    check("test: OV trip at -4 is 92/94 of code 0's",
+          ov_trip[1] / ov_trip[0] > (92.0 / 94.0) * (1.0 - RatioTol)
+          && ov_trip[1] / ov_trip[0] < (92.0 / 94.0) * (1.0 + RatioTol),
+          $sformatf("%.5f V against %.5f V: ratio %.5f, wanted %.5f",
+                    ov_trip[1], ov_trip[0], ov_trip[1] / ov_trip[0], 92.0 / 94.0));
+    set_codes(0, 0, 0);
+    check("select lines one-hot in each group at every edge from reset",
+          lines_seen > 1000 && lines_bad == 0,
+          $sformatf("%0d of %0d edges not one-hot%s", lines_bad, lines_seen, lines_note));
 
     // -------------------------------------------------------------------
     // every rise of ready in this run

@@ -6,14 +6,16 @@
 // as a case needs, which the model's analog output would not. The model adds
 // no flop of its own to these outputs.
 //
-// Every output (en_bias, en_amp, en_pass, ready, fault) is sampled 1 ns after
-// each rising clock edge, from the first edge after rst_n falls until the case
-// ends, and each sample that is x or z counts one. A case resets the sequencer
-// in one state, holds reset for 4 edges, releases it with en and pg high (a
-// full wake-up to READY follows), then powers down. Two instances power up with
-// every flop unknown, as Icarus starts every variable at x. Each case prints
-// "case NAME: K of M samples unknown"; the last line is "unknown_outputs = N",
-// N the sum of K.
+// Every output bit (en_bias, en_amp, en_pass, ready, fault and the 28 select
+// lines svf, svc, suv, sov) is sampled 1 ns after each rising clock edge, from
+// the first edge after rst_n falls until the case ends, and each sample that
+// is x or z counts one. A case resets the sequencer in one state, with the
+// trim pins at a code other than 0 so that the select lines are away from
+// their reset value, holds reset for 4 edges, releases it with en and pg high
+// and test low (a full wake-up to READY follows), then powers down. Two
+// instances power up with every flop unknown, as Icarus starts every variable
+// at x. Each case prints "case NAME: K of M samples unknown"; the last line
+// is "unknown_outputs = N", N the sum of K.
 `timescale 1ns / 1ps
 
 module tb_seq_reset;
@@ -28,31 +30,43 @@ module tb_seq_reset;
   always #(TclkNs / 2.0) clk = ~clk;
 
   // ---------------------------------------------------------------------------
-  // main instance: power-up with rst_n, en and pg unknown, then every state
-  logic rst_n, en, pg;                // x until driven
+  // main instance: power-up with rst_n, en, pg, test and the trim pins
+  // unknown, then every state
+  logic rst_n, en, pg, test;          // x until driven
+  logic [4:0] trim_vout;
+  logic [2:0] trim_uv, trim_ov;
   logic en_bias, en_amp, en_pass, ready, fault;
+  logic [3:0] svf;
+  logic [7:0] svc, suv, sov;
 
   ldo_seq dut (
-    .clk, .rst_n, .en, .pg,
-    .en_bias, .en_amp, .en_pass, .ready, .fault
+    .clk, .rst_n, .en, .pg, .test, .trim_vout, .trim_uv, .trim_ov,
+    .en_bias, .en_amp, .en_pass, .ready, .fault, .svf, .svc, .suv, .sov
   );
 
   // second instance: power-up with rst_n low from time 0, so without a
-  // falling edge, and en and pg high (an enable tied on)
+  // falling edge, en and pg high (an enable tied on), test low and the trim
+  // pins tied to VOUT -16, UV +3, OV -4
   logic rst_on_n = 1'b0;
   logic on_bias, on_amp, on_pass, on_ready, on_fault;
+  logic [3:0] on_svf;
+  logic [7:0] on_svc, on_suv, on_sov;
 
   ldo_seq dut_on (
-    .clk, .rst_n(rst_on_n), .en(1'b1), .pg(1'b1),
+    .clk, .rst_n(rst_on_n), .en(1'b1), .pg(1'b1), .test(1'b0),
+    .trim_vout(5'b10000), .trim_uv(3'b011), .trim_ov(3'b100),
     .en_bias(on_bias), .en_amp(on_amp), .en_pass(on_pass),
-    .ready(on_ready), .fault(on_fault)
+    .ready(on_ready), .fault(on_fault),
+    .svf(on_svf), .svc(on_svc), .suv(on_suv), .sov(on_sov)
   );
 
   // ---------------------------------------------------------------------------
   // counting
-  function automatic int unknown_bits(input logic [4:0] v);
+  localparam int Bits = 33;           // 5 enables and flags, 28 select lines
+
+  function automatic int unknown_bits(input logic [Bits-1:0] v);
     int n = 0;
-    for (int i = 0; i < 5; i++)
+    for (int i = 0; i < Bits; i++)
       if (v[i] === 1'bx || v[i] === 1'bz) n = n + 1;
     return n;
   endfunction
@@ -65,15 +79,17 @@ module tb_seq_reset;
   always @(posedge clk) begin
     #1;
     if (counting) begin
-      unknown = unknown + unknown_bits({en_bias, en_amp, en_pass, ready, fault});
-      samples = samples + 5;
+      unknown = unknown + unknown_bits({en_bias, en_amp, en_pass, ready, fault,
+                                        svf, svc, suv, sov});
+      samples = samples + Bits;
       if (first_seen == "" && unknown != 0)
-        first_seen = $sformatf(", first at %.0f ns: bias %b amp %b pass %b ready %b fault %b",
-                               $realtime, en_bias, en_amp, en_pass, ready, fault);
+        first_seen = $sformatf(", first at %.0f ns: bias %b amp %b pass %b ready %b fault %b svf %b svc %b suv %b sov %b",
+                               $realtime, en_bias, en_amp, en_pass, ready, fault, svf, svc, suv, sov);
     end
     if (counting_on) begin
-      unknown_on = unknown_on + unknown_bits({on_bias, on_amp, on_pass, on_ready, on_fault});
-      samples_on = samples_on + 5;
+      unknown_on = unknown_on + unknown_bits({on_bias, on_amp, on_pass, on_ready, on_fault,
+                                              on_svf, on_svc, on_suv, on_sov});
+      samples_on = samples_on + Bits;
     end
   end
 
@@ -91,7 +107,7 @@ module tb_seq_reset;
   // helpers
   `include "clock_waits.svh"
 
-  typedef enum int {S_OFF, S_BIAS, S_AMP, S_RELEASE, S_READY, S_FAULT} state_t;
+  typedef enum int {S_OFF, S_BIAS, S_AMP, S_TEST, S_RELEASE, S_READY, S_FAULT} state_t;
 
   function automatic logic [4:0] outs();
     return {en_bias, en_amp, en_pass, ready, fault};
@@ -103,6 +119,7 @@ module tb_seq_reset;
       S_OFF:     return 5'b00000;
       S_BIAS:    return 5'b10000;
       S_AMP:     return 5'b11000;
+      S_TEST:    return 5'b11000;
       S_RELEASE: return 5'b11100;
       S_READY:   return 5'b11110;
       default:   return 5'b11101;
@@ -121,12 +138,18 @@ module tb_seq_reset;
   endfunction
 
   // drive into state s from OFF, wait 5 edges into it (fault: 5 edges
-  // after it rose), and stop the run if a known output shows another state
+  // after it rose; TEST: 45 edges after en_amp rose, past AMP's 40), and
+  // stop the run if a known output shows another state
   task automatic enter(input state_t s, input string name);
     int i;
     pg = (s == S_RELEASE || s == S_FAULT) ? 1'b0 : 1'b1;
     en = (s == S_OFF) ? 1'b0 : 1'b1;
+    test = (s == S_TEST);
+    trim_vout = 5'b10000;     // VOUT -16, UV +3, OV -4
+    trim_uv = 3'b011;
+    trim_ov = 3'b100;
     for (i = 0; i < 400 && !shows(s); i++) @(posedge clk);
+    if (s == S_TEST) edges(40);
     edges(5);
     #1;
     if (!shows(s)) begin
@@ -148,6 +171,7 @@ module tb_seq_reset;
     if (at_edge) @(posedge clk); else mid();
     pg = 1'b1;
     en = 1'b1;
+    test = 1'b0;
     rst_n = 1'b1;
     edges(RunEdges);
     #1;
@@ -172,8 +196,8 @@ module tb_seq_reset;
       $fatal(1, "counter");
     end
 
-    // power-up: rst_n falls from x between the first two edges, en and pg
-    // unknown while reset holds, low before release
+    // power-up: rst_n falls from x between the first two edges, en, pg, test
+    // and the trim pins unknown while reset holds, low before release
     #120;
     counting = 1'b1;
     rst_n = 1'b0;
@@ -181,16 +205,21 @@ module tb_seq_reset;
     #10;
     en = 1'b0;
     pg = 1'b0;
+    test = 1'b0;
+    trim_vout = '0;
+    trim_uv = '0;
+    trim_ov = '0;
     mid();
     rst_n = 1'b1;
     edges(10);
     counting = 1'b0;
     #2;
-    report("power-up, rst_n from x to 0, en and pg x in reset", unknown, samples, first_seen);
+    report("power-up, rst_n from x to 0, en, pg, test and trim pins x in reset", unknown, samples, first_seen);
 
     reset_in(S_OFF,     1'b0, "reset in OFF");
     reset_in(S_BIAS,    1'b0, "reset in BIAS");
     reset_in(S_AMP,     1'b0, "reset in AMP");
+    reset_in(S_TEST,    1'b0, "reset in TEST");
     reset_in(S_RELEASE, 1'b0, "reset in RELEASE");
     reset_in(S_READY,   1'b0, "reset in READY");
     reset_in(S_FAULT,   1'b0, "reset with fault high");
@@ -198,7 +227,7 @@ module tb_seq_reset;
     reset_in(S_FAULT,   1'b1, "reset with fault high, asserted and released on clock edges");
 
     // the second instance, counted from its first edge
-    report("power-up, rst_n low from time 0, en and pg high", unknown_on, samples_on, "");
+    report("power-up, rst_n low from time 0, en and pg high, trim pins at a code", unknown_on, samples_on, "");
 
     $display("%0d cases", cases);
     $display("unknown_outputs = %0d", total_unknown);

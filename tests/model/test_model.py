@@ -392,6 +392,90 @@ def committed_parameters_compile_in_icarus():
     assert done.returncode == 0 and not done.stderr.strip(), done.stderr[:300]
 
 
+# ---- trim codes ------------------------------------------------------------------
+# tests/model/tb_model_trim.sv wakes the model at code 0 and at a VOUT code,
+# then ramps a forced VOUT through both trips in the test state at a UV and
+# an OV code. The answers are the ladder's ratios: FB at 98 - c/4 of 147
+# units, UV at 105 - u/2, OV at 92 - o/2, on the committed parameters.
+
+def committed_parameter(name):
+    with open(os.path.join(ROOT, "model", "ldo_model_params.svh")) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:3] == ["localparam", "real", name]:
+                return float(words[4].rstrip(";"))
+    raise AssertionError(f"{name} is not in model/ldo_model_params.svh")
+
+
+def trim_run(*plusargs):
+    """Returns (status, {name: value}) of one run of tb_model_trim."""
+    with tempfile.TemporaryDirectory() as folder:
+        image = os.path.join(folder, "trim.vvp")
+        done = subprocess.run(
+            ["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "model"),
+             "-s", "tb_model_trim", "-o", image, os.path.join(ROOT, "rtl", "ldo_seq.sv"),
+             os.path.join(ROOT, "model", "ldo_model.sv"),
+             os.path.join(ROOT, "tests", "model", "tb_model_trim.sv")],
+            capture_output=True, text=True)
+        assert done.returncode == 0 and not done.stderr.strip(), done.stderr[:300]
+        done = subprocess.run(["vvp", "-N", image, *plusargs], capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return done.returncode, figures
+
+
+def trim_answers(c, u, o, code0_v):
+    ramp = 2e-3 / 1e-6                      # the bench's ramp, V/s
+    late = ramp * committed_parameter("PG_DELAY_S")
+    return {
+        "vout_trimmed_v": code0_v * 98.0 / (98.0 - 0.25 * c),
+        "uv_fall_v": committed_parameter("PG_UV_FALL_V") * 105.0 / (105.0 - 0.5 * u) - late,
+        "ov_rise_v": committed_parameter("PG_OV_RISE_V") * 92.0 / (92.0 - 0.5 * o) + late,
+    }
+
+
+def trim_case(c, u, o):
+    status, got = trim_run(f"+trim_c={c}", f"+trim_u={u}", f"+trim_o={o}")
+    assert status == 0, f"tb_model_trim exited with {status}"
+    for name in ("vout_code0_v", "vout_trimmed_v", "uv_fall_v", "ov_rise_v"):
+        assert name in got, f"no {name} printed"
+    # the untrimmed level is the model's own rest: FB held at VREF plus the
+    # amplifier's offset, over the fitted ladder's ratio (0.9010 V on the
+    # committed parameters; the fit's VOUT0_V, 0.9003 V, is the transistors'
+    # rest and not a law of the model)
+    r_up = committed_parameter("R_LADDER_UP_OHM")
+    r_down = committed_parameter("R_LADDER_DOWN_OHM")
+    rest = (committed_parameter("VREF_V") + committed_parameter("EA_OFFSET_V")) \
+        * (r_up + r_down) / r_down
+    assert abs(got["vout_code0_v"] - rest) <= 0.2e-3, \
+        f"code 0 VOUT {got['vout_code0_v']:.5f} V where {rest:.5f} V"
+    # a code step is 2.25 mV (VOUT) or 4 mV (trips): 0.5 mV tells a swapped
+    # sign or a step of twice or half the size
+    for name, want in trim_answers(c, u, o, got["vout_code0_v"]).items():
+        assert abs(got[name] - want) <= 0.5e-3, f"{name} {got[name]:.5f} V where {want:.5f} V"
+
+
+@case
+def trim_top_vout_code_with_top_uv_and_bottom_ov():
+    # VOUT x 98/94.25 (+3.98%), UV x 105/103.5, OV x 92/94
+    trim_case(15, 3, -4)
+
+
+@case
+def trim_bottom_vout_code_with_bottom_uv_and_top_ov():
+    # VOUT x 98/102 (-3.92%), UV x 105/107, OV x 92/90.5
+    trim_case(-16, -4, 3)
+
+
+@case
+def trim_bench_without_its_codes_fails():
+    status, got = trim_run("+trim_c=3")
+    assert status != 0 and not got, f"status {status}, printed {sorted(got)}"
+
+
 def main():
     failed = 0
     for name, why in results:

@@ -6,13 +6,17 @@
 module tb_ldo_seq;
 
   // stimulus and outputs
-  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, pg = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, pg = 1'b0, test = 1'b0;
+  logic [4:0] trim_vout = '0;
+  logic [2:0] trim_uv = '0, trim_ov = '0;
   logic en_bias, en_amp, en_pass, ready, fault;
+  logic [3:0] svf;
+  logic [7:0] svc, suv, sov;
   logic clk_run = 1'b1;
 
   ldo_seq dut (
-    .clk, .rst_n, .en, .pg,
-    .en_bias, .en_amp, .en_pass, .ready, .fault
+    .clk, .rst_n, .en, .pg, .test, .trim_vout, .trim_uv, .trim_ov,
+    .en_bias, .en_amp, .en_pass, .ready, .fault, .svf, .svc, .suv, .sov
   );
 
   // 10 MHz clock, rising edges at 50 + 100 k ns
@@ -29,7 +33,8 @@ module tb_ldo_seq;
 
   // output edge log
   int bias_rise, amp_rise, pass_rise, ready_rise, fault_rise;
-  int bias_fall, amp_fall;
+  int bias_fall, amp_fall, lines_change;
+  always @(svf or svc or suv or sov) lines_change = cyc;
   always @(posedge en_bias) bias_rise  = cyc;
   always @(posedge en_amp)  amp_rise   = cyc;
   always @(posedge en_pass) pass_rise  = cyc;
@@ -40,19 +45,62 @@ module tb_ldo_seq;
 
   task automatic clear_log();
     bias_rise = -1; amp_rise = -1; pass_rise = -1; ready_rise = -1;
-    fault_rise = -1; bias_fall = -1; amp_fall = -1;
+    fault_rise = -1; bias_fall = -1; amp_fall = -1; lines_change = -1;
   endtask
 
   // known outputs
   // Sampled just before every edge once the first edge after reset is past.
   // Hazard: Icarus 13 $isunknown misreports known vectors; use ^v === x.
-  int  unknown = 0;
+  // Each select group must have exactly one line high at the same samples.
+  int  unknown = 0, not_one_hot = 0;
   bit  watch_known = 1'b0;
+  string first_not_one_hot = "";
   always @(posedge clk) begin
-    if (watch_known && (^{en_bias, en_amp, en_pass, ready, fault}) === 1'bx)
+    if (watch_known && (^{en_bias, en_amp, en_pass, ready, fault, svf, svc, suv, sov}) === 1'bx)
       unknown = unknown + 1;
+    if (watch_known && !(ones(svf) == 1 && ones(svc) == 1 && ones(suv) == 1 && ones(sov) == 1)) begin
+      not_one_hot = not_one_hot + 1;
+      if (first_not_one_hot == "") first_not_one_hot = $sformatf(" first before edge %0d: %s", cyc + 1, lines_text());
+    end
     if (!rst_n) watch_known = 1'b1;
   end
+
+  // ---------------------------------------------------------------------------
+  // select lines, from the datasheet's tables rather than the RTL:
+  // VOUT code c gives t = c + 16 in 0..31, svf[t mod 4] and svc[t div 4];
+  // UV (OV) code u gives suv[u + 4] (sov[o + 4])
+  function automatic int ones(input logic [7:0] v);
+    int n = 0;
+    for (int i = 0; i < 8; i++) if (v[i] === 1'b1) n = n + 1;
+    return n;
+  endfunction
+
+  function automatic logic [27:0] lines_for(input int c, input int u, input int o);
+    logic [3:0] f;
+    logic [7:0] k, lu, lo;
+    f  = 4'b0001 << ((c + 16) % 4);
+    k  = 8'b0000_0001 << ((c + 16) / 4);
+    lu = 8'b0000_0001 << (u + 4);
+    lo = 8'b0000_0001 << (o + 4);
+    return {f, k, lu, lo};
+  endfunction
+
+  function automatic logic [27:0] lines();
+    return {svf, svc, suv, sov};
+  endfunction
+
+  function automatic string lines_text();
+    return $sformatf("svf=%b svc=%b suv=%b sov=%b", svf, svc, suv, sov);
+  endfunction
+
+  localparam logic [27:0] Code0 = {4'b0001, 8'b0001_0000, 8'b0001_0000, 8'b0001_0000};
+
+  // the trim pins, in two's complement
+  task automatic set_codes(input int c, input int u, input int o);
+    trim_vout = c[4:0];
+    trim_uv   = u[2:0];
+    trim_ov   = o[2:0];
+  endtask
 
   // checks
   int passed = 0, failed = 0;
@@ -69,6 +117,10 @@ module tb_ldo_seq;
   function automatic string outs();
     return $sformatf("bias=%b amp=%b pass=%b ready=%b fault=%b",
                      en_bias, en_amp, en_pass, ready, fault);
+  endfunction
+
+  function automatic string phase_text();
+    return $sformatf("%s; %s", outs(), lines_text());
   endfunction
 
   // summary, last line
@@ -111,7 +163,8 @@ module tb_ldo_seq;
     #1;
   endtask
 
-  int p, t0;
+  int p, t0, mismatches;
+  string first_mismatch;
 
   initial begin
     clear_log();
@@ -124,17 +177,34 @@ module tb_ldo_seq;
     #1;
     check("reset: all outputs low from the first edge with rst_n low",
           {en_bias, en_amp, en_pass, ready, fault} === 5'b00000, outs());
+    check("reset: select lines at code 0 (svf0 svc4 suv4 sov4) from the first edge with rst_n low",
+          lines() === Code0, lines_text());
     #29;
     rst_n = 1'b1;
     edges(5);
     #1;
     check("reset: OFF after release with en low",
           {en_bias, en_amp, en_pass, ready, fault} === 5'b00000, outs());
+    check("reset: select lines at code 0 after release", lines() === Code0, lines_text());
 
     // -------------------------------------------------------------------
-    // normal wake-up, pg already high (balanced terminations)
+    // normal wake-up, pg already high (balanced terminations), trimmed:
+    // VOUT +15 (the top), UV +3 (the top), OV -4 (the bottom)
     pg = 1'b1;
+    set_codes(15, 3, -4);
     wake_and_check("wake, pg high early", 3);
+    check("trim: codes taken as en_bias rises, lines one edge later",
+          lines_change == bias_rise + 1 && lines() === lines_for(15, 3, -4),
+          $sformatf("en_bias at %0d, lines changed at %0d; %s", bias_rise, lines_change, lines_text()));
+
+    // pins changed while READY: the lines hold
+    clear_log();
+    mid();
+    set_codes(-16, -4, 3);
+    edges(30);
+    #1;
+    check("trim: pin change in READY leaves the lines at the latched codes",
+          lines_change < 0 && lines() === lines_for(15, 3, -4) && ready === 1'b1, phase_text());
 
     // pg drop in READY: no state change
     mid();
@@ -171,10 +241,17 @@ module tb_ldo_seq;
     check("restart: bias falls on 2nd edge (OFF)",
           {en_bias, en_amp, en_pass, ready, fault} === 5'b00000, outs());
     edges(3);
+    #1;
+    check("trim: lines back to code 0 two edges after en_bias falls",
+          lines_change == bias_fall + 2 && lines() === Code0,
+          $sformatf("en_bias fell at %0d, lines changed at %0d; %s", bias_fall, lines_change, lines_text()));
 
     // -------------------------------------------------------------------
     // pg glitch after the ignore window restarts the four samples
     wake_and_check("wake again", 3);
+    check("trim: the pins changed in READY are taken at the next wake-up",
+          lines_change == bias_rise + 1 && lines() === lines_for(-16, -4, 3),
+          $sformatf("en_bias at %0d, lines changed at %0d; %s", bias_rise, lines_change, lines_text()));
     power_down();
     clear_log();
     mid();
@@ -283,9 +360,138 @@ module tb_ldo_seq;
                     bias_rise, amp_rise, pass_rise, ready_rise));
 
     // -------------------------------------------------------------------
+    // every code: a wake-up to BIAS with the pins set, the lines two edges
+    // after en_bias rises, then power-down; VOUT codes -16..15, UV and OV
+    // through -4..3 beside them (UV and OV in opposite orders)
+    power_down();
+    mismatches = 0;
+    first_mismatch = "";
+    for (int c = -16; c <= 15; c++) begin
+      int u, o;
+      u = ((c + 16) % 8) - 4;
+      o = 3 - ((c + 16) % 8);
+      set_codes(c, u, o);
+      clear_log();
+      mid();
+      en = 1'b1;
+      @(posedge en_bias);
+      edges(2);
+      #1;
+      if (lines() !== lines_for(c, u, o)) begin
+        mismatches = mismatches + 1;
+        if (first_mismatch == "")
+          first_mismatch = $sformatf(", first at codes %0d %0d %0d: %s", c, u, o, lines_text());
+      end
+      en = 1'b0;
+      edges(4);
+    end
+    check("decode: every VOUT code and every UV and OV code gives its lines",
+          mismatches == 0, $sformatf("%0d of 32 wake-ups wrong%s", mismatches, first_mismatch));
+    #1;
+    check("decode: code 0 again after the last power-down", lines() === Code0, lines_text());
+
+    // -------------------------------------------------------------------
+    // test state: test high before en; OFF, BIAS, AMP, then TEST with
+    // en_bias and en_amp high, en_pass and ready low, held past the fault
+    // time, with pg high and low
+    set_codes(-9, 2, -3);
+    test = 1'b1;
+    pg = 1'b1;
+    clear_log();
+    mid();
+    en = 1'b1;
+    t0 = cyc;
+    @(posedge en_amp);
+    edges(40);
+    #1;
+    check("test: BIAS and AMP as usual, then TEST (bias, amp on, pass, ready, fault low)",
+          bias_rise == t0 + 3 && amp_rise - bias_rise == 20
+          && {en_bias, en_amp, en_pass, ready, fault} === 5'b11000 && pass_rise < 0,
+          $sformatf("en after %0d, bias at %0d, amp at %0d; %s", t0, bias_rise, amp_rise, outs()));
+    edges(250);
+    mid();
+    pg = 1'b0;
+    edges(30);
+    #1;
+    check("test: held 280 clocks with pg high then low, no pass, no ready, no fault",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b11000
+          && pass_rise < 0 && ready_rise < 0 && fault_rise < 0, outs());
+    check("test: the latched codes on the lines in TEST",
+          lines() === lines_for(-9, 2, -3), lines_text());
+    set_codes(4, -1, 1);      // pins moved in TEST: no effect
+    pg = 1'b1;
+    // test falls between edges: two synchroniser edges, then RELEASE
+    mid();
+    t0 = cyc;
+    test = 1'b0;
+    wait_ready(200);
+    check("test: leaves on test's fall, en_pass on the 3rd edge, then ready 44 clocks later",
+          pass_rise == t0 + 3 && ready_rise - pass_rise == 44
+          && {en_bias, en_amp, en_pass, ready, fault} === 5'b11110,
+          $sformatf("test fell after %0d, pass at %0d, ready at %0d; %s",
+                    t0, pass_rise, ready_rise, outs()));
+    check("test: codes held from the wake-up through TEST and RELEASE to READY",
+          lines() === lines_for(-9, 2, -3), lines_text());
+    mid();
+    test = 1'b1;              // test raised in READY: no effect
+    edges(20);
+    #1;
+    check("test: raised in READY, no change",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b11110, outs());
+    power_down();
+    check("test: power-down from READY with test high, codes dropped",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b00000 && lines() === Code0, phase_text());
+
+    // power-down from TEST, the pins (4, -1, 1) taken at this wake-up
+    clear_log();
+    mid();
+    en = 1'b1;
+    @(posedge en_amp);
+    edges(45);
+    #1;
+    check("test: second wake-up in TEST with the new codes",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b11000 && lines() === lines_for(4, -1, 1),
+          phase_text());
+    clear_log();
+    mid();
+    t0 = cyc;
+    en = 1'b0;
+    #1;
+    check("test: en falling in TEST leaves pass and ready low, amp and bias for the clock",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b11000, outs());
+    edges(4);
+    #1;
+    check("test: power-down from TEST, en_amp on the next edge, en_bias on the one after",
+          amp_fall == t0 + 1 && bias_fall == t0 + 2 && pass_rise < 0
+          && {en_bias, en_amp, en_pass, ready, fault} === 5'b00000,
+          $sformatf("en fell after %0d, amp fell at %0d, bias at %0d", t0, amp_fall, bias_fall));
+    check("test: codes dropped two edges after en_bias falls",
+          lines_change == bias_fall + 2 && lines() === Code0,
+          $sformatf("bias fell at %0d, lines at %0d; %s", bias_fall, lines_change, lines_text()));
+
+    // reset in TEST: everything low at once, lines at code 0 at once
+    mid();
+    en = 1'b1;
+    @(posedge en_amp);
+    edges(45);
+    #30;
+    rst_n = 1'b0;
+    #1;
+    check("test: reset in TEST, outputs low and lines at code 0 at once",
+          {en_bias, en_amp, en_pass, ready, fault} === 5'b00000 && lines() === Code0, phase_text());
+    mid();
+    test = 1'b0;
+    en = 1'b0;
+    rst_n = 1'b1;
+    edges(5);
+    set_codes(0, 0, 0);
+
+    // -------------------------------------------------------------------
     // known outputs throughout
     check("outputs known (no x/z) at every edge after reset", unknown == 0,
           $sformatf("%0d edges with x or z", unknown));
+    check("select lines one-hot in each group at every edge after reset", not_one_hot == 0,
+          $sformatf("%0d edges not one-hot%s", not_one_hot, first_not_one_hot));
 
     finish();
   end
