@@ -27,8 +27,9 @@ ladder-check:
 
 # the drawn leaves: each script in layout/ runs in Magic from build/layout/CELL,
 # saves every cell that it makes and writes CELL.gds and CELL.lef there; always
-# remade, since a planted fault patches a script
-LAYOUT_CELLS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+# remade, since a planted fault patches a script; the assembly ldo_top last,
+# since it reads the leaves' GDS
+LAYOUT_CELLS := $(filter-out ldo_top,$(sort $(basename $(notdir $(wildcard layout/*.tcl))))) ldo_top
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
