@@ -3,20 +3,22 @@
 # ldo_ladder.py  writes ip/ldo_ladder.spice, the trimmed output divider
 # ------------------------------------------------------------------------------
 # Positions count unit resistors from VSS; VOUT is at 147. Whole units run
-# from 0 to 90, 102 to 103 and 107 to 147; between them three contiguous trim
-# segments of sub-units, each sub-unit equal units in parallel:
-#   OV  90 to 94,  8 half-units,    taps OT0..OT7 at 94 - 0.5 t
-#   FB  94 to 102, 32 quarter-units, taps VT0..VT31 at 102 - 0.25 t
-#   UV  103 to 107, 8 half-units,   taps UT0..UT7 at 107 - 0.5 t
-# Tap t = code + 16 (FB) or code + 4 (UV, OV); code 0 is VT16 at 98, UT4 at
-# 105 and OT4 at 92, today's 98/147, 105/147 and 92/147.
+# from 0 to 90 and 107 to 147; between them two contiguous trim segments of
+# sub-units, each sub-unit equal units in parallel:
+#   FB  90 to 106,  64 quarter-units, taps VT0..VT63 at 106 - 0.25 t
+#   UV 106 to 107,   2 half-units,    taps UT0, UT1 at 107 and 106.5
+# The power-good taps share the FB segment where they fall inside it:
+#   UV taps UTu at 107 - 0.5 u: UT0, UT1, then VT0, VT2 .. VT10
+#   OV taps OTo at  94 - 0.5 o: VT48, VT50 .. VT62
+# FB tap t = code + 32, UV and OV tap = code + 4. Code 0 is VT32 at 98, the
+# UV tap at 105 (VT4) and the OV tap at 92 (VT56): 98/147, 105/147 and 92/147.
 import sys
 
 UNITS = 147
 UNIT = "sky130_fd_pr__res_high_po w=0.35 l=12.2"
 SWITCH = "sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 # name, bottom, sub-units, units in parallel, tap prefix
-SEGMENTS = [("O", 90, 8, 2, "OT"), ("F", 94, 32, 4, "VT"), ("U", 103, 8, 2, "UT")]
+SEGMENTS = [("F", 90, 64, 4, "VT"), ("U", 106, 2, 2, "UT")]
 
 
 def node(position):
@@ -41,12 +43,14 @@ lines = [
     f"* {UNITS} units of about 12.2 kOhm (0.5 uA at 0.9 V): FB = 98/147 = 2/3 of VOUT at",
     "* code 0. UV = 105/147 and OV = 92/147 put the power-good trips at 93.3% and",
     "* 106.5%, inside the 92-108% window by 3 sigma of comparator and ladder mismatch.",
-    "* TRIM_VOUT c (-16..15) selects VT(c+16) at 98 - 0.25 c units, 0.25% of VOUT",
-    "* a step; TRIM_UV u and TRIM_OV o (-4..3) select UT(u+4) at 105 - 0.5 u and",
-    "* OT(o+4) at 92 - 0.5 o, 0.5% steps. Trim segments: quarter-units (FB) and",
-    "* half-units (UV, OV) of units in parallel, so every unit is the same device.",
+    "* TRIM_VOUT c (-32..31) selects VT(c+32) at 98 - 0.25 c units, 0.25% of VOUT",
+    "* a step; TRIM_UV u and TRIM_OV o (-4..3) select the taps at 105 - 0.5 u and",
+    "* 92 - 0.5 o, 0.5% steps, on the FB segment or the two half-units above it.",
+    "* Trim segments: quarter-units (FB) and half-units of units in parallel, so",
+    "* every unit is the same device; 390 units in all.",
     "",
-    ".subckt ldo_ladder VOUT VSS UV FB OV SVF0 SVF1 SVF2 SVF3 "
+    ".subckt ldo_ladder VOUT VSS UV FB OV "
+    + " ".join(f"SVF{t}" for t in range(8)) + " "
     + " ".join(f"SVC{g}" for g in range(8)) + " "
     + " ".join(f"SUV{t}" for t in range(8)) + " "
     + " ".join(f"SOV{t}" for t in range(8)),
@@ -73,24 +77,20 @@ lines += [
     "* logic; each only joins a tap to a gate, so no DC current flows in any switch.",
     "* L = 1 um against subthreshold leakage; W = 1 um: about 12 kOhm on at ss,",
     "* -40 C, 1.62 V with the tap at 0.6 V, small beside the tap's 400 kOhm.",
-    "* Leakage at ff, 85 C, 1.98 V, code 0, no mismatch (signoff sim",
-    "* signoff/ldo_pass.toml ladder_codes --corner ff_hot --samples 0",
-    "* --schematic --at leak_probe=1): the off channels 4.5e-20 A in all, with",
-    "* at most a few mV across each; the 112 drain and source junctions 59.6 pA,",
-    "* drawn from the taps and group nodes. VOUT reads 33 uV high (0.004%), on",
-    "* the extracted pass stage too, inside the trim budget's 1 mV for leakage.",
-    "* FB tree: VTt on SVF(t mod 4) to VG(t div 4), VGg on SVCg to FB; one of four",
+    "* Leakage at ff, 85 C, 1.98 V, code 0: LEAKAGE to be measured on the 88",
+    "* selectors (benches/ladder_codes.sp, leak_probe=1).",
+    "* FB tree: VTt on SVF(t mod 8) to VG(t div 8), VGg on SVCg to FB; one of eight",
     "* first-level switches and one of eight second-level ones on, so seven off",
-    "* switches and their group nodes reach FB.",
+    "* second-level switches and their group nodes reach FB.",
 ]
-for tap in range(32):
-    lines.append(f"XSF{tap} VT{tap} SVF{tap % 4} VG{tap // 4} VSS {SWITCH}")
+for tap in range(64):
+    lines.append(f"XSF{tap} VT{tap} SVF{tap % 8} VG{tap // 8} VSS {SWITCH}")
 for group in range(8):
     lines.append(f"XSC{group} VG{group} SVC{group} FB VSS {SWITCH}")
 lines.append("* power-good taps: one level, each line into a comparator's gate")
 for tap in range(8):
-    lines.append(f"XSU{tap} UT{tap} SUV{tap} UV VSS {SWITCH}")
+    lines.append(f"XSU{tap} {node(107 - 0.5 * tap)} SUV{tap} UV VSS {SWITCH}")
 for tap in range(8):
-    lines.append(f"XSO{tap} OT{tap} SOV{tap} OV VSS {SWITCH}")
+    lines.append(f"XSO{tap} {node(94 - 0.5 * tap)} SOV{tap} OV VSS {SWITCH}")
 lines.append(".ends ldo_ladder")
 sys.stdout.write("\n".join(lines) + "\n")

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt ldo_pass VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE
-+ SVF0 SVF1 SVF2 SVF3 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
++ SVF0 SVF1 SVF2 SVF3 SVF4 SVF5 SVF6 SVF7 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
 
 * pass devices: at ss, -40 C, 1.62 V a 10 mA source needs GP at 0.31 V and a
 * 10 mA sink GN at 1.06 V (loop bench); no wider, since width lowers the
@@ -29,7 +29,7 @@ XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 * divider with its trim selectors, and feed-forward from VOUT to FB against
 * the FB pole; the select lines are static, one-hot per group
 XLAD VOUT VSS UV FB OV
-+ SVF0 SVF1 SVF2 SVF3 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
++ SVF0 SVF1 SVF2 SVF3 SVF4 SVF5 SVF6 SVF7 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
 + ldo_ladder
 XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
