@@ -24,17 +24,19 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CL    vout 0 5p
 
-* step at 5 us, 1 us edge; positive is sourced
-IL    vout 0 PWL(0 0 5u 0 6u {istep})
+* step at 2 us, 1 us edge; positive is sourced. The run starts from the
+* operating point, so VOUT is flat before the edge: at 2 us and at 5 us the
+* figures at tt and ff_hot were the same to the printed digit
+IL    vout 0 PWL(0 0 2u 0 3u {istep})
 
 * The run ends 11 us after the edge: a settling time up to the limit of 10 us
 * is still seen, and the figures at ff_hot matched those of a 25 us run. The
 * step stays at 2 ns: at 10 ns the source step at ff_hot came out 3.4 mV low.
 .control
 save v(vout) v(xtop.gp) v(xtop.gn)
-tran 2n 17u
-let step_at = 5u
-let run_end = 17u
+tran 2n 14u
+let step_at = 2u
+let run_end = 14u
 .endc
 .include benches/measure/loadstep.inc
 .end
