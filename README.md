@@ -48,7 +48,7 @@ assembly will draw, are still estimated loads in ip/ldo_top.spice. The model's r
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 6885b05 on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1653 s on 8 cores of a shared machine, last line of the macro's configuration SIGNOFF PASS). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit b37616e on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1720 s on 8 cores of a shared machine, last line of the macro's configuration SIGNOFF PASS). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
