@@ -9,7 +9,7 @@ module ldo_seq (
     input  logic       en,         // wake request, asynchronous
     input  logic       pg,         // power good, asynchronous
     input  logic       test,       // hold in TEST in place of RELEASE, asynchronous
-    input  logic [4:0] trim_vout,  // static, two's complement; sampled as a wake-up starts
+    input  logic [5:0] trim_vout,  // static, two's complement; sampled as a wake-up starts
     input  logic [2:0] trim_uv,    // static, two's complement
     input  logic [2:0] trim_ov,    // static, two's complement
     output logic       en_bias,
@@ -17,7 +17,7 @@ module ldo_seq (
     output logic       en_pass,
     output logic       ready,
     output logic       fault,
-    output logic [3:0] svf,        // FB fine select, one-hot
+    output logic [7:0] svf,        // FB fine select, one-hot
     output logic [7:0] svc,        // FB coarse select, one-hot
     output logic [7:0] suv,        // UV tap select, one-hot
     output logic [7:0] sov         // OV tap select, one-hot
@@ -158,7 +158,7 @@ module ldo_seq (
   // fall, like en_bias, so each bit may decide alone on that edge; the
   // decoder below reads these flops only, never that decision.
   logic       take;
-  logic [4:0] code_vout;
+  logic [5:0] code_vout;
   logic [2:0] code_uv, code_ov;
   assign take = en_sync && (phase == OFF) && (phase_next == BIAS);
   always_ff @(posedge clk or negedge reset_sync_n)
@@ -177,26 +177,26 @@ module ldo_seq (
     end
 
   // select decoder
-  // Offset binary: code + 16 (VOUT) or + 4 (UV, OV) is the code with its
-  // sign bit inverted. VOUT: t = c + 16 raises svf[t mod 4] and svc[t div 4];
+  // Offset binary: code + 32 (VOUT) or + 4 (UV, OV) is the code with its
+  // sign bit inverted. VOUT: t = c + 32 raises svf[t mod 8] and svc[t div 8];
   // UV and OV: t = u + 4 raises suv[t]. Code 0 is svf[0], svc[4], suv[4],
   // sov[4]. Registered a clock after the latch, so every line comes from a
   // flop that samples settled codes; the reset value is code 0, one line
   // high in each group.
-  logic [4:0] t_vout;
+  logic [5:0] t_vout;
   logic [2:0] t_uv, t_ov;
-  assign t_vout = {~code_vout[4], code_vout[3:0]};
+  assign t_vout = {~code_vout[5], code_vout[4:0]};
   assign t_uv   = {~code_uv[2], code_uv[1:0]};
   assign t_ov   = {~code_ov[2], code_ov[1:0]};
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      svf <= 4'b0001;
+      svf <= 8'b0000_0001;
       svc <= 8'b0001_0000;
       suv <= 8'b0001_0000;
       sov <= 8'b0001_0000;
     end else begin
-      svf <= 4'b0001 << t_vout[1:0];
-      svc <= 8'b0000_0001 << t_vout[4:2];
+      svf <= 8'b0000_0001 << t_vout[2:0];
+      svc <= 8'b0000_0001 << t_vout[5:3];
       suv <= 8'b0000_0001 << t_uv;
       sov <= 8'b0000_0001 << t_ov;
     end

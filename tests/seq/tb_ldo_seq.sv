@@ -7,11 +7,10 @@ module tb_ldo_seq;
 
   // stimulus and outputs
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, pg = 1'b0, test = 1'b0;
-  logic [4:0] trim_vout = '0;
+  logic [5:0] trim_vout = '0;
   logic [2:0] trim_uv = '0, trim_ov = '0;
   logic en_bias, en_amp, en_pass, ready, fault;
-  logic [3:0] svf;
-  logic [7:0] svc, suv, sov;
+  logic [7:0] svf, svc, suv, sov;
   logic clk_run = 1'b1;
 
   ldo_seq dut (
@@ -67,7 +66,7 @@ module tb_ldo_seq;
 
   // ---------------------------------------------------------------------------
   // select lines, from the datasheet's tables rather than the RTL:
-  // VOUT code c gives t = c + 16 in 0..31, svf[t mod 4] and svc[t div 4];
+  // VOUT code c gives t = c + 32 in 0..63, svf[t mod 8] and svc[t div 8];
   // UV (OV) code u gives suv[u + 4] (sov[o + 4])
   function automatic int ones(input logic [7:0] v);
     int n = 0;
@@ -75,17 +74,16 @@ module tb_ldo_seq;
     return n;
   endfunction
 
-  function automatic logic [27:0] lines_for(input int c, input int u, input int o);
-    logic [3:0] f;
-    logic [7:0] k, lu, lo;
-    f  = 4'b0001 << ((c + 16) % 4);
-    k  = 8'b0000_0001 << ((c + 16) / 4);
+  function automatic logic [31:0] lines_for(input int c, input int u, input int o);
+    logic [7:0] f, k, lu, lo;
+    f  = 8'b0000_0001 << ((c + 32) % 8);
+    k  = 8'b0000_0001 << ((c + 32) / 8);
     lu = 8'b0000_0001 << (u + 4);
     lo = 8'b0000_0001 << (o + 4);
     return {f, k, lu, lo};
   endfunction
 
-  function automatic logic [27:0] lines();
+  function automatic logic [31:0] lines();
     return {svf, svc, suv, sov};
   endfunction
 
@@ -93,11 +91,18 @@ module tb_ldo_seq;
     return $sformatf("svf=%b svc=%b suv=%b sov=%b", svf, svc, suv, sov);
   endfunction
 
-  localparam logic [27:0] Code0 = {4'b0001, 8'b0001_0000, 8'b0001_0000, 8'b0001_0000};
+  localparam logic [31:0] Code0 = {8'b0000_0001, 8'b0001_0000, 8'b0001_0000, 8'b0001_0000};
+
+  // the ends of every range, written out: VOUT +31 is svf7 svc7, VOUT -32
+  // svf0 svc0; UV (OV) +3 is line 7, -4 line 0
+  localparam logic [31:0] TopVoutTopUvBottomOv =
+      {8'b1000_0000, 8'b1000_0000, 8'b1000_0000, 8'b0000_0001};
+  localparam logic [31:0] BottomVoutBottomUvTopOv =
+      {8'b0000_0001, 8'b0000_0001, 8'b0000_0001, 8'b1000_0000};
 
   // the trim pins, in two's complement
   task automatic set_codes(input int c, input int u, input int o);
-    trim_vout = c[4:0];
+    trim_vout = c[5:0];
     trim_uv   = u[2:0];
     trim_ov   = o[2:0];
   endtask
@@ -189,22 +194,24 @@ module tb_ldo_seq;
 
     // -------------------------------------------------------------------
     // normal wake-up, pg already high (balanced terminations), trimmed:
-    // VOUT +15 (the top), UV +3 (the top), OV -4 (the bottom)
+    // VOUT +31 (the top), UV +3 (the top), OV -4 (the bottom)
     pg = 1'b1;
-    set_codes(15, 3, -4);
+    set_codes(31, 3, -4);
     wake_and_check("wake, pg high early", 3);
     check("trim: codes taken as en_bias rises, lines one edge later",
-          lines_change == bias_rise + 1 && lines() === lines_for(15, 3, -4),
+          lines_change == bias_rise + 1 && lines() === lines_for(31, 3, -4),
           $sformatf("en_bias at %0d, lines changed at %0d; %s", bias_rise, lines_change, lines_text()));
+    check("decode: VOUT +31, UV +3, OV -4 give svf7 svc7 suv7 sov0",
+          lines() === TopVoutTopUvBottomOv, lines_text());
 
     // pins changed while READY: the lines hold
     clear_log();
     mid();
-    set_codes(-16, -4, 3);
+    set_codes(-32, -4, 3);
     edges(30);
     #1;
     check("trim: pin change in READY leaves the lines at the latched codes",
-          lines_change < 0 && lines() === lines_for(15, 3, -4) && ready === 1'b1, phase_text());
+          lines_change < 0 && lines() === lines_for(31, 3, -4) && ready === 1'b1, phase_text());
 
     // pg drop in READY: no state change
     mid();
@@ -250,8 +257,10 @@ module tb_ldo_seq;
     // pg glitch after the ignore window restarts the four samples
     wake_and_check("wake again", 3);
     check("trim: the pins changed in READY are taken at the next wake-up",
-          lines_change == bias_rise + 1 && lines() === lines_for(-16, -4, 3),
+          lines_change == bias_rise + 1 && lines() === lines_for(-32, -4, 3),
           $sformatf("en_bias at %0d, lines changed at %0d; %s", bias_rise, lines_change, lines_text()));
+    check("decode: VOUT -32, UV -4, OV +3 give svf0 svc0 suv0 sov7",
+          lines() === BottomVoutBottomUvTopOv, lines_text());
     power_down();
     clear_log();
     mid();
@@ -361,15 +370,15 @@ module tb_ldo_seq;
 
     // -------------------------------------------------------------------
     // every code: a wake-up to BIAS with the pins set, the lines two edges
-    // after en_bias rises, then power-down; VOUT codes -16..15, UV and OV
+    // after en_bias rises, then power-down; VOUT codes -32..31, UV and OV
     // through -4..3 beside them (UV and OV in opposite orders)
     power_down();
     mismatches = 0;
     first_mismatch = "";
-    for (int c = -16; c <= 15; c++) begin
+    for (int c = -32; c <= 31; c++) begin
       int u, o;
-      u = ((c + 16) % 8) - 4;
-      o = 3 - ((c + 16) % 8);
+      u = ((c + 32) % 8) - 4;
+      o = 3 - ((c + 32) % 8);
       set_codes(c, u, o);
       clear_log();
       mid();
@@ -386,7 +395,7 @@ module tb_ldo_seq;
       edges(4);
     end
     check("decode: every VOUT code and every UV and OV code gives its lines",
-          mismatches == 0, $sformatf("%0d of 32 wake-ups wrong%s", mismatches, first_mismatch));
+          mismatches == 0, $sformatf("%0d of 64 wake-ups wrong%s", mismatches, first_mismatch));
     #1;
     check("decode: code 0 again after the last power-down", lines() === Code0, lines_text());
 
