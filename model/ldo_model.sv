@@ -31,7 +31,7 @@
 //   power-good      window comparator with hysteresis on VOUT, enabled by
 //                   en_amp and BIAS_OK, its edges PG_DELAY after VOUT's
 //   trim            the codes as the sequencer's select lines give them:
-//                   VOUT c = 4 svc + svf - 16, UV u = suv - 4, OV o = sov - 4
+//                   VOUT c = 8 svc + svf - 32, UV u = suv - 4, OV o = sov - 4
 //                   (the index of the line that is high). The ladder of
 //                   147 units has FB at 98 - c/4 units from VSS, UV at
 //                   105 - u/2 and OV at 92 - o/2, each trip where its tap
@@ -54,7 +54,7 @@ module ldo_model (
     input  logic       rst_n,      // asynchronous, active low
     input  logic       en,         // wake request
     input  logic       test,       // test state: amplifier and power-good on, pass clamped
-    input  logic [4:0] trim_vout,  // static trim pins, two's complement
+    input  logic [5:0] trim_vout,  // static trim pins, two's complement
     input  logic [2:0] trim_uv,
     input  logic [2:0] trim_ov,
     input  real        iload_a,    // bench load, A, positive sourced from VOUT
@@ -67,7 +67,7 @@ module ldo_model (
     output logic       en_bias,
     output logic       en_amp,
     output logic       en_pass,
-    output logic [3:0] svf,        // the sequencer's select lines
+    output logic [7:0] svf,        // the sequencer's select lines
     output logic [7:0] svc,
     output logic [7:0] suv,
     output logic [7:0] sov
@@ -166,11 +166,11 @@ module ldo_model (
   always @(svf or svc or suv or sov) begin : trim
     int f, c, u, o;
     real k0, k;
-    f = hot({4'b0000, svf});
+    f = hot(svf);
     c = hot(svc);
     u = hot(suv);
     o = hot(sov);
-    if (f >= 0 && c >= 0) code_vout = 4 * c + f - 16;
+    if (f >= 0 && c >= 0) code_vout = 8 * c + f - 32;
     if (u >= 0) code_uv = u - 4;
     if (o >= 0) code_ov = o - 4;
     k0 = R_LADDER_DOWN_OHM / (R_LADDER_UP_OHM + R_LADDER_DOWN_OHM);

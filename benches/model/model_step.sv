@@ -22,7 +22,7 @@ module model_step;
 
   ldo_model dut (
       .clk(clk), .rst_n(rst_n), .en(en),
-      .test(1'b0), .trim_vout(5'd0), .trim_uv(3'd0), .trim_ov(3'd0),
+      .test(1'b0), .trim_vout(6'd0), .trim_uv(3'd0), .trim_ov(3'd0),
       .iload_a(iload_a), .gterm_s(0.0), .vterm_v(0.0),
       .vout_v(vout_v), .pg(pg), .ready(ready), .fault(fault),
       .en_bias(en_bias), .en_amp(en_amp), .en_pass(en_pass),

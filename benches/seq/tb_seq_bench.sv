@@ -54,18 +54,18 @@ module tb_seq_bench;
   localparam real HoldTolV   = 0.0002;           // VOUT held while pins move
   localparam real RampVPerUs = 2e-3;
   localparam real SettleNs   = 10000.0;          // from ready to the VOUT reading
+  localparam real PassSettleNs = 15000.0;        // from en_pass, at the range's ends
 
   // ---------------------------------------------------------------------------
   // stimulus and the model
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, test = 1'b0;
-  logic [4:0] trim_vout = '0;
+  logic [5:0] trim_vout = '0;
   logic [2:0] trim_uv = '0, trim_ov = '0;
   logic clk_run = 1'b1;
   real  iload_a = 0.0, gterm_s = 0.0, vterm_v = 0.0;
   real  vout_v;
   logic pg, ready, fault, en_bias, en_amp, en_pass;
-  logic [3:0] svf;
-  logic [7:0] svc, suv, sov;
+  logic [7:0] svf, svc, suv, sov;
 
   ldo_model dut (
     .clk, .rst_n, .en, .test, .trim_vout, .trim_uv, .trim_ov, .iload_a, .gterm_s, .vterm_v,
@@ -225,22 +225,22 @@ module tb_seq_bench;
     #0.001;
     if (lines_watch) begin
       lines_seen = lines_seen + 1;
-      if (!(ones({4'b0000, svf}) == 1 && ones(svc) == 1 && ones(suv) == 1 && ones(sov) == 1)) begin
+      if (!(ones(svf) == 1 && ones(svc) == 1 && ones(suv) == 1 && ones(sov) == 1)) begin
         lines_bad = lines_bad + 1;
         if (lines_note == "") lines_note = $sformatf(", first at edge %0d: %s", cyc, lines_text());
       end
     end
   end
 
-  // the lines that codes c, u, o give: t = c + 16 raises svf[t mod 4] and
-  // svc[t div 4]; suv[u + 4], sov[o + 4]
-  function automatic logic [27:0] lines_for(input int c, input int u, input int o);
-    return {4'b0001 << ((c + 16) % 4), 8'b0000_0001 << ((c + 16) / 4),
+  // the lines that codes c, u, o give: t = c + 32 raises svf[t mod 8] and
+  // svc[t div 8]; suv[u + 4], sov[o + 4]
+  function automatic logic [31:0] lines_for(input int c, input int u, input int o);
+    return {8'b0000_0001 << ((c + 32) % 8), 8'b0000_0001 << ((c + 32) / 8),
             8'b0000_0001 << (u + 4), 8'b0000_0001 << (o + 4)};
   endfunction
 
   task automatic set_codes(input int c, input int u, input int o);
-    trim_vout = c[4:0];
+    trim_vout = c[5:0];
     trim_uv   = u[2:0];
     trim_ov   = o[2:0];
   endtask
@@ -339,6 +339,31 @@ module tb_seq_bench;
           {svf, svc, suv, sov} === lines_for(c, u, o), lines_text());
   endtask
 
+  // a settled VOUT at an end of the VOUT range, read PassSettleNs after
+  // en_pass: the ideal ladder puts code -32 under the UV trip and +31 at the
+  // OV trip, so the wake-up may end in fault rather than ready. The lines
+  // are also checked against want, written out by the caller.
+  task automatic end_wake(input string tag, input int c, input int u, input int o,
+                          input logic [31:0] want, output real v);
+    int e;
+    set_codes(c, u, o);
+    clear_log();
+    mid();
+    en = 1'b1;
+    e = cyc;
+    wait_pass(400);
+    check({tag, ": en_bias, en_amp, en_pass in order with their counts"},
+          bias_rise == e + LeadEdges && amp_rise - bias_rise == BiasCycles
+          && pass_rise - amp_rise == AmpCycles,
+          $sformatf("en rose after edge %0d, en_bias at %0d, en_amp at %0d, en_pass at %0d",
+                    e, bias_rise, amp_rise, pass_rise));
+    #(PassSettleNs);
+    v = vout_v;
+    check($sformatf("%s: select lines for codes %0d, %0d, %0d", tag, c, u, o),
+          {svf, svc, suv, sov} === lines_for(c, u, o) && {svf, svc, suv, sov} === want,
+          lines_text());
+  endtask
+
   // a 1 us edge in 100 steps, as the transistor load-step bench
   task automatic ramp_load(input real from_a, input real to_a);
     for (int i = 1; i <= 100; i++) begin
@@ -416,7 +441,7 @@ module tb_seq_bench;
   // ---------------------------------------------------------------------------
   int      e, t0, p, k;
   realtime t_fall;
-  real     v_code0, v_top, v_bottom, v_held;
+  real     v_code0, v_mid, v_top, v_bottom, v_held;
   real     uv_trip[2], ov_trip[2];
 
   initial begin
@@ -641,42 +666,53 @@ module tb_seq_bench;
     edges(4);
 
     // -------------------------------------------------------------------
-    // trim: VOUT at code 0, at the top code +15 and, after the pins moved
-    // while ready, at the bottom code -16; no termination, no load
+    // trim: VOUT at code 0 and at +15; the pins moved to the bottom code
+    // -32 while ready, taken at the next wake-up; then the top code +31;
+    // no termination, no load
     edges(2);
     terminate(0.0, 0.0);
     iload_a = 0.0;
     trimmed_wake("trim, code 0", 0, 0, 0, v_code0);
     power_down_running("power-down at code 0");
     edges(2);
-    trimmed_wake("trim, VOUT +15", 15, 0, 0, v_top);
+    trimmed_wake("trim, VOUT +15", 15, 0, 0, v_mid);
     check("trim, VOUT +15: VOUT x 98/94.25 of code 0's",
-          v_top / v_code0 > (98.0 / 94.25) * (1.0 - RatioTol)
-          && v_top / v_code0 < (98.0 / 94.25) * (1.0 + RatioTol),
+          v_mid / v_code0 > (98.0 / 94.25) * (1.0 - RatioTol)
+          && v_mid / v_code0 < (98.0 / 94.25) * (1.0 + RatioTol),
           $sformatf("%.5f V against %.5f V at code 0: ratio %.5f, wanted %.5f",
-                    v_top, v_code0, v_top / v_code0, 98.0 / 94.25));
+                    v_mid, v_code0, v_mid / v_code0, 98.0 / 94.25));
     clear_log();
     mid();
-    set_codes(-16, -4, 3);    // pins moved while ready
+    set_codes(-32, -4, 3);    // pins moved while ready
     #10000;
     v_held = vout_v;
     check("trim: pins moved while ready, lines and VOUT held at +15",
           {svf, svc, suv, sov} === lines_for(15, 0, 0) && ready === 1'b1 && ready_fall < 0
-          && v_held > v_top - HoldTolV && v_held < v_top + HoldTolV,
-          $sformatf("VOUT %.5f V, %.5f V before; %s", v_held, v_top, lines_text()));
+          && v_held > v_mid - HoldTolV && v_held < v_mid + HoldTolV,
+          $sformatf("VOUT %.5f V, %.5f V before; %s", v_held, v_mid, lines_text()));
     power_down_running("power-down at code +15");
     edges(2);
     #1;
     check("trim: code 0 on the lines two edges after en_bias falls",
           {svf, svc, suv, sov} === lines_for(0, 0, 0), lines_text());
     edges(2);
-    trimmed_wake("trim, VOUT -16 taken at the next wake-up", -16, -4, 3, v_bottom);
-    check("trim, VOUT -16: VOUT x 98/102 of code 0's",
-          v_bottom / v_code0 > (98.0 / 102.0) * (1.0 - RatioTol)
-          && v_bottom / v_code0 < (98.0 / 102.0) * (1.0 + RatioTol),
+    end_wake("trim, VOUT -32 taken at the next wake-up", -32, -4, 3,
+             {8'b0000_0001, 8'b0000_0001, 8'b0000_0001, 8'b1000_0000}, v_bottom);
+    check("trim, VOUT -32: VOUT x 98/106 of code 0's",
+          v_bottom / v_code0 > (98.0 / 106.0) * (1.0 - RatioTol)
+          && v_bottom / v_code0 < (98.0 / 106.0) * (1.0 + RatioTol),
           $sformatf("%.5f V against %.5f V at code 0: ratio %.5f, wanted %.5f",
-                    v_bottom, v_code0, v_bottom / v_code0, 98.0 / 102.0));
-    power_down_running("power-down at code -16");
+                    v_bottom, v_code0, v_bottom / v_code0, 98.0 / 106.0));
+    power_down_running("power-down at code -32");
+    edges(2);
+    end_wake("trim, VOUT +31", 31, 3, -4,
+             {8'b1000_0000, 8'b1000_0000, 8'b1000_0000, 8'b0000_0001}, v_top);
+    check("trim, VOUT +31: VOUT x 98/90.25 of code 0's",
+          v_top / v_code0 > (98.0 / 90.25) * (1.0 - RatioTol)
+          && v_top / v_code0 < (98.0 / 90.25) * (1.0 + RatioTol),
+          $sformatf("%.5f V against %.5f V at code 0: ratio %.5f, wanted %.5f",
+                    v_top, v_code0, v_top / v_code0, 98.0 / 90.25));
+    power_down_running("power-down at code +31");
 
     // -------------------------------------------------------------------
     // test state: at code 0, then at UV +3 and OV -4, the wake-up holds in

@@ -6,7 +6,7 @@
 // as a case needs, which the model's analog output would not. The model adds
 // no flop of its own to these outputs.
 //
-// Every output bit (en_bias, en_amp, en_pass, ready, fault and the 28 select
+// Every output bit (en_bias, en_amp, en_pass, ready, fault and the 32 select
 // lines svf, svc, suv, sov) is sampled 1 ns after each rising clock edge, from
 // the first edge after rst_n falls until the case ends, and each sample that
 // is x or z counts one. A case resets the sequencer in one state, with the
@@ -33,11 +33,10 @@ module tb_seq_reset;
   // main instance: power-up with rst_n, en, pg, test and the trim pins
   // unknown, then every state
   logic rst_n, en, pg, test;          // x until driven
-  logic [4:0] trim_vout;
+  logic [5:0] trim_vout;
   logic [2:0] trim_uv, trim_ov;
   logic en_bias, en_amp, en_pass, ready, fault;
-  logic [3:0] svf;
-  logic [7:0] svc, suv, sov;
+  logic [7:0] svf, svc, suv, sov;
 
   ldo_seq dut (
     .clk, .rst_n, .en, .pg, .test, .trim_vout, .trim_uv, .trim_ov,
@@ -46,15 +45,14 @@ module tb_seq_reset;
 
   // second instance: power-up with rst_n low from time 0, so without a
   // falling edge, en and pg high (an enable tied on), test low and the trim
-  // pins tied to VOUT -16, UV +3, OV -4
+  // pins tied to VOUT -32, UV +3, OV -4
   logic rst_on_n = 1'b0;
   logic on_bias, on_amp, on_pass, on_ready, on_fault;
-  logic [3:0] on_svf;
-  logic [7:0] on_svc, on_suv, on_sov;
+  logic [7:0] on_svf, on_svc, on_suv, on_sov;
 
   ldo_seq dut_on (
     .clk, .rst_n(rst_on_n), .en(1'b1), .pg(1'b1), .test(1'b0),
-    .trim_vout(5'b10000), .trim_uv(3'b011), .trim_ov(3'b100),
+    .trim_vout(6'b100000), .trim_uv(3'b011), .trim_ov(3'b100),
     .en_bias(on_bias), .en_amp(on_amp), .en_pass(on_pass),
     .ready(on_ready), .fault(on_fault),
     .svf(on_svf), .svc(on_svc), .suv(on_suv), .sov(on_sov)
@@ -62,7 +60,7 @@ module tb_seq_reset;
 
   // ---------------------------------------------------------------------------
   // counting
-  localparam int Bits = 33;           // 5 enables and flags, 28 select lines
+  localparam int Bits = 37;           // 5 enables and flags, 32 select lines
 
   function automatic int unknown_bits(input logic [Bits-1:0] v);
     int n = 0;
@@ -145,7 +143,7 @@ module tb_seq_reset;
     pg = (s == S_RELEASE || s == S_FAULT) ? 1'b0 : 1'b1;
     en = (s == S_OFF) ? 1'b0 : 1'b1;
     test = (s == S_TEST);
-    trim_vout = 5'b10000;     // VOUT -16, UV +3, OV -4
+    trim_vout = 6'b100000;    // VOUT -32, UV +3, OV -4
     trim_uv = 3'b011;
     trim_ov = 3'b100;
     for (i = 0; i < 400 && !shows(s); i++) @(posedge clk);

@@ -1,13 +1,16 @@
 // -----------------------------------------------------------------------------
 // tb_model_trim.sv  the real-number model at trim codes, for tests/model
 // -----------------------------------------------------------------------------
-// Wakes model/ldo_model.sv at VOUT code 0 and then at +TRIM_C (no load, no
-// termination) and prints VOUT 10 us after ready at each. Then wakes it in the
+// Wakes model/ldo_model.sv at VOUT code 0 and prints VOUT 10 us after ready,
+// then at TRIM_C (no load, no termination) and prints VOUT 15 us after
+// en_pass: at the range's ends the ideal ladder puts VOUT outside the
+// power-good window, so ready need not come there. Then wakes it in the
 // test state at UV code TRIM_U and OV code TRIM_O, forces VOUT through 10 ohm
 // and ramps it at 2 mV/us down through the undervoltage trip and up through
 // the overvoltage trip, and prints VOUT at each fall of power-good. Plusargs
 // +trim_c=<int> +trim_u=<int> +trim_o=<int>. Prints "name = value" lines;
-// ends with $fatal where ready or a power-good edge does not come.
+// ends with $fatal where ready (code 0), en_pass or a power-good edge does
+// not come.
 `timescale 1ns / 1ps
 
 module tb_model_trim;
@@ -15,12 +18,11 @@ module tb_model_trim;
   localparam real TermS = 0.1;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, test = 1'b0;
-  logic [4:0] trim_vout = '0;
+  logic [5:0] trim_vout = '0;
   logic [2:0] trim_uv = '0, trim_ov = '0;
   real  gterm_s = 0.0, vterm_v = 0.0, vout_v;
   logic pg, ready, fault, en_bias, en_amp, en_pass;
-  logic [3:0] svf;
-  logic [7:0] svc, suv, sov;
+  logic [7:0] svf, svc, suv, sov;
   int   c, u, o, falls = 0;
   real  v_fell = -1.0;
 
@@ -43,6 +45,13 @@ module tb_model_trim;
     for (int i = 0; i < 400 && ready !== 1'b1; i++) @(posedge clk);
     if (ready !== 1'b1) $fatal(1, "tb_model_trim: no ready at %s", what);
     #10000;
+  endtask
+
+  task automatic wake_released(input string what);
+    #330 en = 1'b1;
+    for (int i = 0; i < 400 && en_pass !== 1'b1; i++) @(posedge clk);
+    if (en_pass !== 1'b1) $fatal(1, "tb_model_trim: no en_pass at %s", what);
+    #15000;
   endtask
 
   task automatic power_down();
@@ -70,8 +79,8 @@ module tb_model_trim;
     wake_ready("code 0");
     $display("vout_code0_v = %.7f", vout_v);
     power_down();
-    trim_vout = c[4:0];
-    wake_ready("the VOUT code");
+    trim_vout = c[5:0];
+    wake_released("the VOUT code");
     $display("vout_trimmed_v = %.7f", vout_v);
     power_down();
 

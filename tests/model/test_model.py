@@ -470,14 +470,20 @@ def trim_case(c, u, o):
 
 @case
 def trim_top_vout_code_with_top_uv_and_bottom_ov():
-    # VOUT x 98/94.25 (+3.98%), UV x 105/103.5, OV x 92/94
-    trim_case(15, 3, -4)
+    # VOUT x 98/90.25 (+8.59%), UV x 105/103.5, OV x 92/94
+    trim_case(31, 3, -4)
 
 
 @case
 def trim_bottom_vout_code_with_bottom_uv_and_top_ov():
-    # VOUT x 98/102 (-3.92%), UV x 105/107, OV x 92/90.5
-    trim_case(-16, -4, 3)
+    # VOUT x 98/106 (-7.55%), UV x 105/107, OV x 92/90.5
+    trim_case(-32, -4, 3)
+
+
+@case
+def trim_inner_vout_code():
+    # VOUT x 98/94.25 (+3.98%) on svf7 and svc5, UV x 105/104, OV x 92/92.5
+    trim_case(15, 2, 1)
 
 
 @case
