@@ -31,14 +31,14 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# A small die: synthesis gives 211 cells, 66 of them flops (2,706 um2),
-# 39 of the flops being the trim latch and the registered select lines.
+# A small die: synthesis gives 232 cells, 71 of them flops (2,820 um2),
+# 44 of the flops being the trim latch and the registered select lines.
 # With taps, clock buffers, the flow's port buffers and 15 hold buffers the
-# routed design is 345 cells and 3,626 um2 in a 70 x 70 um core, 77% full,
-# routed clean. The first floor, a 50 x 50 um core (57% full with 25
-# flops), is too small for them: the synthesised cells alone would fill
-# 108% of it. 10 um on each side for the 49 pins. The core holds met4 and
-# met5 strap pairs of the platform's grid (27 um pitch).
+# routed design is 369 cells and 3,860 um2 in a 70 x 70 um core (4,723 um2
+# of rows), 82% full, routed clean. The first floor, a 50 x 50 um core (57%
+# full with 25 flops), is too small for them: the synthesised cells alone
+# would fill 113% of it. 10 um on each side for the 54 pins. The core holds
+# met4 and met5 strap pairs of the platform's grid (27 um pitch).
 export DIE_AREA  = 0 0 90 90
 export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.6
