@@ -50,9 +50,11 @@ def ports_netlist(text):
 def step_deck(text, root, vdd, istep):
     """benches/loadstep.sp with the corner's models and cells: its include of
     ldo_top gets corner.spice before it, its own .param line takes the corner's
-    supply and the step, the trim lines' drive is included from the root, and
-    the kit's buffer on PG goes (the netlist of the
-    listed cells does not hold it, and it loads PG alone, not VOUT)."""
+    supply and the step, its include of the trim lines' drive goes, and the
+    kit's buffer on PG goes (the netlist of the listed cells does not hold
+    it, and it loads PG alone, not VOUT). The model bench's corner.spice
+    already includes the trim lines' drive, and a second copy of its sources
+    stops ngspice."""
     lines = text.splitlines()
     out, seen = [], {"include": 0, "param": 0, "pgbuf": 0, "measure": 0, "trim lines": 0}
     for line in lines:
@@ -70,7 +72,7 @@ def step_deck(text, root, vdd, istep):
             out.append(f".include {root}/benches/measure/loadstep.inc")
             seen["measure"] += 1
         elif words[:1] == [".include"] and words[1:2] == ["benches/trim_lines.inc"]:
-            out.append(f".include {root}/benches/trim_lines.inc")
+            out.append("* the trim lines' drive, code 0, comes with corner.spice")
             seen["trim lines"] += 1
         else:
             out.append(line)

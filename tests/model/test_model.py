@@ -319,7 +319,8 @@ def step_deck_from_the_project_bench():
     assert ".param vdd=1.62 istep=-10m" in lines, "corner supply and step"
     assert ".include corner.spice" in lines, "corner include"
     assert ".include /root/of/project/ip/ldo_top.spice" in lines, "top include"
-    assert ".include /root/of/project/benches/trim_lines.inc" in lines, "trim lines include"
+    assert not any("trim_lines.inc" in line for line in lines if line.startswith(".include")), \
+        "trim lines included twice (corner.spice holds them)"
     assert not any(line.split()[:1] == ["XPGL"] for line in lines), "PG buffer left in"
 
 
