@@ -319,7 +319,8 @@ def step_deck_from_the_project_bench():
     assert ".param vdd=1.62 istep=-10m" in lines, "corner supply and step"
     assert ".include corner.spice" in lines, "corner include"
     assert ".include /root/of/project/ip/ldo_top.spice" in lines, "top include"
-    assert ".include /root/of/project/benches/trim_lines.inc" in lines, "trim lines include"
+    assert not any("trim_lines.inc" in line for line in lines if line.startswith(".include")), \
+        "trim lines included twice (corner.spice holds them)"
     assert not any(line.split()[:1] == ["XPGL"] for line in lines), "PG buffer left in"
 
 
@@ -470,14 +471,20 @@ def trim_case(c, u, o):
 
 @case
 def trim_top_vout_code_with_top_uv_and_bottom_ov():
-    # VOUT x 98/94.25 (+3.98%), UV x 105/103.5, OV x 92/94
-    trim_case(15, 3, -4)
+    # VOUT x 98/90.25 (+8.59%), UV x 105/103.5, OV x 92/94
+    trim_case(31, 3, -4)
 
 
 @case
 def trim_bottom_vout_code_with_bottom_uv_and_top_ov():
-    # VOUT x 98/102 (-3.92%), UV x 105/107, OV x 92/90.5
-    trim_case(-16, -4, 3)
+    # VOUT x 98/106 (-7.55%), UV x 105/107, OV x 92/90.5
+    trim_case(-32, -4, 3)
+
+
+@case
+def trim_inner_vout_code():
+    # VOUT x 98/94.25 (+3.98%) on svf7 and svc5, UV x 105/104, OV x 92/92.5
+    trim_case(15, 2, 1)
 
 
 @case
