@@ -36,15 +36,15 @@ EXPECTED = {
     "EN_PASS": ("INPUT", "SIGNAL"),
     "PG": ("OUTPUT", "SIGNAL"),
 }
-# the trim's static select lines, SVF0..3, SVC0..7, SUV0..7 and SOV0..7
-SELECT_LINE = re.compile(r"^S(VF[0-3]|VC[0-7]|UV[0-7]|OV[0-7])$")
+# the trim's static select lines, SVF0..7, SVC0..7, SUV0..7 and SOV0..7
+SELECT_LINE = re.compile(r"^S(VF[0-7]|VC[0-7]|UV[0-7]|OV[0-7])$")
 
 # Known answers, in tests/cases/lef: case, LEF, netlist, verdict, and for a
 # failing case what its report must say, so that a case failing for another
 # reason (a lost file) does not count. Every case is listed here, so that a
 # lost file fails instead of being skipped.
 CASES = [
-    ("good", "good.lef", "ldo_top.spice", "pass", "PASS  37 pins"),
+    ("good", "good.lef", "ldo_top.spice", "pass", "PASS  41 pins"),
     ("missing_pin", "missing_pin.lef", "ldo_top.spice", "fail", "PG: a port of the subcircuit, no pin"),
     ("vss_use_swapped", "vss_use_swapped.lef", "ldo_top.spice", "fail", "VSS: INOUT POWER, wanted INOUT GROUND"),
     ("vss_as_signal", "vss_as_signal.lef", "ldo_top.spice", "fail", "VSS: INOUT SIGNAL, wanted"),
@@ -53,6 +53,7 @@ CASES = [
     ("duplicate_pin", "duplicate_pin.lef", "ldo_top.spice", "fail", "EN_AMP: 2 pins of that name"),
     ("out_of_order", "out_of_order.lef", "ldo_top.spice", "fail", "not in the subcircuit's order"),
     ("select_line_missing", "select_line_missing.lef", "ldo_top.spice", "fail", "SOV7: a port of the subcircuit, no pin"),
+    ("fine_lines_four", "fine_lines_four.lef", "ldo_top.spice", "fail", "SVF4: a port of the subcircuit, no pin"),
     ("pg_as_input", "pg_as_input.lef", "ldo_top.spice", "fail", "PG: INPUT SIGNAL, wanted OUTPUT SIGNAL"),
     ("no_use", "no_use.lef", "ldo_top.spice", "fail", "EN_PASS: DIRECTION INPUT USE None"),
     ("no_shape", "no_shape.lef", "ldo_top.spice", "fail", "IBIAS: no shape"),
