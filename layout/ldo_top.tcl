@@ -472,13 +472,13 @@ for {set x [expr {$sheet_west + 2.0}]} {$x < $width - 2.0} {set x [expr {$x + 8.
 }
 
 # ------------------------------------------------------------------------------
-# select lines of the pass stage, when it has them
+# select lines of the pass stage
 # ------------------------------------------------------------------------------
-# The trim's static select lines SVF0..3, SVC0..7, SUV0..7 and SOV0..7 are
-# pins of the macro, in that order after the nine. Each runs straight out of
-# the pass stage on its label's layer to the macro's edge that its own edge
-# faces; a line that would cross another leaf or the macro's own metal on
-# that layer stops the script.
+# The trim's 32 static select lines SVF0..7, SVC0..7, SUV0..7 and SOV0..7
+# are pins of the macro, in that order after the nine, as the pass stage
+# labels them. Each runs straight out of the pass stage on its label's layer
+# and width to the macro's edge that its own edge faces; a line that would
+# cross another leaf or the macro's own metal on that layer stops the script.
 set select_pins {}
 foreach group {SVF SVC SUV SOV} {
     set found [lsearch -all -inline -regexp [dict keys [dict get $leaf_ports ldo_pass]] "^${group}\[0-9\]+\$"]
@@ -491,7 +491,6 @@ proc overlaps {a b} {
 }
 foreach net $select_pins {
     lassign [pin ldo_pass $net] left bottom right top layer
-    set half [expr {max($right - $left, $top - $bottom) / 2.0}]
     if {abs($left - $pass_x) < 0.01} {
         set path [list 0 $bottom $left $top]
     } elseif {abs($right - $pass_east) < 0.01} {
@@ -524,7 +523,18 @@ proc pin_label {net layer left bottom right top} {
     box [on_grid $left]um [on_grid $bottom]um [on_grid $right]um [on_grid $top]um
     label $net center $layer
     port make
+    # the edge that the pin lies on, and its place along that edge
+    if {$top >= $::height} {
+        dict lappend ::pin_edges north [format "%s %.2f" $net [expr {($left + $right) / 2.0}]]
+    } elseif {$bottom <= 0} {
+        dict lappend ::pin_edges south [format "%s %.2f" $net [expr {($left + $right) / 2.0}]]
+    } elseif {$right >= $::width} {
+        dict lappend ::pin_edges east [format "%s %.2f" $net [expr {($bottom + $top) / 2.0}]]
+    } else {
+        dict lappend ::pin_edges west [format "%s %.2f" $net [expr {($bottom + $top) / 2.0}]]
+    }
 }
+set pin_edges [dict create]
 pin_label VIN metal4 $vin_west [expr {$height - 1.0}] $vin_east $height
 pin_label VSS metal4 $sheet_west 0 $width 1.0
 pin_label VOUT metal4 [expr {$width - 1.0}] $vout_bottom $width $vout_top
@@ -563,6 +573,8 @@ set internal_per_lambda [lindex [box values] 2]
 box 0 0 [on_grid $width]um [on_grid $height]um
 property FIXED_BBOX [lmap value [box values] {expr {$value / $internal_per_lambda}}]
 puts [format "ldo_top: %.2f x %.2f um" $width $height]
+# the pins by edge, x along north and south, y along east and west, in um
+dict for {edge found} $pin_edges { puts "ldo_top pins $edge: [join $found {, }]" }
 writeall force
 gds write ldo_top.gds
 lef write ldo_top.lef -hide
