@@ -24,6 +24,10 @@ VSVF0 svf0 0 {vdd}
 VSVF1 svf1 0 0
 VSVF2 svf2 0 0
 VSVF3 svf3 0 0
+VSVF4 svf4 0 0
+VSVF5 svf5 0 0
+VSVF6 svf6 0 0
+VSVF7 svf7 0 0
 VSVC0 svc0 0 0
 VSVC1 svc1 0 0
 VSVC2 svc2 0 0
@@ -50,7 +54,7 @@ VSOV6 sov6 0 0
 VSOV7 sov7 0 0
 
 XPASS vin 0 vout gp gn en en uv fb ov release
-+ svf0 svf1 svf2 svf3 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
++ svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_pass
 
