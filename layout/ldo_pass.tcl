@@ -70,24 +70,31 @@ proc metal3_pad {x y} {
 }
 
 # ------------------------------------------------------------------------------
-# ldo_ladder: whole units under the MIM, trim segments and selectors east of it
+# ldo_ladder: whole units under the MIM, the trim segment and selectors east of it
 # ------------------------------------------------------------------------------
 # Drawn in ldo_pass's coordinates. Positions count units from VSS (VOUT at
 # 147). The whole units, A (0-90) and D (107-147), fill two rows of 65 under
 # the MIM, each point-symmetric about the array's centre, so their ratio is
 # common-centroid: A in row 1 columns 0-44 and row 0 columns 20-64, D in row 0
-# columns 0-19 and row 1 columns 45-64. The trim segments (90-107) are
-# contiguous and stand east of the MIM, where metal3 is free: the FB segment's
-# 32 quarter-units in two rows of 64 (FB_A west to east, FB_B back), the OV and
-# UV half-units with the unit 102-103 (C) in a row of 33 above them:
-#   columns 0-15 UV, h7 at 0; 16 C; 17-32 OV, h0 at 31.
-# Their centroid lies some 60 um from the array's; at a gradient of 1%/mm that
-# moves the code-0 FB ratio by 0.06 of a step, inside what the trim absorbs.
-# Every tap has its selector beside it in the channel along the row's edge;
-# select lines run east in the channels to their pins on the east edge.
+# columns 0-19 and row 1 columns 45-64. The trim segment (90-107) is one
+# contiguous block east of the MIM, where metal3 is free: the FB segment's 64
+# quarter-units in four rows of 64 columns, two high and two wide, in one
+# serpentine, and the UV half-units at the end of the last row:
+#   WU (west, upper)  q 0-15 eastward, VT63-VT48, the OV taps above it
+#   WL (west, lower)  q 16-31 back west, VT47-VT32
+#   EL (east, lower)  q 32-47 eastward, VT31-VT16
+#   EU (east, upper)  q 48-63 back west, VT15-VT0, then the half-units 106-107
+#                     in its columns 0-3, the UV taps above it
+# Their centroid lies some 100 um from the array's; at a gradient of 1%/mm that
+# moves the code-0 FB ratio by about 0.01 of a step, inside what the trim absorbs.
+# Every tap has its selector beside it: the FB tree's 64 first switches under
+# the taps at the bottom of each quarter-unit, each group's second switch under
+# its eight, in the channel under each row; the 16 power-good switches over
+# the taps at the top of the upper rows. Select lines run east in the channels
+# to their pins on the east edge.
 set unit_pitch 0.83       ;# strip to strip, from the generator
 set slot_pitch 0.6
-set ladder_edge 177.0     ;# ldo_pass's east edge
+set ladder_edge 240.0     ;# ldo_pass's east edge
 
 proc col_x {row column} {
     lassign [dict get $::rows $row] cx cy n
@@ -174,20 +181,58 @@ proc tap_switch {name net row column side common line} {
     return $xs
 }
 
-# rows: centre x, centre y, units
+
+# a selector over a tap at the top of a row: drain from the pad of pad_column,
+# by a jog when the switch stands over another column, or from metal3 at jog
+# height when from_metal3 is set; source down to its common track, gate up to
+# its select track; returns the source's x
+proc top_switch {name net row pad_column column common line from_metal3} {
+    set cy [row_cy $row]
+    set xt [col_x $row $column]
+    set x [expr {$xt + 0.645}]
+    set y [expr {$cy + [dict get $::switch_offset $row]}]
+    selector $name $x $y -1
+    set end [expr {$cy + 8.15}]
+    set jog [expr {$cy + 8.6}]
+    set strip [expr {$y - 0.655}]
+    if {$from_metal3} {
+        stack $xt $jog 1 3
+        paint_box metal1 [expr {$xt - 0.115}] $jog [expr {$xt + 0.115}] $strip
+    } elseif {$pad_column == $column} {
+        paint_box metal1 [expr {$xt - 0.115}] $end [expr {$xt + 0.115}] $strip
+    } else {
+        set xp [col_x $row $pad_column]
+        paint_box metal1 [expr {$xp - 0.115}] $end [expr {$xp + 0.115}] [expr {$jog + 0.115}]
+        paint_box metal1 [expr {min($xp, $xt) - 0.115}] [expr {$jog - 0.115}] [expr {max($xp, $xt) + 0.115}] [expr {$jog + 0.115}]
+        paint_box metal1 [expr {$xt - 0.115}] [expr {$jog - 0.115}] [expr {$xt + 0.115}] $strip
+    }
+    label_net $net metal1 $xt [expr {($jog + $strip) / 2.0}]
+    set xs [expr {$x + 0.645}]
+    paint_box metal1 [expr {$xs - 0.115}] [expr {min($strip, $common)}] [expr {$xs + 0.115}] [expr {max($strip, $common)}]
+    stack $xs $common 1 2
+    set gate [expr {$y + 0.62}]
+    paint_box metal1 [expr {$x - 0.115}] [expr {min($gate, $line)}] [expr {$x + 0.115}] [expr {max($gate, $line)}]
+    stack $x $line 1 2
+    return $xs
+}
+
+# rows: centre x, centre y, units. The west rows' column 0 at trim_x, EU's
+# column 4 over EL's column 0
 set xm 76.0
 set ym 30.0
-set trim_x 118.8          ;# column 0 of the trim rows
+set trim_x 118.8          ;# column 0 of the west trim rows
+set east_x 176.0          ;# column 0 of EU
 set rows [dict create M0 [list $xm $ym 65] M1 [list $xm [expr {$ym + 20}] 65] \
-    FA [list [expr {$trim_x + 31.5 * $unit_pitch}] 28.0 64] \
-    FB [list [expr {$trim_x + 31.5 * $unit_pitch}] 58.0 64] \
-    PG [list [expr {$trim_x + 16 * $unit_pitch}] 85.0 33]]
+    WU [list [expr {$trim_x + 31.5 * $unit_pitch}] 58.0 64] \
+    WL [list [expr {$trim_x + 31.5 * $unit_pitch}] 28.0 64] \
+    EU [list [expr {$east_x + 33.5 * $unit_pitch}] 58.0 68] \
+    EL [list [expr {$east_x + 35.5 * $unit_pitch}] 28.0 64]]
 # the selector rows' centres from their tap row's centre
-set switch_offset {FA 10.9 FB 10.9 PG 11.5}
+set switch_offset {WU 10.9 WL 10.9 EU 10.9 EL 10.9}
 
 load ldo_ladder -force
 cellname delete (UNNAMED)
-foreach row {M0 M1 FA FB PG} { res_row $row }
+foreach row {M0 M1 WU WL EU EL} { res_row $row }
 
 # ------------------------------------------------------------------------------
 # whole units
@@ -248,7 +293,7 @@ metal3_pad $kelvin_x $kelvin_y
 # the pin's height: the pin lies between the select lines of the FB segment's
 # two rows, so that the assembly's VOUT strap (10 um) crosses none of them
 set vout_pin_y 28.3
-set jog_x 171.6
+set jog_x 232.1
 paint_box metal4 [expr {$kelvin_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$kelvin_y + 0.2}]
 paint_box metal4 [expr {$jog_x - 0.2}] [expr {$vout_pin_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$kelvin_y + 0.2}]
 paint_box metal4 [expr {$jog_x - 0.2}] [expr {$vout_pin_y - 0.2}] $ladder_edge [expr {$vout_pin_y + 0.2}]
@@ -257,11 +302,11 @@ label_pin VOUT metal2 [expr {$kelvin_x - 1.0}] $kelvin_y
 # ------------------------------------------------------------------------------
 # corridor between the MIM and the trim rows, metal3 columns
 # ------------------------------------------------------------------------------
-# west to east: N90 and UT0 to the whole units; OV, FB and UV down to the tap
+# west to east: UT0 and N90 to the whole units; OV, FB and UV down to the tap
 # channel along the south edge, the westmost turning highest
-set corridor {N90 114.1 UT0 114.8 OV 115.5 FB 116.2 UV 116.9}
+set corridor {UT0 114.1 N90 114.8 OV 115.5 FB 116.2 UV 116.9}
 set tap_y {OV 5.6 FB 5.0 UV 4.4}
-set top_link {UT0 103.1 N90 103.8}
+set top_link {N90 103.1 UT0 103.8}
 foreach net {OV FB UV} {
     set x [dict get $corridor $net]
     stack $x 7.0 2 3
@@ -283,6 +328,7 @@ set x [dict get $corridor UT0]
 track [col_x M1 64] $x $y
 stack $x $y 2 3
 column3 $x $y [dict get $top_link UT0]
+
 
 # ------------------------------------------------------------------------------
 # trim rows
@@ -309,47 +355,59 @@ proc jumper_arm {pad gap y} {
     set out [expr {$pad < $gap ? -0.16 : 0.16}]
     paint_box metal2 [expr {min($pad + $out, $gap)}] [expr {$y - 0.16}] [expr {max($pad + $out, $gap)}] [expr {$y + 0.16}]
 }
-# FB segment: quarter-units of four columns, entered at the top, left at the
-# bottom, where the tap is; a metal2 jumper over the gap joins a quarter-unit's
-# bottom to the next one's top. q 0-15 in FB_A eastward, 16-31 in FB_B back.
-# Tap VT(31-q), on line SVF(t mod 4), group VG(t div 4); each group's second
-# switch (on SVC g, to FB) stands under its four first ones.
-proc fb_y {row what} {
-    set cy [row_cy $row]
-    return [expr {$cy - [dict get {vg 9.3 svf 12.6 fb 15.0 second 16.6 svc 18.3} $what]}]
+# a metal2 jumper over the gap from one sub-unit's bottom to the next one's top
+proc jumper {row near next} {
+    set gap [expr {([col_x $row $near] + [col_x $row $next]) / 2.0}]
+    stack [col_x $row $near] [pad_y $row bottom] 1 2
+    stack [col_x $row $next] [pad_y $row top] 1 2
+    jumper_arm [col_x $row $near] $gap [pad_y $row bottom]
+    paint_box metal2 [expr {$gap - 0.15}] [pad_y $row bottom] [expr {$gap + 0.15}] [pad_y $row top]
+    jumper_arm [col_x $row $next] $gap [pad_y $row top]
 }
-foreach row {FA FB} first {0 16} {
+# FB segment: quarter-units of four columns, entered at the top, left at the
+# bottom, where the tap is; a jumper joins a quarter-unit's bottom to the next
+# one's top. Tap VT(63-q) under quarter-unit q, on line SVF(t mod 8), group
+# VG(t div 8); each group's second switch (on SVC g, to FB) stands under its
+# eight first ones. Under each row, from the row down: the VG tracks, the
+# first switches, the eight SVF tracks, the FB track, the second switches and
+# four SVC tracks (the west row's two, then the east row's two).
+proc fb_y {row what {k 0}} {
+    set cy [row_cy $row]
+    set offset [dict get {vg 9.3 svf 12.55 fb 16.6 second 18.0 svc 19.7} $what]
+    return [expr {$cy - $offset - 0.5 * $k}]
+}
+# row, first quarter-unit, direction, column of its quarter-units' west end
+foreach {row first direction offset} {WU 0 east 0 WL 16 west 0 EL 32 east 0 EU 48 west 4} {
     for {set k 0} {$k < 16} {incr k} {
         set q [expr {$first + $k}]
-        set a [expr {$row eq "FA" ? 4 * $k : 60 - 4 * $k}]
+        set a [expr {$direction eq "east" ? $offset + 4 * $k : $offset + 60 - 4 * $k}]
         bridge $row top $a [expr {$a + 3}]
         bridge $row bottom $a [expr {$a + 3}]
-        if {$k < 15} {
-            # jumper from this bottom to the next top, over the gap between them
-            set near [expr {$row eq "FA" ? $a + 3 : $a}]
-            set next [expr {$row eq "FA" ? $a + 4 : $a - 1}]
-            set gap [expr {([col_x $row $near] + [col_x $row $next]) / 2.0}]
-            stack [col_x $row $near] [pad_y $row bottom] 1 2
-            stack [col_x $row $next] [pad_y $row top] 1 2
-            jumper_arm [col_x $row $near] $gap [pad_y $row bottom]
-            paint_box metal2 [expr {$gap - 0.15}] [pad_y $row bottom] [expr {$gap + 0.15}] [pad_y $row top]
-            jumper_arm [col_x $row $next] $gap [pad_y $row top]
+        if {$k < 15 || $row eq "EU"} {
+            if {$direction eq "east"} { jumper $row [expr {$a + 3}] [expr {$a + 4}] } else { jumper $row $a [expr {$a - 1}] }
         }
-        set t [expr {31 - $q}]
-        set xs [tap_switch XSF$t VT$t $row $a bottom [fb_y $row vg] \
-                    [expr {[fb_y $row svf] - 0.6 * ($t % 4)}]]
-        dict set group_row [expr {$t / 4}] $row
-        dict lappend group_xs [expr {$t / 4}] $xs
+        set t [expr {63 - $q}]
+        set xs [tap_switch XSF$t VT$t $row $a bottom [fb_y $row vg] [fb_y $row svf [expr {$t % 8}]]]
+        dict set group_row [expr {$t / 8}] $row
+        dict lappend group_xs [expr {$t / 8}] $xs
     }
 }
+# the UV half-units at EU's west end: h0 (columns 2-3) from VT0 at its top to
+# UT1 at its bottom, a jumper to h1 (0-1) and UT0 at h1's bottom
+bridge EU top 2 3
+bridge EU bottom 2 3
+jumper EU 2 1
+bridge EU top 0 1
+bridge EU bottom 0 1
+
 # VG tracks and the second level: each group's drop passes between its
 # middle two first switches to its second switch's drain
-set svc_slot {4 0 5 1 6 2 7 3 0 0 1 1 2 2 3 3}
+set svc_slot {4 0 5 1 3 2 2 3 7 0 6 1 0 2 1 3}
 dict for {g row} $group_row {
     set xs [lsort -real [dict get $group_xs $g]]
     track [lindex $xs 0] [lindex $xs end] [fb_y $row vg]
     label_net VG$g metal2 [lindex $xs 0] [fb_y $row vg]
-    set drop [expr {[lindex $xs 1] + 1.015}]
+    set drop [expr {[lindex $xs 3] + 1.015}]
     set x [expr {$drop + 0.645}]
     set y [fb_y $row second]
     selector XSC$g $x $y 1
@@ -358,84 +416,90 @@ dict for {g row} $group_row {
     set xs2 [expr {$x + 0.645}]
     paint_box metal1 [expr {$xs2 - 0.115}] [expr {$y + 0.655}] [expr {$xs2 + 0.115}] [fb_y $row fb]
     stack $xs2 [fb_y $row fb] 1 2
-    set line [expr {[fb_y $row svc] - 0.6 * [dict get $svc_slot $g]}]
+    set line [fb_y $row svc [dict get $svc_slot $g]]
     paint_box metal1 [expr {$x - 0.115}] $line [expr {$x + 0.115}] [expr {$y - 0.62}]
     stack $x $line 1 2
     track $x $ladder_edge $line
     dict set select_y SVC$g $line
-    dict lappend fb_ends $row $xs2
+    dict lappend fb_ends [row_cy $row] $xs2
 }
 # FB tracks west to the corridor, joined there
-dict for {row xs} $fb_ends {
-    track [dict get $corridor FB] [tcl::mathfunc::max {*}$xs] [fb_y $row fb]
-    stack [dict get $corridor FB] [fb_y $row fb] 2 3
+dict for {cy xs} $fb_ends {
+    set y [expr {$cy - 16.6}]
+    track [dict get $corridor FB] [tcl::mathfunc::max {*}$xs] $y
+    stack [dict get $corridor FB] $y 2 3
 }
-column3 [dict get $corridor FB] 7.0 [fb_y FB fb]
-# SVF lines: FB_A's run to the east edge, FB_B's join them on metal3
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {173.0 + 0.7 * $k}]
-    set low [expr {[fb_y FA svf] - 0.6 * $k}]
-    set high [expr {[fb_y FB svf] - 0.6 * $k}]
-    track [col_x FA 0] $ladder_edge $low
-    track [col_x FB 0] $x $high
+column3 [dict get $corridor FB] 7.0 [fb_y WU fb]
+# SVF lines: the lower channel's run to the east edge, the upper channel's
+# join them on metal3 columns beside it
+for {set k 0} {$k < 8} {incr k} {
+    set x [expr {233.6 + 0.7 * $k}]
+    set low [fb_y WL svf $k]
+    set high [fb_y WU svf $k]
+    track [col_x WL 0] $ladder_edge $low
+    track [col_x WU 0] $x $high
     stack $x $low 2 3
     stack $x $high 2 3
     column3 $x $low $high
     dict set select_y SVF$k $low
 }
-# FB_A's first quarter-unit from OT0, FB_B's first from FB_A's last, VT0 on to C
-link FA 63 bottom FB 63 top [pad_y FB top]
-link PG 18 top FA 0 top [pad_y FA top]
-link FB 1 bottom PG 16 bottom [pad_y PG bottom]
 
-# power-good row: half-units of two columns in a plain serpentine, taps on
-# both edges; C from VT0 at the bottom to UV h0 at the top
-# OV: h0 (columns 31-32) in from N90 at the top ... h7 (17-18) out as OT0 at
-# the top; UV: h0 (14-15) ... h7 (0-1) out as UT0 at the top
-foreach {side spans} {
-    top    {31 32 27 30 23 26 19 22 17 18 14 16 10 13 6 9 2 5 0 1}
-    bottom {29 32 25 28 21 24 17 20 16 16 12 15 8 11 4 7 0 3}
+# the serpentine's links on metal3: WU's last quarter-unit down to WL's first,
+# WL's last under the rows to EL's first, EL's last up to EU's first; WU's
+# link goes on up over the row for the OV switch at VT48
+link WU 63 bottom WL 63 top [pad_y WL top]
+column3 [col_x WU 63] [pad_y WU bottom] [expr {[row_cy WU] + 8.6}]
+link WL 0 bottom EL 0 top [pad_y WL bottom]
+link EL 63 bottom EU 67 top [pad_y EL bottom]
+
+# power-good switches over the upper rows, their common tracks (OV 9.3 um and
+# UV 9.9 um over the row's centre) and their select lines above them
+set cy [row_cy WU]
+set ov_xs {}
+set uv_xs {}
+for {set o 0} {$o < 8} {incr o} {
+    set line [expr {$cy + 13.2 + 0.6 * $o}]
+    if {$o == 0} {
+        # VT48 from WU's link at column 63, to the switch over column 60
+        metal3_row [col_x WU 63] [col_x WU 60] [expr {$cy + 8.6}]
+        set xs [top_switch XSO0 VT48 WU 60 60 [expr {$cy + 9.3}] $line 1]
+    } else {
+        set a [expr {4 * (16 - 2 * $o)}]
+        set xs [top_switch XSO$o VT[expr {48 + 2 * $o}] WU $a $a [expr {$cy + 9.3}] $line 0]
+    }
+    track [expr {$xs - 1.29}] $ladder_edge $line
+    dict set select_y SOV$o $line
+    lappend ov_xs $xs
+}
+# UV taps on EU: UT0 by metal3 from h1's bottom to the switch over column 12,
+# UT1 at h1's top, VT0 at h0's top to the switch over column 4, VT2-VT10
+set cy [row_cy EU]
+foreach {u net pad column metal3} {
+    0 UT0 12 12 1   1 UT1 0 0 0   2 VT0 3 4 0   3 VT2 8 8 0
+    4 VT4 16 16 0   5 VT6 24 24 0   6 VT8 32 32 0   7 VT10 40 40 0
 } {
-    foreach {from to} $spans { bridge PG $side $from $to }
+    set line [expr {$cy + 13.2 + 0.6 * (8 + $u)}]
+    set xs [top_switch XSU$u $net EU $pad $column [expr {$cy + 9.9}] $line $metal3]
+    track [expr {$xs - 1.29}] $ladder_edge $line
+    dict set select_y SUV$u $line
+    lappend uv_xs $xs
 }
-# tap columns, top and bottom, left to right; UV tracks nearer the switches
-set pg_taps {
-    top    {UT0 0 UT2 4 UT4 8 UT6 12 OT0 17 OT2 21 OT4 25 OT6 29}
-    bottom {UT1 0 UT3 4 UT5 8 UT7 12 OT1 17 OT3 21 OT5 25 OT7 29}
+foreach {seg xs offset} [list OV $ov_xs 9.3 UV $uv_xs 9.9] {
+    set y [expr {$cy + $offset}]
+    set x [dict get $corridor $seg]
+    track $x [tcl::mathfunc::max {*}$xs] $y
+    stack $x $y 2 3
+    column3 $x 7.0 $y
 }
-foreach side {top bottom} {
-    set up [expr {$side eq "bottom" ? 1 : -1}]
-    set cy [row_cy PG]
-    set k 0
-    set ends {}
-    foreach {net column} [dict get $pg_taps $side] {
-        set seg [expr {[string index $net 0] eq "U" ? "UV" : "OV"}]
-        set t [string index $net 2]
-        set common [expr {$cy - $up * ($seg eq "UV" ? 9.9 : 9.3)}]
-        set line [expr {$cy - $up * (13.2 + 0.6 * $k)}]
-        set xs [tap_switch XS[string index $net 0]$t $net PG $column $side $common $line]
-        set port [expr {$seg eq "UV" ? "SUV$t" : "SOV$t"}]
-        track [expr {$xs - 0.645}] $ladder_edge $line
-        dict set select_y $port $line
-        dict lappend ends $seg $xs
-        incr k
-    }
-    foreach seg {UV OV} {
-        set common [expr {$cy - $up * ($seg eq "UV" ? 9.9 : 9.3)}]
-        set x [dict get $corridor $seg]
-        track $x [tcl::mathfunc::max {*}[dict get $ends $seg]] $common
-        stack $x $common 2 3
-    }
-}
-foreach seg {UV OV} { column3 [dict get $corridor $seg] 7.0 [expr {[row_cy PG] + 9.9}] }
-# N90 in at OV h0's top, UT0 out at UV h7's top, over the rows on metal3
-foreach {net column} {N90 32 UT0 1} {
-    set x [col_x PG $column]
-    set y [dict get $top_link $net]
-    stack $x [pad_y PG top] 1 3
-    column3 $x [pad_y PG top] $y
-    metal3_row [dict get $corridor $net] $x $y
-}
+# UT0 from h1's bottom up over EU: to its switch, and over the rows to the
+# corridor; N90 in at WU's first quarter-unit's top
+stack [col_x EU 0] [pad_y EU bottom] 1 3
+column3 [col_x EU 0] [pad_y EU bottom] [dict get $top_link UT0]
+metal3_row [col_x EU 0] [col_x EU 12] [expr {$cy + 8.6}]
+metal3_row [dict get $corridor UT0] [col_x EU 0] [dict get $top_link UT0]
+stack [col_x WU 0] [pad_y WU top] 1 3
+column3 [col_x WU 0] [pad_y WU top] [dict get $top_link N90]
+metal3_row [dict get $corridor N90] [col_x WU 0] [dict get $top_link N90]
 
 # the select lines' ports at the east edge
 dict for {net y} $select_y { label_pin $net metal2 [expr {$ladder_edge - 0.1}] $y }
@@ -815,7 +879,7 @@ label_port GN metal2 0.15 $gn_y
 dict for {net y} $tap_y { label_port $net metal2 0.15 $y }
 foreach net {RELEASE EN_PASS BIAS_OK} { label_port $net metal2 0.15 [dict get $track $net] }
 # the select lines on the east edge
-set select_lines [concat SVF0 SVF1 SVF2 SVF3 [lmap g {0 1 2 3 4 5 6 7} {string cat SVC $g}] \
+set select_lines [concat [lmap k {0 1 2 3 4 5 6 7} {string cat SVF $k}] [lmap g {0 1 2 3 4 5 6 7} {string cat SVC $g}] \
     [lmap t {0 1 2 3 4 5 6 7} {string cat SUV $t}] [lmap t {0 1 2 3 4 5 6 7} {string cat SOV $t}]]
 foreach net $select_lines {
     label_port $net metal2 [expr {$width - 0.15}] [dict get $select_y $net]
