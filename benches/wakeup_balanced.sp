@@ -32,7 +32,7 @@ VENS  ens   0 PWL(0 0 1u 0 1.005u {vdd})
 RENS  ens   en 1k
 
 * test low and every trim pin at 0: code 0, the untrimmed design
-XSEQ  vdd 0 clk rst_n en pg 0 0 0 0 0 0 0 0 0 0 0 0 en_bias en_amp en_pass ready fault
+XSEQ  vdd 0 clk rst_n en pg 0 0 0 0 0 0 0 0 0 0 0 0 0 en_bias en_amp en_pass ready fault
 + svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_seq_cosim
