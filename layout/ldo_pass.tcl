@@ -5,12 +5,12 @@
 # ldo_pass.gds and ldo_pass.lef.
 # West to east: the gate column (the west pins, the release gate, the two
 # clamps beside the gate bars), then MP over the feed-forward capacitor over
-# MN, then the 10 pF MIM with the divider ldo_ladder under its VSS bottom
-# plate. VIN runs along the north edge on metal4, VSS along the south edge on
-# metal3, VOUT leaves on a metal4 strip along the east edge. The divider's
-# taps run west to their pins in a channel along the south edge, under VSS
-# metal3 all the way; its bottom reaches the VSS pin on its own metal1
-# branch, its top meets the VOUT strip beside the VOUT pin.
+# MN, then the 10 pF MIM with the divider's whole units under its VSS bottom
+# plate, then the divider's trim rows. VIN runs along the north edge on
+# metal4, VSS along the south edge on metal3, VOUT leaves on a metal4 strip
+# along the east edge. FB, UV and OV run west to their pins in a channel along
+# the south edge, under VSS metal3 all the way; the divider's bottom reaches
+# the VSS pin on its own metal1 branch, its top the VOUT strip by its pin.
 #
 # Current density, the kit's limits at Tj = 90 C (the tech LEF of
 # sky130_fd_sc_hd): metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um,
@@ -70,7 +70,7 @@ proc metal3_pad {x y} {
 }
 
 # ------------------------------------------------------------------------------
-# ldo_ladder: whole units under the MIM, the trim segment and selectors east of it
+# ldo_ladder: whole units under the MIM, the trim rows and selectors east of it
 # ------------------------------------------------------------------------------
 # Drawn in ldo_pass's coordinates. Positions count units from VSS (VOUT at
 # 147). The whole units, A (0-90) and D (107-147), fill two rows of 65 under
@@ -86,7 +86,7 @@ proc metal3_pad {x y} {
 #   EU (east, upper)  q 48-63 back west, VT15-VT0, then the half-units 106-107
 #                     in its columns 0-3, the UV taps above it
 # Their centroid lies some 100 um from the array's; at a gradient of 1%/mm that
-# moves the code-0 FB ratio by about 0.01 of a step, inside what the trim absorbs.
+# moves the code-0 FB ratio by about 0.01 of a step, which the trim absorbs.
 # Every tap has its selector beside it: the FB tree's 64 first switches under
 # the taps at the bottom of each quarter-unit, each group's second switch under
 # its eight, in the channel under each row; the 16 power-good switches over
@@ -290,8 +290,8 @@ track [col_x M0 0] $kelvin_x $kelvin_y
 stack $kelvin_x $kelvin_y 2 4
 metal3_pad $kelvin_x $kelvin_y
 # then on metal4 over the trim rows and down, beside VOUT's east strip, to
-# the pin's height: the pin lies between the select lines of the FB segment's
-# two rows, so that the assembly's VOUT strap (10 um) crosses none of them
+# the pin's height, between the select lines of the lower trim rows and the
+# upper ones, so that the assembly's VOUT strap (10 um) crosses none of them
 set vout_pin_y 28.3
 set jog_x 232.1
 paint_box metal4 [expr {$kelvin_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$kelvin_y + 0.2}]
