@@ -4,13 +4,19 @@
 * tester sees it in the sequencer's test state: bias and amplifier enabled,
 * the pass devices clamped off (EN_PASS low), VOUT forced by a bench source
 * through the divider while ldo_pg watches its taps: at 0.25 mV/us down from
-* 95.6% past the undervoltage trip to 91.1%, then up from 104.4% past the
-* overvoltage trip to 110%. The ramps cover every trip that a code-0 sample
-* with mismatch or a trimmed code gives (92.4-94.0% and 105.8-107.8%); the
-* 0.25 mV/us ramp puts the comparator's 1 us delay at 0.03% of a trip. A trip
-* at code 0 moves with its tap's share of VOUT, so tap t of a group trips at
+* 94.4% past the undervoltage trip to 92.0%, then up from 105.5% past the
+* overvoltage trip to 108.2%. The ramps cover the trips of a code-0 sample
+* to about 4.5 sigma of the power-good mismatch (UV about 93.2%, OV about
+* 106.9%, sigma about 0.27%), and every trimmed trip that the rows accept.
+* The comparators lag a slow ramp: doubling the ramp to 0.5 mV/us moved every
+* trip by 0.1% of VOUT (2 samples at tt on the whole extraction), so at
+* 0.25 mV/us a trip reads about 0.1% early, a fifth of the trimmed trips'
+* +-0.5% window, and the search and the judge read it alike. A trip at code 0
+* moves with its tap's share of VOUT, so tap t of a group trips at
 * trip(0) * r(code 0) / r(t); the codes nearest 93.3% and 106.5% are taken
 * at 27 C and 1.8 V on the corner's process and judged at the corner itself.
+* A trip outside a ramp leaves power-good with fewer than two falls, and the
+* run stops with an error.
 .include corner.spice
 .param vdd=1.8
 
@@ -34,9 +40,9 @@ XTOP  vin 0 vout vref ibias en_bias en_amp en_pass pg
 + ldo_top
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 
-* VOUT: 0.9 V while bias and amplifier start, 0.86 V down to 0.82 V from 30 us
-* to 190 us, 0.94 V up to 0.99 V from 210 us to 410 us
-VOUT  vout  0 PWL(0 0.9 20u 0.9 21u 0.86 30u 0.86 190u 0.82 200u 0.82 201u 0.94 210u 0.94 410u 0.99)
+* VOUT: 0.9 V while bias and amplifier start, 0.85 V down to 0.828 V from 30 us
+* to 118 us, 0.9495 V up to 0.9735 V from 136 us to 232 us
+VOUT  vout  0 PWL(0 0.9 20u 0.9 21u 0.85 30u 0.85 118u 0.828 126u 0.828 127u 0.9495 136u 0.9495 232u 0.9735)
 
 .control
 set num_threads=1
@@ -51,7 +57,7 @@ save v(vout) v(pg) v(vin)
 * the search at 27 C and 1.8 V (the deck's vdd)
 reset
 option temp=27
-tran 20n 410u 0 0.5u
+tran 20n 232u 0 1u
 let half_vdd = 0.5*v(vin)[0]
 let t_uv = -1
 let t_ov = -1
@@ -116,7 +122,7 @@ alterparam trim_ov = $&ov_code
 alterparam vdd = $&corner_vdd
 reset
 option temp=$&corner_temp
-tran 20n 410u 0 0.5u
+tran 20n 232u 0 1u
 let half_vdd = 0.5*v(vin)[0]
 let t_uv = -1
 let t_ov = -1
