@@ -10,29 +10,29 @@ localparam real MODEL_STEP_NS = 0.1;
 localparam real VIN_V              = 1.8;  // supply of the corner
 localparam real VREF_V             = 0.6;  // bench reference, read from benches/loadstep.sp
 localparam real UT_V               = 0.02586;  // thermal voltage kT/q at the corner's temperature
-localparam real VOUT0_V            = 0.9003;  // VOUT at rest
+localparam real VOUT0_V            = 0.9004;  // VOUT at rest
 localparam real GP0_V              = 1.218;  // GP at rest
 localparam real GN0_V              = 0.5117;  // GN at rest
 localparam real FB0_V              = 0.6002;  // FB at rest
 localparam real EA_OFFSET_V        = 0.0002053;  // FB at rest less VREF
 
 // output node and ladder (AC admittances at rest)
-localparam real R_LADDER_UP_OHM    = 6.409e+05;  // ladder from VOUT to FB
-localparam real R_LADDER_DOWN_OHM  = 1.279e+06;  // ladder from FB to VSS
-localparam real C_OUT_F            = 1.116e-11;  // VOUT to ground, the macro's own
+localparam real R_LADDER_UP_OHM    = 6.688e+05;  // ladder from VOUT to FB
+localparam real R_LADDER_DOWN_OHM  = 1.31e+06;  // ladder from FB to VSS
+localparam real C_OUT_F            = 1.132e-11;  // VOUT to ground, the macro's own
 localparam real C_BENCH_F          = 5e-12;  // the bench's capacitor on VOUT, read from benches/loadstep.sp
-localparam real C_FF_F             = 1.047e-12;  // VOUT to FB
-localparam real C_FB_F             = 5.91e-13;  // FB to ground
+localparam real C_FF_F             = 1.049e-12;  // VOUT to FB
+localparam real C_FB_F             = 1.086e-12;  // FB to ground
 
 // gates and their coupling to VOUT (AC admittances at rest and on, 10-300 MHz)
-localparam real C_GP_F             = 5.821e-13;  // GP to ground, fixed part
+localparam real C_GP_F             = 5.621e-13;  // GP to ground, fixed part
 localparam real C_GP_ON_F          = 3.855e-13;  // GP, change as MP's channel inverts
-localparam real C_GN_F             = 3.531e-13;  // GN to ground, fixed part
+localparam real C_GN_F             = 3.331e-13;  // GN to ground, fixed part
 localparam real C_GN_ON_F          = 4.079e-14;  // GN, change as MN's channel inverts
 localparam real C_GD_P_F           = 4.769e-14;  // VOUT to GP, direct
 localparam real C_MILLER_P_F       = 3.386e-12;  // VOUT to GP, Miller capacitor
 localparam real R_MILLER_P_OHM     = 7481;  // in series with it
-localparam real C_GD_N_F           = 6.443e-15;  // VOUT to GN, direct
+localparam real C_GD_N_F           = 6.456e-15;  // VOUT to GN, direct
 localparam real C_MILLER_N_F       = 3.497e-12;  // VOUT to GN, Miller capacitor
 localparam real R_MILLER_N_OHM     = 1551;  // in series with it
 
@@ -45,7 +45,7 @@ localparam real MP_LAMBDA_PER_V    = 0.4785;  // MP, per volt of Vsd
 localparam real MN_IS_A            = 0.01576;  // MN
 localparam real MN_VT_V            = 0.8039;  // MN, on Vgs
 localparam real MN_N               = 1.553;  // MN
-localparam real MN_THETA           = 3.736;  // MN
+localparam real MN_THETA           = 3.735;  // MN
 localparam real MN_LAMBDA_PER_V    = 0.4214;  // MN, per volt of Vds
 
 // floating pair between GP and GN (slow sweeps)
@@ -58,20 +58,20 @@ localparam real MFN_N              = 1.046;  // MFN
 localparam real G_PAIR_S           = 1.005e-06;  // conductance from GP to GN
 
 // error amplifier: output currents against FB (slow sweeps, AC)
-localparam real EA_GP_GM_S         = 5.418e-05;  // into GP
-localparam real EA_GP_RISE_A       = 7.214e-06;  // most added into GP
-localparam real EA_GP_FALL_A       = 2.441e-06;  // most taken from GP
-localparam real EA_GN_GM_S         = 2.814e-05;  // into GN
-localparam real EA_GN_RISE_A       = 2.269e-06;  // most added into GN
-localparam real EA_GN_FALL_A       = 8.89e-06;  // most taken from GN
-localparam real EA_GP_TAU_S        = 8.358e-09;  // each of two equal lags into GP
-localparam real EA_GN_TAU_S        = 3.716e-09;  // each of two into GN
+localparam real EA_GP_GM_S         = 5.354e-05;  // into GP
+localparam real EA_GP_RISE_A       = 7.229e-06;  // most added into GP
+localparam real EA_GP_FALL_A       = 2.431e-06;  // most taken from GP
+localparam real EA_GN_GM_S         = 2.857e-05;  // into GN
+localparam real EA_GN_RISE_A       = 2.265e-06;  // most added into GN
+localparam real EA_GN_FALL_A       = 8.757e-06;  // most taken from GN
+localparam real EA_GP_TAU_S        = 8.366e-09;  // each of two equal lags into GP
+localparam real EA_GN_TAU_S        = 3.704e-09;  // each of two into GN
 
 // power-good and wake-up (ramp and wake-up transients)
-localparam real PG_UV_FALL_V       = 0.8339;  // PG falls below
-localparam real PG_UV_RISE_V       = 0.8539;  // PG rises again above
-localparam real PG_OV_RISE_V       = 0.965;  // PG falls above
-localparam real PG_OV_FALL_V       = 0.9435;  // PG rises again below
-localparam real PG_DELAY_S         = 9.35e-07;  // PG edge after VOUT's crossing
-localparam real BIAS_OK_DELAY_S    = 1.125e-06;  // BIAS_OK after EN_BIAS
-localparam real SOFTSTART_TAU_S    = 5.926e-07;  // VOUT's 10-90% rise after release over ln 9
+localparam real PG_UV_FALL_V       = 0.8335;  // PG falls below
+localparam real PG_UV_RISE_V       = 0.8542;  // PG rises again above
+localparam real PG_OV_RISE_V       = 0.9655;  // PG falls above
+localparam real PG_OV_FALL_V       = 0.9431;  // PG rises again below
+localparam real PG_DELAY_S         = 9.15e-07;  // PG edge after VOUT's crossing
+localparam real BIAS_OK_DELAY_S    = 1.1e-06;  // BIAS_OK after EN_BIAS
+localparam real SOFTSTART_TAU_S    = 5.332e-07;  // VOUT's 10-90% rise after release over ln 9
