@@ -5,7 +5,8 @@
 The plan was reviewed before any design work (findings R1 to R9), the sequencer and the
 power-good block once more after the first cut (three cases), the first cut itself by
 reading its netlists and benches and by running them at crossings of the specified ranges
-(findings C1 to C10), and the signed macro with its core drawn (findings D1 to D10). The tables below give each finding's failing case, its severity, the
+(findings C1 to C10), the signed macro with its core drawn (findings D1 to D10), and the plan for the trim and
+the assembly (findings E1 to E10). The tables below give each finding's failing case, its severity, the
 fix as built and the run or row that covers it.
 
 "CI run" is the sign-off run of `make test` on a clean clone whose figures stand in the
@@ -232,12 +233,12 @@ stage, the bias block and the power-good block each simulated from its extractio
    * - D2. The replicas of MP and MN were lone fingers far from arrays not yet drawn.
      - Moderate
      - MRP (10 um) and MRN (3 um) each stand between two shorted dummies of their own size,
-       the same finger width and orientation as a finger of the pass arrays, which are now
-       drawn with MP in 48 fingers of 10 um. They stand on the core's east side, beside the
-       trunk bay; the bay and the capacitor column lie between them and the east edge. Open
-       until the assembly: the edge that faces the arrays.
-     - layout/ldo_core.tcl, layout/ldo_pass.tcl; signoff/ldo_core.toml and
-       signoff/ldo_pass.toml (LVS) in the CI run.
+       the same finger width and orientation as a finger of the pass arrays, which are drawn
+       with MP in 48 fingers of 10 um. They stand on the core's east side, and the assembly
+       puts that edge facing the pass stage's gate column across a 20 um channel, GP crossing
+       straight (design notes, section 12.5).
+     - layout/ldo_core.tcl, layout/ldo_pass.tcl, layout/ldo_top.tcl; LVS of
+       signoff/ldo_core.toml, signoff/ldo_pass.toml and signoff/ldo_top.toml in the CI run.
    * - D3. The input pair's halves saw different neighbours (FB to SPA 6.6 fF, to SPB
        1.0 fF); the source nets ran 55 um of metal4 to resistors three rows down.
      - Moderate
@@ -291,10 +292,107 @@ stage, the bias block and the power-good block each simulated from its extractio
      - README and datasheet.
    * - D10. No view a chip team needs beyond the core's GDS.
      - Serious
-     - Open: the pass stage, bias block and power-good block are drawn and signed, each with
-       its GDS and LEF; the assembled macro with its pins is not built yet.
-     - Kind-analog configurations of each leaf in the CI run; the assembly's configuration
-       when it is built.
+     - The assembled macro, layout/ldo_top.tcl: the four leaves placed and wired with
+       straight metal, VIN, VSS and VOUT on wide straps, a p-tap ring, every pin labelled
+       with its class and use; ldo_top.gds and ldo_top.lef written in the same Magic session,
+       the LEF's 41 pins checked against the pin list. Every macro bench that instantiates
+       ldo_top simulates its whole extraction.
+     - signoff/ldo_top.toml (DRC, LVS, LEF, the load steps at four corners, two layout
+       faults) and signoff/ldo.toml in the CI run; `make lef-check`.
+
+Extended plan review
+====================
+
+The plan for the production trim and the assembly was reviewed by hand estimate and one run
+log before it was built (findings E1 to E10). "CI run" is as above, on the whole extraction
+of the assembled macro.
+
+.. list-table:: Findings E1 to E10
+   :header-rows: 1
+
+   * - Id and failing case
+     - Severity
+     - Fix as built
+     - Run or row
+   * - E1. Whole-unit taps give steps of about 1% of VOUT; the range had been set from the
+       worst of 30 samples, not from sigma.
+     - Serious
+     - A fine segment of quarter-units, each four equal units in parallel: 0.255% a step
+       at code 0. The range checked against 200 mismatch samples: five bits missed the
+       4.5-sigma band at both ends, so TRIM_VOUT has six bits, codes -32 to 31 (design
+       notes, section 12.2).
+     - Rows trimmed_vout_error (every corner, 10 samples), vout_code_step_min and
+       vout_code_step_max (signoff/ldo_pass.toml); recorded run `make trim-range`.
+   * - E2. Power-good trims at whole-unit taps were too coarse, at 0.25% too narrow; no state
+       let a tester force VOUT past the trips.
+     - Serious
+     - TRIM_UV and TRIM_OV in 0.5% steps from half-units, -2.0 to +1.5%; the sequencer's
+       TEST state (amplifier and power-good on, pass gates clamped) while the test pin is
+       high; the trim bench finds the trips by forcing VOUT at 0.25 mV/us in that state.
+     - Rows trimmed_uv_trip and trimmed_ov_trip (every corner, 10 samples), pg_code_step_min
+       and pg_code_step_max; the sequencer's test and bench cases for entering and leaving
+       the test state (rows sequencer_rtl_cases and seq_bench).
+   * - E3. Off minimum-length transmission gates on FB leak tens of nA at 85 C and put
+       n-well junctions on VIN onto FB.
+     - Serious
+     - Single nfet_01v8 selectors, W = 1, L = 1 um, body on VSS, in an 8 x 8 tree into FB: 94
+       pA of leakage at ff, 85 C, 1.98 V, 51 uV of VOUT (the generator's comment, from the
+       code bench's leakage probe). The load steps judged at codes -32 and +31.
+     - Row vout_code_step_min at ff_hot (monotonic codes); rows
+       step_source_deviation_trim_ends, step_sink_deviation_trim_ends and their settling
+       rows; phase_margin_mismatch with the selectors on FB; stretch row psr_100k.
+   * - E4. A binary search over codes on the whole macro would have taken 22 minutes of CI or
+       more.
+     - Moderate
+     - One search run a sample at code 0 (every tap's voltage at -10, 0 and +10 mA) and one
+       judging run at the chosen code; two runs for the power-good trips. The trim takes
+       about 1.5 minutes of CI for 40 samples.
+     - CI run; the configuration times in the closing note of the work.
+   * - E5. Estimated wire loads go stale and miss coupling onto FB, UV and OV; a LEF from the
+       GDS alone loses the pins' class and use; the VSS return was left out of the bus
+       estimate.
+     - Serious
+     - The macro benches run on the whole extraction with its coupling; the LEF is written in
+       the Magic session that sets each port's class and use, and its pins are checked
+       against the pin list; the core's and the bias block's ground reach the VSS sheet on
+       their own track, outside MN's path. Bus estimate with the VSS return: design notes,
+       sections 11 and 12.5.
+     - signoff/ldo_top.toml (LEF, LVS) and signoff/ldo.toml in the CI run; `make lef-check`.
+   * - E6. LVS of the drawn assembly against a netlist with ideal Cw* capacitors fails; copied
+       values would count each leaf's wiring twice.
+     - Serious
+     - ip/ldo_top.spice holds no Cw*; signoff/ldo.toml lists ldo_top with its layout. The
+       model's fit lists the leaves and takes each leaf's own extraction, which signoff
+       gives beside the whole macro's, so no 'tool:' row is needed.
+     - LVS of signoff/ldo_top.toml; the macro's rows in signoff/ldo.toml in the CI run.
+   * - E7. A trim aimed at zero load leaves +10 mA 7.3 mV low at ff_hot_low; a +-9 mV row
+       could not hold.
+     - Serious
+     - The search centres the load span from -10 to +10 mA; the row's limit, 12 mV, is the
+       written budget: half a step 1.1, half the load span 5.8, drift 3, leakage 1, bus 1 mV.
+     - Row trimmed_vout_error; the budget in the design notes, section 12.3.
+   * - E8. Decoders and transmission gates in transistors, common-centroid for every tap ratio
+       and the trim search would have doubled the benches and CI.
+     - Moderate
+     - Decoding in the sequencer's RTL; single NMOS selectors driven by select lines, which
+       bench sources drive where the sequencer is not in the run; only the code-0 ratios
+       common-centroid; the code bench made four times faster; each bench timed before it
+       grew.
+     - CI run; the configuration times in the closing note of the work.
+   * - E9. A replica drawn as a finger at the same current per finger makes more replica area
+       cost current; MRP at 12 um would drop the pass current about 17%.
+     - Moderate
+     - MP in 48 fingers of 10 um, MRP's width, so W stays 480 um and the ratio with it; more
+       area in MRFN (four units) at no current (finding D8).
+     - Rows iq_typical, step_source_deviation_mismatch and step_sink_deviation_mismatch in
+       the CI run.
+   * - E10. D6 unconfirmed, and the 10 pF output MIM would enter the extraction with the pass
+       stage.
+     - Moderate
+     - Settled before any margin figure counted: the top plate's metal4 over metal3 is
+       counted again as wiring, 4.2% of each MIM, 0.42 pF on the output; no row is met only
+       because of it (finding D6).
+     - Design notes, section 8.2.
 
 Crossings
 =========

@@ -7,13 +7,15 @@
 # table with each row's worst figure at each corner (over samples and loads;
 # for a row judged on a statistic, the worse of mean less and plus 3 sigma)
 # and the netlist it was judged on. signoff's values.csv labels the rows of
-# this configuration "schematic" even where a leaf has its layout key; every
-# bench then includes that leaf's extraction, so such rows name the leaves
-# that were extracted and those that were not (the view of each leaf comes
-# from the configuration's [[cell]] entries). Rows whose text ends in [model]
-# are tagged with the model before the leaves (the model's fit and the
-# transistors it is set against both run on the same views), those ending in
-# [logic] "logic".
+# this configuration "schematic" even where a cell has its layout key; every
+# bench then includes that cell's extraction, so such rows name what was
+# extracted: "extracted macro" where the row's bench instantiates ldo_top (a
+# deck's X line, or a command bench's cell list), its whole extraction with
+# the wiring between the leaves; else the leaves that were extracted and
+# those that were not (the view of each cell comes from the configuration's
+# [[cell]] entries). Rows whose text ends in [model] are tagged with the model
+# before the leaves (the model's fit and the transistors it is set against
+# both run on the same views), those ending in [logic] "logic".
 import csv
 import re
 import sys
@@ -28,17 +30,41 @@ def configuration():
     return tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
 
 
-def views():
-    """Each leaf of the macro with its view: extracted where it has a layout key, else schematic."""
+def views(whole=False):
+    """The view a bench ran on: the whole macro's extraction, or each leaf's view."""
     config = configuration()
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
-    leaves = [name for name in config["library"]["cells"] if name.startswith("ldo_")]
+    if whole and "ldo_top" in drawn:
+        return "extracted macro"
+    leaves = [name for name in config["library"]["cells"]
+              if name.startswith("ldo_") and name != "ldo_top"]
     extracted = [name.removeprefix("ldo_") for name in leaves if name in drawn]
     schematic = [name.removeprefix("ldo_") for name in leaves if name not in drawn]
     if not extracted:
         return "schematic"
     text = "extracted " + ", ".join(extracted)
     return text + ("; schematic " + ", ".join(schematic) if schematic else "")
+
+
+def instantiates_top(bench):
+    """Whether a bench simulates ldo_top: an X line of its deck ending in ldo_top, or its cell list."""
+    if "deck" in bench:
+        lines = []
+        for line in (ROOT / bench["deck"]).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line)
+        return any(line.split()[0].upper().startswith("X") and line.split()[-1].lower() == "ldo_top"
+                   for line in lines)
+    return "ldo_top" in bench.get("cell", [])
+
+
+def row_view(row):
+    """The view of the bench that a row's figure comes from."""
+    benches = {bench["name"]: bench for bench in configuration().get("bench", [])}
+    bench = benches.get(row.get("figure", "").split(".")[0])
+    return views(whole=bench is not None and instantiates_top(bench))
 
 
 def rows():
@@ -116,10 +142,10 @@ def main(path):
             status = "met" if good else "MISSED"
         netlist = ", ".join(sorted(found.get((row["name"], "netlist"), {"–"})))
         if netlist == "schematic":
-            netlist = views()
+            netlist = row_view(row)
         kind = row.get("about", "").rstrip()
         if measured and kind.endswith("[model]"):
-            netlist = "model; " + views()
+            netlist = "model; " + row_view(row)
         elif measured and kind.endswith("[logic]"):
             netlist = "logic"
         print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")

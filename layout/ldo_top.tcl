@@ -577,5 +577,8 @@ puts [format "ldo_top: %.2f x %.2f um" $width $height]
 dict for {edge found} $pin_edges { puts "ldo_top pins $edge: [join $found {, }]" }
 writeall force
 gds write ldo_top.gds
-lef write ldo_top.lef -hide
+# -hide: the macro an obstruction on every layer but at its pins; -pinonly:
+# each pin is its label's box at the edge, and the rest of its net is part of
+# the obstruction, so that a router reaches a pin at the edge only
+lef write ldo_top.lef -hide -pinonly
 quit -noprompt

@@ -5,12 +5,16 @@ RAVLO is an analog hard macro that holds a 0.9 V termination rail within 4% from
 is an output-capacitorless class-AB LDO: a pfet_01v8 sources, an nfet_01v8 sinks, and
 a floating class-AB control with Vds-matched replica stacks sets their quiescent current
 whatever the supply. It draws under 20 uA unloaded at the typical corner and sleeps
-between traffic bursts behind a SystemVerilog wake-up sequencer. Four leaves are drawn in
-Magic, each by its own script under layout/ and signed on its own (DRC, LVS, LEF and one row):
-the core (amplifier, class-AB control and compensation), the pass stage with its ladder, the
-bias block and the power-good block. Every macro bench simulates all four from their
-extractions. The assembled macro (a top cell placing the four leaves, with its pins, GDS and
-LEF) is not drawn yet, and nor is the production trim.
+between traffic bursts behind a SystemVerilog wake-up sequencer, which also latches the
+production trim of the output level and the power-good trips and holds a test state for
+finding them. The macro is drawn in Magic. Four leaves are each drawn by their own script under layout/
+and signed on their own (DRC, LVS, LEF and their rows): the core (amplifier, class-AB
+control and compensation), the pass stage with its trimmed divider, the bias block and the
+power-good block. The assembled macro, ldo_top (layout/ldo_top.tcl), places and wires them
+and writes the GDS and the LEF that a chip team places, 458.90 x 290.00 um.
+Every macro bench simulates the whole extraction of ldo_top, the wiring between the leaves
+included, except the few that break the loop inside the macro or force its divider, which
+take the leaves' own extractions.
 
 ## 1. Block diagram
 
@@ -26,14 +30,18 @@ LEF) is not drawn yet, and nor is the production trim.
                                       │ GP            │ GN                     │
                                       ▼               ▼                        │
                 ldo_pass: MP 480/0.18   MN 120/0.15   10 pF MIM ──► VOUT       │
-                          ladder 147 x res_high_po: UV, FB, OV; 1 pF Cff       │
+                          divider of 390 res_high_po units, 88 NMOS selectors: │
+                          UV, FB, OV taps by 32 select lines; 1 pF Cff         │
                           gate clamps and RELEASE while EN_PASS or BIAS_OK     │
                           is low ◄────────────────────────────────────────────┘
                               │ UV, OV
                               ▼
                 ldo_pg: window comparator with hysteresis ──► PG
- clk, rst_n, en ──► ldo_seq (rtl/ldo_seq.sv) ──► EN_BIAS, EN_AMP, EN_PASS, ready, fault
+ clk, rst_n, en, test, trim pins ──► ldo_seq (rtl/ldo_seq.sv) ──► EN_BIAS, EN_AMP,
+                    EN_PASS, ready, fault; trim latch and decoder ──► 32 select lines
                     through the stock OpenROAD flow on sky130hd (flow/)
+
+ ldo_top (layout/ldo_top.tcl): the four drawn leaves placed and wired, GDS and LEF
 
  model/ldo_model.sv: ldo_seq with a real-number VOUT (pass devices, gates, Miller
  branches, ladder, power-good), parameters fitted by model/fit.py at each corner

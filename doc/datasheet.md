@@ -14,19 +14,25 @@ a 0.37 us time constant after release, so the wake-up does not overshoot.
 A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports power-good.
 A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
 
+A chip places two parts: the analog hard macro ldo_top (GDS and LEF from layout/ldo_top.tcl,
+section 11), and the sequencer ldo_seq, synthesisable SystemVerilog that wakes the macro,
+latches the trim pins and decodes them into the macro's select lines (section 14).
+
 Every figure in this datasheet is tagged by its source. "Extracted" figures come from
-transistor-level ngspice runs in which the four drawn leaves (the core with the amplifier,
-class-AB control and compensation; the pass stage with its ladder; the bias block; the
-power-good block) are their layouts' extractions, with wiring capacitance. The wires between
-the leaves are still estimated loads, since the assembled macro is not drawn yet. "Schematic"
-figures come from runs with every block as its hand-written netlist. "Model" figures come
-from the real-number SystemVerilog model (section 12) in Icarus, with its parameters fitted
-from block simulations of the extracted leaves at the same corner. "Logic" figures come from the
+transistor-level ngspice runs on the whole extraction of the assembled macro: the four drawn
+leaves (the core with the amplifier, class-AB control and compensation; the pass stage with
+its trimmed divider; the bias block; the power-good block) and the wiring between them, with
+its capacitance and coupling. A few benches that break the loop inside the macro or force
+the divider (the loop gain, the inner loops, the power-good window) instantiate the leaves'
+own extractions with an estimate of the wiring between them. "Schematic" figures come from
+runs with every block as its hand-written netlist. "Model" figures come from the real-number
+SystemVerilog model (section 12) in Icarus, with its parameters fitted from block
+simulations of the extracted leaves at the same corner. "Logic" figures come from the
 sequencer's benches in Icarus and its run through the stock OpenROAD flow.
 
 ## 2. Pins
 
-The macro has the following pins.
+The regulator, ldo_top with ldo_seq, has the following pins.
 
 | pin | direction | function |
 |---|---|---|
@@ -39,9 +45,16 @@ The macro has the following pins.
 | clk | input | 10 MHz sequencer clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | wake request, asynchronous |
+| test | input | while high, a wake-up holds in the test state (section 13) |
+| trim_vout[5:0] | input | output level trim, two's complement, -32 to 31 (section 13) |
+| trim_uv[2:0], trim_ov[2:0] | input | power-good trip trims, two's complement, -4 to 3 (section 13) |
 | ready | output | VOUT is qualified |
 | fault | output | power-good did not come 200 cycles after release |
 | PG | output | power-good, from the window comparator |
+
+Between the two parts run EN_BIAS, EN_AMP and EN_PASS, and 32 one-hot select lines: SVF0-7
+and SVC0-7 (the FB tap), SUV0-7 and SOV0-7 (the power-good taps). The sequencer holds them at
+code 0 (SVF0, SVC4, SUV4, SOV4 high) while it is reset and during power-down.
 
 ## 3. Operating conditions
 
@@ -182,25 +195,28 @@ that comes up before VIN is not supported; an undervoltage lock-out on VIN is la
 
 ## 10. Area
 
-Each drawn leaf's size is what its script prints (`make layout`), and its area the figure of
-its own configuration in the CI run (section 4):
+The assembled macro, ldo_top, measures 458.90 x 290.00 um, 133081 um2 (0.133 mm2), as
+`make layout` prints it and its LEF gives it. Each drawn leaf's size is what its script
+prints, and its area the figure of its own configuration in the CI run (section 4):
 
-| leaf | size (um) | area (um2) | configuration |
+| cell | size (um) | area (um2) | configuration |
 |---|---|---|---|
+| ldo_top: the four leaves, their wiring, straps and tap ring | 458.90 x 290.00 | 133081 | signoff/ldo_top.toml |
 | ldo_core: amplifier, class-AB control, compensation | 193.69 x 203.94 | 39552 | signoff/ldo_core.toml |
-| ldo_pass: MP, MN, 10 pF output MIM, Cff, clamps, ladder | 114.00 x 80.00 | 9120 | signoff/ldo_pass.toml |
+| ldo_pass: MP, MN, 10 pF output MIM, Cff, clamps, trimmed divider | 240.00 x 108.60 | 26064 | signoff/ldo_pass.toml |
 | ldo_bias | 68.06 x 62.04 | 4223 | signoff/ldo_bias.toml |
 | ldo_pg | 65.90 x 136.97 | 9043 | signoff/ldo_pg.toml |
 
-The leaves add up to 0.062 mm2. The assembled macro is not drawn yet: with its straps
-and the space between the leaves it is estimated, not drawn, at about 0.08 mm2. The core grew
-from 158.6 x 155.3 um when its rows were ordered by function and the step's nets given quiet
-tracks (design notes, section 8.1).
+The leaves fill about 59% of the macro; the rest is the 20 um channel between the core and
+the pass stage, the channels of the signal wiring, the supply straps and sheets, and two
+empty corners (south-west beside the power-good block, north-east beside the bias block).
+The sequencer is not part of ldo_top: through the stock OpenROAD flow on sky130hd it takes a
+70 x 70 um core, 82% full (section 14).
 
 ## 11. Layout
 
 Each leaf is drawn by its own script in layout/, from the kit's device generators in Magic,
-and signed on its own with DRC, LVS and its LEF. The pictures are drawn by
+and signed on its own with DRC, LVS and its LEF; so is the assembled macro. The pictures are drawn by
 doc/plots/layout_png.py.
 
 - **Core (layout/ldo_core.tcl).** Rows of one device type each, in guard rings, ordered by
@@ -211,18 +227,33 @@ doc/plots/layout_png.py.
   a row run on metal4 trunks in a bay east of the rows, and the MIM capacitors stand east of
   the bay, in a p-tap ring; GP and GN leave on the east edge in metal5, the other pins on the
   north edge. A p-tap ring runs round the cell.
-- **Pass stage (layout/ldo_pass.tcl).** MP as 48 fingers of 10 um and MN as 40 fingers of
-  3 um, each array with a shorted dummy at each end and its source and drain sheets, via
-  arrays sized for 10 mA at 85 C; the 10 pF MIM with Cff, and the ladder's equal units with
-  dummies, each code-0 ratio common-centroid; GP, GN, FB, UV, OV, RELEASE, EN_PASS and BIAS_OK
-  on the west edge, VIN north, VSS south, VOUT east. The estimated bus drop from the VIN pin
-  through MP to VOUT and the ladder's top, with the ladder's own VSS branch, is 1.37 mV at
-  10 mA (design notes, section 11).
+- **Pass stage (layout/ldo_pass.tcl).** West to east: the gate column (the west pins, the
+  release gate and the two clamps), then MP as 48 fingers of 10 um over Cff over MN as 40
+  fingers of 3 um, each array with a shorted dummy at each end and its source and drain
+  sheets, via arrays sized for 10 mA at 85 C; then the 10 pF MIM with the divider's whole
+  units under its VSS edge, two rows of 65 placed point-symmetric so that every code-0 ratio
+  is common-centroid; then the trim segment, 64 quarter-units in four rows in one serpentine
+  with the two half-units at its end, each tap's selector beside it and the 8 x 8 tree's
+  second switches in the channel under each row. GP, GN, FB, UV, OV, RELEASE, EN_PASS and
+  BIAS_OK on the west edge, VIN north, VSS south, VOUT and the 32 select lines east. The
+  estimated bus drop from the pass stage's VIN pin through MP to VOUT and the divider's top,
+  with the divider's own VSS branch, is 1.37 mV at 10 mA (design notes, section 11).
 - **Bias block (layout/ldo_bias.tcl).** The NB and PB groups and the pull-down mirror each a
   common-centroid stack between shorted dummies; NB, PB and BIAS_OK on the east edge.
 - **Power-good block (layout/ldo_pg.tcl).** One comparator cell placed twice, its input
   pair common-centroid in its own n-well on the tail, its mirror interdigitated with end
   dummies; the signal pins on the east edge.
+- **Macro (layout/ldo_top.tcl).** The four leaves placed by function and wired with
+  straight metal, no router: the core west, its east edge (the replicas of MP and MN, the
+  trunk bay, GP and GN on metal5) facing the pass stage's gate column across a 20 um channel,
+  so that GP crosses straight; the power-good block along the south edge, turned so that its
+  inputs face the divider's taps; the bias block over the pass stage, its outputs facing the
+  channel. VIN enters on a 10 um strap of metal4 and metal5 from the north pin to the pass
+  stage; VOUT leaves on 10 um of metal4 at the east edge beside the divider's top; MN's return
+  runs into a sheet of metal3 to metal5 in the south-east corner, which the VSS pin spans,
+  and the core's and the bias block's ground reach that sheet on their own track, outside
+  MN's path. A p-tap ring runs round the macro. The script saves every cell and writes
+  ldo_top.gds and ldo_top.lef in the same Magic session, each pin with its class and use.
 
 ![The drawn core](plots/ldo_core_layout.png)
 
@@ -231,6 +262,8 @@ doc/plots/layout_png.py.
 ![The drawn bias block](plots/ldo_bias_layout.png)
 
 ![The drawn power-good block](plots/ldo_pg_layout.png)
+
+![The assembled macro, 458.90 x 290.00 um](plots/ldo_top_layout.png)
 
 ## 12. Model
 
@@ -245,11 +278,13 @@ between VSS and VIN. Its equations are in the file's header.
 
 | port | direction | meaning |
 |---|---|---|
-| clk, rst_n, en | in | as the sequencer's |
+| clk, rst_n, en, test | in | as the sequencer's |
+| trim_vout, trim_uv, trim_ov | in | the trim pins, as the sequencer's; the model's divider ratios follow the codes it latches |
 | iload_a | in, real | load current in A, positive sourced from VOUT |
 | gterm_s, vterm_v | in, real | a termination of gterm_s siemens from VOUT to vterm_v volts (0 S: none) |
 | vout_v | out, real | VOUT in V |
 | pg, ready, fault, en_bias, en_amp, en_pass | out | as the macro's PG and the sequencer's outputs |
+| svf, svc, suv, sov | out | the sequencer's select lines |
 
 Compile it with the sequencer and a parameter file:
 `iverilog -g2012 -I model rtl/ldo_seq.sv model/ldo_model.sv your_bench.sv`. Every
@@ -260,3 +295,106 @@ of each corner into its run folder. The model's load-step deviation stands besid
 transistors' in section 4 (rows model_agreement and model_step_deviation), and its curves
 beside theirs in section 5. It does not model noise, supply rejection, mismatch or the
 amplifier's settling after EN_AMP (the sequencer's 4 us covers it).
+
+## 13. Production trim
+
+The output level and the power-good trips are trimmed once, in production, by static pins
+that the sequencer latches. Code 0 of every trim is the untrimmed design, which every row of
+section 4 judges.
+
+| trim | pins | codes | step | range |
+|---|---|---|---|---|
+| output level | trim_vout[5:0] | -32 to 31, two's complement | 2.30 mV (0.255%) at code 0 | -7.5% (code -32) to +8.6% (code +31) |
+| undervoltage trip | trim_uv[2:0] | -4 to 3 | 0.5% of its trip | -2.0% to +1.5% |
+| overvoltage trip | trim_ov[2:0] | -4 to 3 | 0.5% of its trip | -2.0% to +1.5% |
+
+A positive code raises VOUT or the trip. TRIM_VOUT moves the FB tap along 64 quarter-units
+of the divider, VOUT = 0.6 V x 147 / (98 - code/4); TRIM_UV and TRIM_OV move the power-good
+taps by half-units. Single NMOS selectors (L = 1 um) join each tap to the gate it drives, so
+no DC current flows in a switch; their leakage at 85 C moves VOUT by about 51 uV.
+
+**Pins and timing.** The sequencer takes trim_vout, trim_uv and trim_ov on the clock edge that
+raises EN_BIAS, holds them until power-down, and returns its select lines to code 0 two edges
+after EN_BIAS falls. The pins have no synchroniser: drive them from static storage (fuses or a
+register), and keep them steady from before en rises until EN_BIAS is high. A change while
+the macro is awake is taken at the next wake-up only. Codes from about +24 up and from about
+-29 down put VOUT beyond the untrimmed power-good trips, so a wake-up there may end in fault.
+
+**Test state.** With test high by the end of the amplifier's 40 cycles, a wake-up runs BIAS
+and AMP and then holds in TEST: bias, amplifier and power-good on, the pass gates clamped, VOUT high-impedance. A
+tester forces VOUT (through 10 ohm in the sequencer bench) and ramps it through the
+trips, reading PG. When test falls, the sequencer goes on to RELEASE and wakes normally.
+
+**Finding the codes.** The project's search (benches/trim/run.sh), which a test program
+can follow:
+1. At 27 C and 1.8 V and code 0, read VOUT at -10, 0 and +10 mA, and take the code that
+   centres the span from -10 to +10 mA on 0.9 V. The simulation reads every tap's voltage,
+   which gives each code's VOUT; on silicon, where the taps cannot be read,
+   VOUT(c) = VOUT(0) x 98 / (98 - c/4) stands in for them: every drawn step lies within 2% of
+   its nominal size in the code bench's samples (rows vout_code_step_min and
+   vout_code_step_max of signoff/ldo_pass.toml).
+2. In the test state, ramp VOUT down at 0.25 mV/us from 94.4% to 92.0% and up from 105.5%
+   to 108.2% of 0.9 V; the falls of PG give the code-0 trips, and the codes whose trips lie
+   nearest 93.3% and 106.5% are taken.
+
+**Budget of the trimmed output level**, the limit of the row trimmed_vout_error (design
+notes, section 12.3): half a step 1.1 mV, half the load span 5.8 mV, drift from 27 C to the
+corner 3 mV, selector leakage 1 mV, bus drop 1 mV: 11.9 mV, against 12 mV. A trim aimed at
+zero load would leave +10 mA 7.3 mV low at ff_hot_low before drift; the search aims at the
+centre of the load span instead.
+
+**Trimmed figures**, extracted (whole macro), from the search on 10 mismatch samples at each
+corner, each judged at its corner (`signoff sim signoff/ldo.toml trim --corner
+tt,ss_cold,ff_hot,ff_hot_low --samples 10`, commit 951aa12; the CI run's rows are in section
+4):
+
+| corner | codes chosen | VOUT error, untrimmed (mV) | VOUT error, trimmed (mV) | UV trip, trimmed (%) | OV trip, trimmed (%) |
+|---|---|---|---|---|---|
+| tt | -3 to 4 | 4.65 to 13.54 | 4.56 to 5.54 | 93.08 to 93.50 | 106.21 to 106.66 |
+| ss_cold | -3 to 4 | 4.76 to 13.95 | 5.77 to 6.91 | 93.11 to 93.53 | 106.21 to 106.65 |
+| ff_hot | -2 to 4 | 4.10 to 13.71 | 5.78 to 6.95 | 93.08 to 93.46 | 106.32 to 106.80 |
+| ff_hot_low | -3 to 4 | 4.22 to 14.21 | 5.74 to 7.28 | 93.08 to 93.53 | 106.32 to 106.82 |
+
+The VOUT error is the largest |VOUT - 0.9 V| from -10 to +10 mA; untrimmed, at 27 C and 1.8 V
+on the corner's process; trimmed, at the corner. The range holds the untrimmed spread to 4.5 sigma: the recorded run `make trim-range` (200
+samples at tt, whole extraction, commit 951aa12) gives a mean of -0.24 mV and a sigma of
+8.17 mV, a band of -36.99 to +36.51 mV, against the -71.17 to +73.47 mV that codes +31 and
+-32 take out.
+
+## 14. Integration
+
+**Pins of ldo_top** (LEF build/layout/ldo_top/ldo_top.lef, 458.90 x 290.00 um, origin at the
+south-west corner; each pin a box at the edge, the rest of the macro an obstruction):
+
+| edge | pins, with their centre along the edge (um) |
+|---|---|
+| north | VIN 240.32 (10 um, metal4), EN_PASS 211.92, EN_AMP 128.02, VREF 118.42 (metal4) |
+| east | VOUT 108.93 (10 um, metal4); IBIAS 250.66, EN_BIAS 240.25 (metal3); PG 72.00 and the select lines (metal2, 0.5 um pitch): SVC2-SVC5 87.43-88.93, SVF7-SVF0 92.58-96.08, SVC1, SVC0, SVC6, SVC7 117.43-118.93, SOV0-SOV7 151.83-156.03, SUV0-SUV7 156.63-160.83 |
+| south | VSS 283.35 to 458.90 (metal4) |
+
+VIN is a power pin, VSS ground, VOUT a power output; the others signal or analog.
+
+**VOUT.** The divider's top and the pass devices meet at the macro's VOUT pin, which is the
+sense point: route the termination rail from there on wide metal, and keep its resistance
+to the terminations inside the application's own budget, since the loop does not see it. The
+macro was judged with 5 pF of load capacitance on VOUT beside its own 10 pF; it needs no
+other capacitor, and it was not judged with more.
+
+**Supplies.** VIN carries up to 10 mA of sourced load plus the quiescent current, and VSS up
+to 10 mA of sunk load: bring each on a strap at least as wide as its pin (10 um of metal4
+for VIN; the VSS pin spans 175 um of the south edge). Inside the macro the VIN strap from the
+pin to the pass stage drops an estimated 1.8 mV at 10 mA (headroom only), the VSS path under
+0.2 mV (design notes, section 12.5). VDD, the sequencer's logic supply, is the same rail as
+VIN.
+
+**Around the macro.** A p-tap ring runs round its edge, tied to VSS. Keep switching logic
+and clock lines off VREF, IBIAS and the area over the core (the west half); VREF and IBIAS
+enter on the north and east edges on narrow metal and should be shielded on their way in.
+Nothing may be drawn over the macro: its LEF obstructs every layer up to metal5.
+
+**The sequencer.** ldo_seq (rtl/ldo_seq.sv) is synthesised with the chip's logic or as its
+own block (the flow in flow/ gives a 70 x 70 um core on sky130hd, 82% full; its setup and
+hold slack at 10 MHz are the rows seq_setup_slack and seq_hold_slack of section 4). Its EN_BIAS, EN_AMP, EN_PASS and the 32 select lines
+drive the macro's pins of the same names; PG returns to its pg input. The trim pins must be
+driven and steady before en rises (section 13); leaving them floating leaves the trim
+undefined.

@@ -4,7 +4,8 @@ Each design failure met while building the macro, with its cause and its fix. Fi
 from `signoff sim` runs of one bench on the schematic without mismatch, unless said. Sections
 1 to 6 cover the first cut; section 7 covers the work that brought every row to the four
 corners (tt, ss_cold, ff_hot and ff_hot_low) and the crossings between them. Section 8 covers
-the drawn core, and section 11 the other drawn leaves.
+the drawn core, section 11 the other drawn leaves, and section 12 the production trim and the
+assembled macro.
 
 In sections 8 and 11, W0 to W9 name the working trees of the drawing work in the order
 they were run (W0 before it began). They were committed on a machine that was shut down
@@ -549,3 +550,162 @@ mostly the fringe of the mirror's 8 um gate poly, which comes with the unit. The
 delay runs from the UV or OV pin crossing its trip to PG changing. From the source's own
 edge, through the ladder's 400 kOhm, the worst is 1.002 us at ff_hot_low (printed as
 pg_delay_edge_us, no row), 0.935 us from the pin.
+
+## 12. Production trim and the assembled macro
+
+### 12.1 The trimmed divider
+
+The divider keeps its 147 units of about 12.2 kOhm, with FB at 98, the undervoltage tap at
+105 and the overvoltage tap at 92 units from VSS at code 0, so code 0 is the untrimmed design
+that every other row judges. Between 90 and 106 units the string is a segment of 64
+quarter-units, each four units in parallel, and between 106 and 107 two half-units, each two
+in parallel: every unit is the same res_high_po device, 390 in all (ip/ldo_ladder.py writes
+ip/ldo_ladder.spice, and `make ladder-check` compares the committed netlist with its output).
+TRIM_VOUT c (-32 to 31) takes the tap at 98 - c/4 units, so VOUT = 0.6 x 147 / (98 - c/4):
+2.30 mV (0.255%) a step at code 0, from -7.5% at code -32 to +8.6% at code +31. TRIM_UV and
+TRIM_OV (-4 to 3) take the taps at 105 - u/2 and 92 - o/2 units, 0.5% steps of their trips.
+Only the code-0 ratios are common-centroid in the drawing; the trim segments are contiguous,
+since the trim takes out their error.
+
+The selectors are single nfet_01v8 of W = 1, L = 1 um, body on VSS, gates from the
+sequencer's 1.62-1.98 V lines. FB is reached through an 8 x 8 tree: tap t on SVF(t mod 8) to a
+group node, group node g on SVC(g) to FB, so one first-level and one second-level switch are on
+and seven off second-level switches with their group nodes reach FB. No DC current flows in a
+selector: each only joins a tap to a gate. The power-good taps have one level each. At ff,
+85 C, 1.98 V and code 0 the 88 selectors leak 94 pA from their drain and source junctions and
+1e-7 pA through the off channels, which moves the regulated VOUT by 51 uV, 0.02 of a step
+(`signoff sim signoff/ldo_pass.toml ladder_codes --corner ff_hot --samples 0 --schematic --at
+leak_probe=1`, the figure in the generator's comment). The tree doubles FB's capacitance to
+ground, from 0.59 to 1.09 pF in the model's refit on the whole extraction, against Cff's
+1.05 pF.
+
+The rows on the drawn divider (signoff/ldo_pass.toml, 10 samples at each corner) judge every
+code step of TRIM_VOUT, TRIM_UV and TRIM_OV between 0.5 and 1.5 nominal steps; a step of the
+wrong sign makes the smallest step negative, so the same rows judge monotonicity. Four planted
+faults of the drawing (a unit left hanging on FB and on UV, the FB taps and the OV select
+ports in reverse order) are caught by them.
+
+### 12.2 Range: five bits, then six (three attempts at most; two were needed)
+
+`make trim-range` takes 200 mismatch samples of the untrimmed output level at tt (the centre
+of VOUT's span from -10 to +10 mA, benches/trim/untrimmed.sp) and checks that the mean
+plus and minus 4.5 sigma lies inside what the codes can take out (benches/trim/range.py).
+
+| attempt | divider | reach (mV) | mean, sigma (mV) | 4.5-sigma band (mV) | result |
+|---|---|---|---|---|---|
+| 1 | 5 bits, 32 quarter-unit taps, 94 to 102 units | -34.44 to +36.73 | -1.44, 8.49 | -39.65 to +36.77 | outside, both ends |
+| 2 | 6 bits, 64 quarter-unit taps, 90 to 106 units | -71.17 to +73.47 | -0.24, 8.17 | -36.99 to +36.51 | inside, 34 mV and 37 mV to spare |
+
+Attempt 1 ran on the five-bit divider, before the macro benches took the assembly's
+extraction; attempt 2 on the whole extraction of the assembled macro (`make
+trim-range` on commit 951aa12). Attempt 2's band would still miss the five-bit reach at its
+low end by 2.6 mV. The 10 samples of each CI corner spread less (sigma 4.6 to 4.8 mV): they
+are too few for a range, which is why the range is judged on 200. The sixth
+bit doubled the FB segment (64 quarter-units, 256 units) and brought the select lines to 32
+(an 8 x 8 tree for FB), as the plan allowed where the range must widen. Codes from about +24 up and from about -29
+down set VOUT beyond the untrimmed power-good trips: the sequencer bench's wake-ups at codes
+-32 and +31 (0.83 V and 0.98 V in the model) may end in fault rather than ready, and the bench
+accepts either there while it checks the select lines and the VOUT ratio.
+
+### 12.3 The search
+
+The trim search is one command bench (benches/trim/run.sh) on the whole extraction, two
+ngspice runs a sample. vout.sp holds code 0 at 27 C and 1.8 V on the corner's process, reads
+VOUT, FB and all 64 taps at -10, 0 and +10 mA, and takes the code whose VOUT span is centred
+nearest 0.9 V: the loop holds the selected tap at the voltage that FB had, so code c gives
+VOUT(c) = VOUT(0) x V(FB) / V(tap c) at each load. It then judges that code at the corner
+itself, from -10 to +10 mA in 5 mA levels. Both runs are staircases in time, as the load sweep
+is (section 7), because the enabled macro's operating point needs gmin stepping and failed at
+some samples on the extraction. pg.sp is the tester's run in the sequencer's test state: bias
+and amplifier on, pass devices clamped, VOUT forced down through the undervoltage trip and up
+through the overvoltage trip at 0.25 mV/us; each code-0 trip, scaled by its tap's share of
+VOUT, gives the codes nearest 93.3% and 106.5%, which are judged at the corner.
+
+Written budget of the trimmed output level, the limit of row trimmed_vout_error: half a step
+1.1 mV, half the load span at the worst corner 5.8 mV (11.6 mV at ff_hot_low), drift of the
+trimmed offset from 27 C to the corner 3 mV, selector leakage 1 mV (51 uV measured), bus drop
+1 mV (estimates in 12.5): 11.9 mV, against 12 mV.
+
+Figures, `signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot,ff_hot_low --samples
+10` on commit 951aa12 (the same samples as CI):
+
+| corner | codes chosen | untrimmed error (mV) | trimmed error (mV) | trimmed span (mV) | UV codes, trimmed UV (%) | OV codes, trimmed OV (%) |
+|---|---|---|---|---|---|---|
+| tt | -3 to 4 | 4.65 to 13.54 | 4.56 to 5.54 | 8.06 to 8.78 | -1 to 1, 93.08 to 93.50 | -1 to 0, 106.21 to 106.66 |
+| ss_cold | -3 to 4 | 4.76 to 13.95 | 5.77 to 6.91 | 10.68 to 12.00 | -1 to 1, 93.11 to 93.53 | -1 to 0, 106.21 to 106.65 |
+| ff_hot | -2 to 4 | 4.10 to 13.71 | 5.78 to 6.95 | 11.01 to 12.20 | -1 to 1, 93.08 to 93.46 | -1 to 1, 106.32 to 106.80 |
+| ff_hot_low | -3 to 4 | 4.22 to 14.21 | 5.74 to 7.28 | 11.12 to 12.23 | -1 to 1, 93.08 to 93.53 | -1 to 1, 106.32 to 106.82 |
+
+The untrimmed error is read at 27 C and 1.8 V on the corner's process, the trimmed error at
+the corner. What is left after the trim is half the load span and a little more, as the budget has
+it: the trimmed error is half the span plus 0.1 to 1.3 mV at every sample, the part of a step
+that the code cannot take out and the offset's drift from 27 C to the corner.
+
+**The power-good ramp.** The first ramp ran at 0.25 mV/us from 95.6% to 91.1% and from
+104.4% to 110%, 410 us of run. At 0.5 mV/us every trip moved by 0.1% of VOUT (2 samples at tt),
+so the comparators lag a slow ramp by about 0.1% at 0.25 mV/us, a fifth of the trimmed trips'
++-0.5% window; the search and the judge read the trips alike. Kept: 0.25 mV/us over 94.4% to
+92.0% and 105.5% to 108.2%, about 4.5 sigma of the code-0 trips, in 232 us of run. A trip
+outside a ramp leaves power-good with fewer than two falls, and the run stops with an error.
+
+**Run time.** The trim bench takes about 1.5 minutes of CI on 8 cores, 40 samples (the run
+above), against the 5 minutes allowed. Every macro bench runs with KLU (`[spice] options`):
+a load step on the whole extraction took 22.8 s against 38.8 s with the default solver, with
+the same figures. The code bench set each of its 73 codes by alterparam and reset, which
+rebuilds every device; it now alters the select sources and solves again, which gave the
+same steps to eleven digits in a quarter of the run (10 samples at ff_hot_low).
+
+### 12.4 The sequencer's latch, decoder and test state
+
+The sequencer takes the trim pins on the edge that raises EN_BIAS, holds them while EN_BIAS is
+high and returns to code 0 from the edge after it falls; it decodes them into the 32 one-hot
+select lines a clock later, so no decoder of transistors enters the analog benches, where
+bench sources drive the lines (benches/trim_lines.inc, generated by benches/trim_lines.py).
+With the test pin high the wake-up holds in TEST after AMP: bias, amplifier and power-good
+on, the pass gates clamped, so that a tester can force VOUT and find the trips.
+
+### 12.5 The assembly
+
+layout/ldo_top.tcl places the four leaves and wires them with straight metal: the core west,
+its east edge (the replicas, the trunk bay, GP and GN on metal5) facing the pass stage's gate
+column across a 20 um channel, so that GP crosses straight; the power-good block along the
+south edge, turned so that its inputs face the divider's taps; the bias block over the pass
+stage. It saves every cell and writes ldo_top.gds and ldo_top.lef in the same Magic session,
+after giving each port its class and use; `make lef-check` compares the LEF's pins with the
+pin list (41 pins, VIN power and VSS ground). The macro is 458.90 x 290.00 um (133081 um2);
+the leaves fill about 59% of it.
+
+Supplies, estimated by hand at 10 mA from the kit's sheet resistances, since the extraction
+is capacitance only:
+- VSS: MN's return enters a sheet of metal3 to metal5 in the south-east corner (176 x 78 um,
+  about 0.013 ohm/sq for the three) through a 10 um column under the pass stage; from the
+  column to the VSS pin about 0.015 ohm, 0.15 mV. The divider's bottom sits at the pass
+  stage's VSS pin, so VOUT moves by half of that, under 0.1 mV. The core's and the bias
+  block's ground come down their own track into the sheet's west end, outside MN's path.
+- VOUT: the pass stage's VOUT pin is 2.6 um from the macro's east edge, on 10 um of metal4;
+  the divider's top is at the pass stage's pin, so the sense point is the macro's VOUT pin
+  within a few milliohms.
+- VIN: a 10 um strap of metal4 and metal5 runs about 100 um from the north pin to the pass
+  stage: about 0.18 ohm, 1.8 mV at 10 mA. It lowers MP's headroom only; no VOUT figure
+  depends on it, but with the pass stage's own 0.57 mV it is over the 2 mV that the pass
+  stage's estimate (section 11) kept to. A wider strap is left for a later revision.
+
+**Failures on the way.**
+- *The trim bench without the PG buffer.* Its first cell list named only ldo_top, so the
+  netlist that signoff gave lacked sky130_fd_sc_hd__buf_1, which the bench's load on PG
+  needs, and the run failed. Fix: the bench lists both cells.
+- *The search's figures lost.* The judge's `tran` makes a new plot, and the search's code and
+  trips read afterwards were not found. Fix: the search's plot is named and read back.
+- *A figure read at the run's last point.* `meas ... at=` at the exact end of a transient
+  found no point. Fix: each level is read 0.5 us before its 100 us mark.
+- *The model's sources included twice.* The model's step deck included the trim lines' drive,
+  which corner.spice already holds, and ngspice stopped on a second copy of the sources.
+  Fix: corner.spice alone includes it.
+- *A LEF check that knew five bits.* The pin check held SVF0 to SVF3; with the sixth bit the
+  fine lines are SVF0 to SVF7. Fix: the check's pin list and known cases carry 41 pins, and a
+  LEF with SVF0 to SVF3 alone is a failing case.
+- *TV5 missing.* The macro benches that run the sequencer through d_cosim still passed it
+  five TRIM_VOUT bits after the sixth was added. Fix: one more pin, tied low, in each.
+- *A sign-off run on a half-written LEF.* A layout rebuild (`make trim-range` runs `make all`)
+  while `signoff run signoff/ldo_top.toml` was reading the layout emptied the LEF under it.
+  The run was stopped and started again on a quiet build folder.
