@@ -45,7 +45,9 @@
 // The three coupling capacitors all meet at VOUT, so the capacitance matrix
 // is a star and solves in closed form: each node k with own capacitance Ck
 // and coupling Cx to VOUT adds Ck Cx/(Ck + Cx) to VOUT's capacitance and
-// passes Cx/(Ck + Cx) of its current to VOUT. Every parameter comes from
+// passes Cx/(Ck + Cx) of its current to VOUT. While the clamps hold GP and GN,
+// each gate is a fixed node: VOUT sees its full C_GD, and the amplifier's
+// currents into the gates go into the clamps, not to VOUT. Every parameter comes from
 // ldo_model_params.svh, written by model/fit.py from block simulations.
 `timescale 1ns / 1ps
 
@@ -250,8 +252,15 @@ module ldo_model (
     k_p = C_GD_P_F / (c_gp + C_GD_P_F);
     k_n = C_GD_N_F / (c_gn + C_GD_N_F);
     k_f = C_FF_F / (C_FB_F + C_FF_F);
-    c_eff = C_OUT_F + C_BENCH_F + c_gp * k_p + c_gn * k_n + C_FB_F * k_f;
-    dv_out = StepS * (i_out + k_p * i_gp + k_n * i_gn + k_f * i_fb) / c_eff;
+    // while the clamps hold the gates, the amplifier's currents into GP and GN
+    // flow into the clamps, and each gate is a fixed node behind its C_GD
+    if (released) begin
+      c_eff = C_OUT_F + C_BENCH_F + c_gp * k_p + c_gn * k_n + C_FB_F * k_f;
+      dv_out = StepS * (i_out + k_p * i_gp + k_n * i_gn + k_f * i_fb) / c_eff;
+    end else begin
+      c_eff = C_OUT_F + C_BENCH_F + C_GD_P_F + C_GD_N_F + C_FB_F * k_f;
+      dv_out = StepS * (i_out + k_f * i_fb) / c_eff;
+    end
     dv_gp  = (StepS * i_gp + C_GD_P_F * dv_out) / (c_gp + C_GD_P_F);
     dv_gn  = (StepS * i_gn + C_GD_N_F * dv_out) / (c_gn + C_GD_N_F);
     dv_fb  = (StepS * i_fb + C_FF_F * dv_out) / (C_FB_F + C_FF_F);

@@ -716,14 +716,20 @@ module tb_seq_bench;
 
     // -------------------------------------------------------------------
     // test state: at code 0, then at UV +3 and OV -4, the wake-up holds in
-    // TEST after AMP; VOUT forced through 10 ohm, ramped down through the
-    // undervoltage trip and up through the overvoltage trip
+    // TEST after AMP; VOUT forced through 10 ohm from before en rises, as a
+    // tester's force is connected first, at 0.90 V, inside the window at
+    // both codes' hysteresis (UV +3 raises the undervoltage rise to about
+    // 0.867 V, OV -4 lowers the overvoltage fall to about 0.923 V); ramped
+    // down through the undervoltage trip, back to 0.90 V, and up through
+    // the overvoltage trip
     for (int m = 0; m < 2; m++) begin
       string tag;
       tag = (m == 0) ? "test, code 0" : "test, UV +3 and OV -4";
       edges(2);
       set_codes(0, m ? 3 : 0, m ? -4 : 0);
       test = 1'b1;
+      terminate(OverTermS, 0.90);
+      #3000;
       clear_log();
       mid();
       en = 1'b1;
@@ -734,14 +740,13 @@ module tb_seq_bench;
       check({tag, ": BIAS, AMP, then held in TEST: en_bias, en_amp on, en_pass, ready low"},
             bias_rise == e + LeadEdges && amp_rise - bias_rise == BiasCycles
             && {en_bias, en_amp, en_pass, ready, fault} === 5'b11000 && pass_rise < 0, outs());
-      terminate(OverTermS, 0.86);
       #3000;
-      check({tag, ": power-good on in TEST, VOUT forced to 0.86 V"},
-            pg === 1'b1 && vout_v > 0.859 && vout_v < 0.861, outs());
+      check({tag, ": power-good on in TEST, VOUT forced to 0.90 V"},
+            pg === 1'b1 && vout_v > 0.899 && vout_v < 0.901, outs());
       ramp_vterm(0.82);
       #2000;
       uv_trip[m] = v_pg_fell;
-      terminate(OverTermS, 0.935);
+      terminate(OverTermS, 0.90);
       #3000;
       ramp_vterm(0.98);
       #2000;

@@ -200,8 +200,8 @@ The make targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer for ngspice's d_cosim, checks the generated ladder, and draws the four leaves (`make layout`) |
-| `make layout` | runs each script layout/CELL.tcl in Magic in build/layout/CELL/, which saves every cell it makes and writes CELL.gds and CELL.lef there, and prints each cell's size |
+| `make` | builds the sequencer for ngspice's d_cosim, checks the generated ladder, and draws the four leaves and the macro (`make layout`) |
+| `make layout` | runs each script layout/CELL.tcl in Magic in build/layout/CELL/ (the four leaves, then ldo_top), which saves every cell it makes and writes CELL.gds and CELL.lef there, and prints each cell's size; ldo_top also prints its pins by edge |
 | `make sim` | the whole macro doing its job at the typical corner (function bench), printing its figures |
 | `make test` | the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the datasheet's curves in doc/plots from fresh bench runs, with matplotlib in a venv under build/ |
@@ -209,6 +209,9 @@ The make targets are listed below.
 | `make step-mismatch` | both load steps with 30 mismatch samples at ff_hot_low, outside CI |
 | `make review-runs` | the recorded runs of the design review (supply spread, missing IBIAS or VREF, VIN ramp, gate drivers) |
 | `make pg-mismatch` | the power-good window bench with 200 mismatch samples at tt, outside CI; log in build/review |
+| `make trim-range` | the untrimmed output level with 200 mismatch samples at tt on the whole extraction, and the check that the TRIM_VOUT codes reach its mean plus and minus 4.5 sigma (benches/trim/range.py), outside CI; log in build/review |
+| `make ladder-check` | compares ip/ldo_ladder.spice and benches/trim_lines.inc with the output of their generators |
+| `make lef-check` | the macro's LEF pins against ldo_top's ports and the pin classes, with its known cases |
 | `make model-params` | refits the model at tt (the model bench through `signoff sim`) and rewrites model/ldo_model_params.svh |
 | `make model-test` | compiles the model with the committed parameters and runs the known-answer tests of its fit and comparison |
 | `make flow` | takes the sequencer through the stock OpenROAD flow (build/flow) and prints route violations and setup and hold slack |
@@ -221,15 +224,16 @@ The make targets are listed below.
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 It runs the benches at every corner and with mismatch and judges each figure against the
 limits. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending. There are six configurations:
+that everything that failed stands in signoff/pending. There are seven configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with every drawn leaf's extraction, the model against the transistors at each corner, the sequencer's benches and its flow; the circuit faults and the logic fault |
+| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with every drawn leaf's extraction, the model against the transistors at each corner, the sequencer's benches and its flow, the production trim's search and its rows; the circuit faults and the logic fault |
 | signoff/ldo_core.toml | analog | the drawn core alone: DRC, LVS, LEF, extraction, its area, its phase margin on the pass stage (row core_phase_margin), and a layout fault (a pair drain on the wrong mirror) |
-| signoff/ldo_pass.toml | analog | the drawn pass stage with its ladder: DRC, LVS, LEF, the capacitance at GP (row pass_gp_capacitance, at most 2.5 pF), and a layout fault (an enable gate fed from the wrong pin) |
+| signoff/ldo_pass.toml | analog | the drawn pass stage with its trimmed divider: DRC, LVS, LEF, the capacitance at GP (row pass_gp_capacitance, at most 2.5 pF), every trim code's step between 0.5 and 1.5 nominal steps (rows vout_code_step_min and _max, pg_code_step_min and _max, 10 samples at four corners), and five layout faults (an enable gate fed from the wrong pin; a divider unit left hanging on FB and on UV; the FB taps and the OV select ports in reverse order) |
 | signoff/ldo_bias.toml | analog | the drawn bias block: DRC, LVS, LEF, and its wake-up (row bias_settle_us, at most 2 us) |
 | signoff/ldo_pg.toml | analog | the drawn power-good block: DRC, LVS, LEF, and its delay (row pg_delay_us, at most 1 us, from the UV or OV pin crossing its trip by 30 mV) |
+| signoff/ldo_top.toml | analog | the assembled macro: DRC, LVS, LEF, extraction, its area, the specification's four load-step rows on its whole extraction at the four corners, and two layout faults (the power-good taps swapped onto each other's comparator inputs; the select pins from a stale list, SVF4 to SVF7 without pins) |
 | signoff/ldo_crossings.toml | models | a few rows at crossings of the specified ranges outside the four corners |
 
 ## 6. Files
@@ -239,11 +243,11 @@ The folders hold the following.
 | folder | contents |
 |---|---|
 | ip/ | the analog blocks, one hand-written ngspice subcircuit each; ip/ldo_ladder.spice is generated by ip/ldo_ladder.py |
-| layout/ | one Magic script per drawn leaf: ldo_core.tcl, ldo_pass.tcl, ldo_bias.tcl, ldo_pg.tcl |
+| layout/ | one Magic script per drawn cell: the leaves ldo_core.tcl, ldo_pass.tcl, ldo_bias.tcl, ldo_pg.tcl, and the assembled macro ldo_top.tcl |
 | rtl/ | the wake-up sequencer and its make fragment |
 | model/ | the real-number model, its fit (model/fit.py) and the generated typical parameters (model/ldo_model_params.svh) |
 | flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs the flow and reads its reports |
-| benches/ | plain ngspice decks, one per bench; benches/measure holds the measures that the decks share; benches/model the model bench; benches/seq the sequencer's logic benches |
+| benches/ | plain ngspice decks, one per bench; benches/measure holds the measures that the decks share; benches/model the model bench; benches/seq the sequencer's logic benches; benches/trim the trim search (run.sh with vout.sp and pg.sp), the untrimmed level's deck and the range check; benches/trim_lines.inc, generated by benches/trim_lines.py, drives the select lines where the sequencer is not in a run |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | known-answer cases of the measures, the sequencer's test, the planted faults |
 | doc/ | datasheet, design notes, the design review table, plots and their generators |

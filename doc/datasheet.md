@@ -152,12 +152,12 @@ The sequencer runs on the 10 MHz clock. Its steps are given in the table below.
 
 | step | timing |
 |---|---|
-| en rises | en_bias on the third clock edge (two-flop synchroniser) |
+| en rises | en_bias on the third clock edge (two-flop synchroniser); the trim pins are latched on that edge, and the select lines follow a clock later |
 | bias | 20 cycles, then en_amp |
-| amplifier | 40 cycles, then en_pass |
+| amplifier | 40 cycles, then en_pass; with test high, the test state instead (section 13), until test falls |
 | release | power-good is ignored for 40 cycles, then must be high on 4 consecutive clocks; ready follows |
 | no power-good | fault 200 cycles after en_pass; the sequencer keeps waiting |
-| en falls | en_pass and ready clear at once, without a clock; en_amp falls on the next edge, en_bias on the one after |
+| en falls | en_pass and ready clear at once, without a clock; en_amp falls on the next edge, en_bias on the one after; the select lines return to code 0 two edges after en_bias falls |
 
 Power-down needs two clock edges after en falls, or three if en falls within a flop's
 setup or hold window. Without the clock the output is already high-impedance, with both
@@ -171,11 +171,13 @@ change the state.
 ## 7. Power-good
 
 PG is high while VOUT lies between two trips of the divider: it falls below 93.3% and
-above 106.5% of 0.9 V, nominally, and rises again about 1% inside. The trips move with
+above 106.5% of 0.9 V, nominally at code 0, and rises again about 1% inside. TRIM_UV and
+TRIM_OV move each trip in 0.5% steps (section 13). The trips move with
 VREF, because the comparators judge VOUT against 1.5 x VREF: a wrong VREF is not seen.
 Comparator and divider mismatch spread each trip with a sigma of about 0.3% of 0.9 V, so the
-nominal trips lie 4.4 sigma inside 92% and 108% (recorded run `make pg-mismatch`, 200
-samples at tt, schematic: worst samples 92.36% and 107.45%).
+nominal trips lie 4.4 sigma inside 92% and 108% untrimmed (recorded run `make pg-mismatch`,
+200 samples at tt, schematic: worst samples 92.36% and 107.45%); trimmed, within +-0.5% of
+93.3% and 106.5% (rows trimmed_uv_trip and trimmed_ov_trip, section 4).
 
 ## 8. Faults of the references
 

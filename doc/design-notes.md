@@ -624,7 +624,10 @@ VOUT, gives the codes nearest 93.3% and 106.5%, which are judged at the corner.
 Written budget of the trimmed output level, the limit of row trimmed_vout_error: half a step
 1.1 mV, half the load span at the worst corner 5.8 mV (11.6 mV at ff_hot_low), drift of the
 trimmed offset from 27 C to the corner 3 mV, selector leakage 1 mV (51 uV measured), bus drop
-1 mV (estimates in 12.5): 11.9 mV, against 12 mV.
+1 mV (estimates in 12.5): 11.9 mV, against 12 mV. The whole extraction with mismatch gives
+load spans up to 12.23 mV (ff_hot_low, the run below), so that line is 0.3 mV short; the
+drift and leakage lines are far larger than what the runs show, and the worst trimmed error
+is 7.28 mV.
 
 Figures, `signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot,ff_hot_low --samples
 10` on commit 951aa12 (the same samples as CI):
