@@ -64,11 +64,25 @@ seq-figure-test:
 measure-test:
 	$(PYTHON) tests/measure_cases.py
 
+# every configuration at once, each into its own log, so that the small ones
+# fill the cores that the macro's serial steps (its faults, DRC and LVS)
+# leave idle; the logs are printed in order, and any run that fails, or
+# leaves no status, fails the target
+SIGNOFF_LOGS := build/signoff-logs
 signoff: all
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || \
+	    { echo "== $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 test: all unit signoff
 	@echo "== signoff/pending"
