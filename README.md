@@ -49,10 +49,12 @@ take the leaves' own extractions.
 
 ## 2. Results
 
-Every row, with its limit and its figure at each corner. Every macro bench simulates
-ldo_core, ldo_pass (with its ladder), ldo_bias and ldo_pg from their extractions (drawn in
-Magic by layout/*.tcl, with wiring capacitance); the wires between the leaves, which the
-assembly will draw, are still estimated loads in ip/ldo_top.spice. The model's rows set
+Every row, with its limit and its figure at each corner. The macro benches simulate the
+whole extraction of ldo_top (drawn in Magic by layout/*.tcl, with the capacitance of every
+leaf's wiring and of the wires between the leaves, coupling included): "extracted macro" in
+the netlist column. The loop gain, the inner loops and the power-good window break the loop
+inside the macro or force its divider, so they instantiate the leaves' own extractions with
+an estimate of the wiring between them: "extracted bias, core, pass, pg". The model's rows set
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
@@ -116,9 +118,9 @@ The table below was written by doc/results_table.py from the values of the sign-
 
 Every row is met, the specification's and the project's own, and signoff/pending holds no row. Of the stretch rows, which gate nothing: psr_100k missed (30.42, 31.14, 29.26, 26.82 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
-The drawn leaves measure (each configuration's area in the CI run above): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 114.00 x 80.00 um (9120 um2), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 65.90 x 136.97 um (9043 um2), 0.062 mm2 in all before the assembly. The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
+The assembled macro, ldo_top, measures 458.90 x 290.00 um (133081 um2, the area of signoff/ldo_top.toml in the CI run above). Its leaves measure (each configuration's area in the same run): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 240.00 x 108.60 um (26064 um2, with the six-bit trimmed divider), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 65.90 x 136.97 um (9043 um2). The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
 
-The table below sets the macro with the core alone extracted against the macro with every leaf extracted, each cell "core alone / every leaf", worst over loads and samples with their count in parentheses. The first figures are from the CI run of commit d7eced9, whose tree commit a1409b0 changes in comments only; the second from the CI run above.
+The table below sets the macro with the core alone extracted against the macro with every leaf extracted before the assembly was drawn, each cell "core alone / every leaf", worst over loads and samples with their count in parentheses. The first figures are from the CI run of commit d7eced9, whose tree commit a1409b0 changes in comments only; the second from the CI run of commit b37616e, in which every leaf was extracted and the wires between the leaves were still estimated loads. The results table above is the whole extraction of the assembled macro.
 
 | row | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
@@ -186,13 +188,13 @@ The table below sets the macro with the core alone extracted against the macro w
 - **PYTHON_EXE:** a Python with the klayout module, only for the layout pictures
   (`$PYTHON_EXE doc/plots/layout_png.py CELL`).
 - **Run times, on 8 cores of a shared machine:** `make` (sequencer build, ladder check, the
-  four layouts) takes about a minute; `make sim` a few minutes; `make test`, the whole sign-off,
-  28 minutes (the CI run of the results above; ldo.toml takes all but about 2 minutes of it).
+  four leaves and the macro drawn) takes about a minute; `make sim` a few minutes; `make test`,
+  the whole sign-off, about an hour, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3).
 - **What `make sim` prints:** the function bench at tt on the whole macro, its figures (the time to ready, en_pass after power-down, and VOUT's worst error over the run's checkpoints) and a line for each row it
   feeds. signoff words each of those rows "met on the schematic", also where a leaf's layout
   key made the bench simulate its extraction. Its last line, "Not a sign-off. Schematic of
   sky130_fd_sc_hd__buf_1; runs in ...", lists the cells that were not extracted: only the
-  bench's standard-cell buffer on PG, so every drawn leaf ran from its extraction.
+  bench's standard-cell buffer on PG, so the macro ran from the whole extraction of ldo_top.
 
 ## 4. Commands
 

@@ -9,8 +9,11 @@ chip and no external capacitor. A pfet_01v8 of 480/0.18 um sources and an nfet_0
 NMOS gate (GN), and a floating class-AB pair carries the signal between them. The pair's
 gates are held by replica stacks of the pass devices, whose drains sit at a copy of VOUT so
 that the replicas see the pass devices' drain voltage at every supply, which fixes the
-quiescent current of the pass devices whatever the supply. A soft start lets VOUT rise with
-a 0.37 us time constant after release, so the wake-up does not overshoot.
+quiescent current of the pass devices whatever the supply. A soft start lets the reference
+rise with a 0.37 us time constant after release. With 10 mA sourced the wake-up still
+overshoots: at ff_hot_low with 90 ohm to VSS, VOUT reaches 1.017 V about 2.5 us after
+release and is back under 0.95 V 1.2 us later, before power-good is first counted (one run
+of the wakeup bench, whole extraction, commit 2bb5560).
 A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports power-good.
 A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
 

@@ -498,6 +498,13 @@ detailed-route iterations (19 violations, then 0). Fix: a 50 x 50 um core, 57% f
 in three. Hold slack at the fast corner stays near the flow's 0.1 ns repair margin, on the
 reset synchroniser's flop-to-flop path.
 
+**The trim latch and decoder outgrew the floor.** With the trim latch and the registered
+select lines, synthesis gives 232 cells, 71 of them flops (2,820 um2): they alone would fill
+113% of the 50 x 50 um core. Fix: a 70 x 70 um core in a 90 x 90 um die, 10 um each side for
+the 54 pins; routed, 369 cells and 3,860 um2, 82% full as the flow reports it, no route
+violations. The trim pins have their own input constraint. Setup slack 77.02 ns and hold
+slack 0.100 ns (the CI run of commit 9b5c0fd, rows seq_setup_slack and seq_hold_slack).
+
 ## 11. The drawn leaves
 
 **The pass stage (layout/ldo_pass.tcl).** MP is 48 fingers of 10 um, the replica MRP's
@@ -712,3 +719,34 @@ is capacitance only:
 - *A sign-off run on a half-written LEF.* A layout rebuild (`make trim-range` runs `make all`)
   while `signoff run signoff/ldo_top.toml` was reading the layout emptied the LEF under it.
   The run was stopped and started again on a quiet build folder.
+- *An extra power-good fall in the test state.* With the model refitted on the whole
+  extraction, the sequencer bench's test-state case counted three falls of PG where it wants
+  two. Cause, in the model: while the clamps held the gates, the amplifier's currents into GP
+  and GN still reached VOUT through the gate-drain coupling of the closed-form update, so a
+  floating VOUT rose by about 45 mV in 4 us after EN_AMP; the case, which then forced VOUT
+  only after the amplifier's 40 cycles, saw PG rise and fall on that drift. Fix: the model
+  sends those currents into the clamps and sees each clamped gate as a fixed node; the case
+  forces VOUT from before en rises, as a tester's force is connected first, at 0.90 V, which
+  lies inside the hysteresis of both codes that it tries (UV +3 raises the undervoltage rise
+  to about 0.867 V, OV -4 lowers the overvoltage fall to about 0.923 V). 116 of 116 checks
+  pass.
+- *The LEF's pins were whole wires.* Magic wrote each pin as all of its net's metal on the
+  pin's layer, so IBIAS, EN_PASS and PG reached 145 to 180 um into the macro. Fix: `lef write
+  -hide -pinonly`: each pin is its label's box at the edge, and the rest is obstruction.
+
+**Time step of the load step (checked, not changed).** The load-step deck holds a 2 ns step.
+Run again in signoff's own start-up mode (ngspice's hsa compatibility) with smaller steps,
+the source step at ff_hot came out 177.30 mV at 2 ns, 177.69 mV at 1 ns and 177.78 mV at
+0.5 ns; at tt with TRIM_VOUT +31 154.18, 154.42 and 154.44 mV. So the 2 ns figures read up
+to 0.5 mV low; the source step stays under the 180 mV margin row with that added (177.8 mV
+at ff_hot). The sink steps were not checked this way. A deck with
+reltol 1e-5 and steps up to 20 ns ran three times faster but read 0.9 mV low at tt, +31,
+and was not kept. (A first round of these checks ran ngspice without the hsa mode that
+signoff sets, and its figures, 2.5 mV higher, were discarded.)
+
+**Wake-up overshoot (noticed, not changed).** With 10 mA sourced into 90 ohm to VSS at
+ff_hot_low, the wakeup bench's VOUT reaches 1.017 V 2.5 us after release and falls back under
+0.95 V 1.2 us later, before power-good is first counted (40 cycles after release): the soft
+start shapes the reference, but the loop's slew into the load lags it, and VOUT overshoots
+when it catches up. No row of the specification bounds the wake-up overshoot; the
+terminations see it for about a microsecond. It is recorded for later work.
