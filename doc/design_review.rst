@@ -30,7 +30,8 @@ Plan review
      - FB drives INP; GP and GN rise with FB.
      - CI run: dcload prints VOUT at zero load over VREF (1.5005 at tt); the loop bench prints
        the DC loop gain with its sign (+1). The planted fault swaps FB and VREF at the core's
-       instance, and row wakeup_pg fails, as it must.
+       pins in the assembly's wiring (layout/ldo_top.tcl), and row wakeup_pg fails on the
+       whole extraction, as it must.
    * - R2. Zero-load phase margin of 37 to 40 deg; a loop break that unloads FB hides part
        of it.
      - Serious
@@ -347,7 +348,7 @@ of the assembled macro.
      - One search run a sample at code 0 (every tap's voltage at -10, 0 and +10 mA) and one
        judging run at the chosen code; two runs for the power-good trips. The trim takes
        about 1.5 minutes of CI for 40 samples.
-     - CI run; the configuration times in the closing note of the work.
+     - CI run; each configuration's time in the design notes, section 12.3 (CI run time).
    * - E5. Estimated wire loads go stale and miss coupling onto FB, UV and OV; a LEF from the
        GDS alone loses the pins' class and use; the VSS return was left out of the bus
        estimate.
@@ -378,7 +379,7 @@ of the assembled macro.
        bench sources drive where the sequencer is not in the run; only the code-0 ratios
        common-centroid; the code bench made four times faster; each bench timed before it
        grew.
-     - CI run; the configuration times in the closing note of the work.
+     - CI run; each configuration's time in the design notes, section 12.3 (CI run time).
    * - E9. A replica drawn as a finger at the same current per finger makes more replica area
        cost current; MRP at 12 um would drop the pass current about 17%.
      - Moderate

@@ -9,6 +9,7 @@
 # those of the netlists that signoff/ldo.toml simulates (extracted where a block
 # has its layout key).
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -66,6 +67,14 @@ def load_regulation():
     save(figure, "load_regulation.png")
 
 
+def step_at(deck):
+    """The edge's start, from the deck's own `let step_at = ...u` line."""
+    found = re.search(r"^let step_at = ([0-9.]+)u$", deck.read_text(), re.M)
+    if not found:
+        raise SystemExit(f"{deck}: no step_at line")
+    return float(found.group(1)) * 1e-6
+
+
 def load_step():
     """Both steps at ff_hot_low from the model bench: its transistor decks and the model's traces."""
     # the model bench at ff_hot_low prints no committed_params_differ (a tt figure)
@@ -75,7 +84,8 @@ def load_step():
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for sign, label in (("source", "0 to +10 mA"), ("sink", "0 to -10 mA")):
         data = waveforms(folder, ["v(vout)"], deck_name=f"tran_{sign}.sp")
-        line, = axis.plot((data[:, 0] - 5e-6) * 1e6, data[:, 1] * 1e3, label=f"{label}, transistors")
+        edge = step_at(folder / f"tran_{sign}.sp")
+        line, = axis.plot((data[:, 0] - edge) * 1e6, data[:, 1] * 1e3, label=f"{label}, transistors")
         model = np.loadtxt(folder / f"model_{sign}.txt")
         axis.plot((model[:, 0] - 40e-6) * 1e6, model[:, 1] * 1e3, ls="--", color=line.get_color(),
                   label=f"{label}, model")

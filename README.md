@@ -58,65 +58,72 @@ an estimate of the wiring between them: "extracted bias, core, pass, pg". The mo
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit b37616e on 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`: 1720 s on 8 cores of a shared machine, last line of the macro's configuration SIGNOFF PASS). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 0788f08 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 42.7 minutes on 8 cores of a shared machine; every row was met, and the macro's configuration ended SIGNOFF FAIL on one planted fault whose patch no longer applied, since moved into the assembly's script, design notes, section 12.5). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 17.89 (30) | 19.69 (30) | 19.41 (30) | 19.26 (30) | extracted bias, core, pass, pg | met |
-| load_regulation | ≤ 20 mV | 8.499 | 11.43 | 11.47 | 11.67 | extracted bias, core, pass, pg | met |
-| step_source_deviation | ≤ 200 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
-| step_sink_deviation | ≤ 200 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
-| step_source_settling | ≤ 10 us | 1.017 | 1.151 | 1.007 | 1.109 | extracted bias, core, pass, pg | met |
-| step_sink_settling | ≤ 10 us | 1.105 | 1.191 | 1.111 | 1.221 | extracted bias, core, pass, pg | met |
-| phase_margin | ≥ 45 deg | 68.41 (5) | 67.11 (5) | 68.38 (5) | 72.29 (5) | extracted bias, core, pass, pg | met |
-| iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | met |
-| iq_corners | ≤ 60 uA | 24.15 (30) | 21.96 (30) | 24.86 (30) | 24.08 (30) | extracted bias, core, pass, pg | met |
-| pd_current | ≤ 200 nA | 3.123 | – | – | – | extracted bias, core, pass, pg | met |
-| wakeup_settle | ≤ 20 us | 9.085 (2) | 10.85 (2) | 8.925 (2) | 9.725 (2) | extracted bias, core, pass, pg | met |
-| wakeup_pg | ≤ 20 us | 8.723 (2) | 9.555 (2) | 8.619 (2) | 9.739 (2) | extracted bias, core, pass, pg | met |
-| function_typical | ≤ 36 mV | 5.035 | – | – | – | extracted bias, core, pass, pg | met |
-| function_corners | ≤ 36 mV | 5.035 | 6.048 | 6.646 | 7.297 | extracted bias, core, pass, pg | met |
-| model_agreement | ≤ 25 mV | 1.086 | 4.193 | 7.055 | 7.473 | model; extracted bias, core, pass, pg | met |
+| vout_accuracy | ≤ 36 mV | 22.94 (30) | 25.35 (30) | 24.03 (30) | 24.67 (30) | extracted macro | met |
+| load_regulation | ≤ 20 mV | 8.494 | 11.43 | 11.51 | 11.75 | extracted macro | met |
+| step_source_deviation | ≤ 200 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
+| step_sink_deviation | ≤ 200 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
+| step_source_settling | ≤ 10 us | 1.015 | 1.152 | 1.001 | 1.137 | extracted macro | met |
+| step_sink_settling | ≤ 10 us | 1.075 | 1.141 | 1.045 | 1.205 | extracted macro | met |
+| phase_margin | ≥ 45 deg | 71.73 (5) | 72.89 (5) | 69.77 (5) | 75.8 (5) | extracted bias, core, pass, pg | met |
+| iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted macro | met |
+| iq_corners | ≤ 60 uA | 23.51 (30) | 19.93 (30) | 24.47 (30) | 23.8 (30) | extracted macro | met |
+| pd_current | ≤ 200 nA | 3.14 | – | – | – | extracted macro | met |
+| wakeup_settle | ≤ 20 us | 9.715 (2) | 10.12 (2) | 9.385 (2) | 10.96 (2) | extracted macro | met |
+| wakeup_pg | ≤ 20 us | 9.701 (2) | 9.819 (2) | 9.183 (2) | 10.25 (2) | extracted macro | met |
+| function_typical | ≤ 36 mV | 4.971 | – | – | – | extracted macro | met |
+| function_corners | ≤ 36 mV | 4.971 | 5.98 | 6.538 | 7.152 | extracted macro | met |
+| model_agreement | ≤ 25 mV | 2.447 | 2.433 | 5.945 | 6.628 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
-| seq_setup_slack | ≥ 0 ns | 77.7 | – | – | – | logic | met |
-| seq_hold_slack | ≥ 0 ns | 0.1089 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 30.42 | 31.14 | 29.26 | 26.82 | extracted bias, core, pass, pg | stretch, missed |
-| iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted bias, core, pass, pg | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 60.13 (30) | 55.44 (30) | 62.34 (30) | 66.36 (30) | extracted bias, core, pass, pg | met |
-| ready_step_deviation | ≤ 200 mV | 103.2 | 109.2 | 110.8 | 135.6 | extracted bias, core, pass, pg | met |
-| ready_step_settling | ≤ 10 us | 1.164 | 1.407 | 1.153 | 1.384 | extracted bias, core, pass, pg | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.61 (30) | 92.62 (30) | 92.64 (30) | 92.63 (30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.6 (30) | 107.6 (30) | 107.6 (30) | 107.6 (30) | extracted bias, core, pass, pg | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.42 (3sigma, 30) | 92.42 (3sigma, 30) | 92.44 (3sigma, 30) | 92.43 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_low | ≤ 96 % | 94.67 (30) | 94.54 (30) | 94.74 (30) | 94.75 (30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_high | ≥ 104 % | 104.6 (30) | 104.7 (30) | 104.5 (30) | 104.5 (30) | extracted bias, core, pass, pg | met |
+| seq_setup_slack | ≥ 0 ns | 77.02 | – | – | – | logic | met |
+| seq_hold_slack | ≥ 0 ns | 0.1 | – | – | – | logic | met |
+| psr_100k | ≥ 30 dB | 30.07 | 30.32 | 29.44 | 26.25 | extracted macro | stretch, missed |
+| iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted macro | stretch, missed |
+| phase_margin_mismatch | ≥ 45 deg | 64.53 (30) | 62.3 (30) | 64.55 (30) | 70.63 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 68.6 | 86.62 | 87.69 | 110.6 | extracted macro | met |
+| ready_step_settling | ≤ 10 us | 1.174 | 1.374 | 1.164 | 1.324 | extracted macro | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.76 (30) | 92.77 (30) | 92.77 (30) | 92.78 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.3 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.36 (3sigma, 30) | 92.37 (3sigma, 30) | 92.39 (3sigma, 30) | 92.39 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 94.87 (30) | 94.76 (30) | 94.96 (30) | 94.97 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
 | pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8725 (30) | 1.077 (30) | 1.107 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.106 (30) | 0.9473 (30) | 1.207 (30) | 1.201 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8853 (30) | 1.096 (30) | 1.123 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.14 (30) | 0.9869 (30) | 1.215 (30) | 1.246 (30) | extracted bias, core, pass, pg | met |
 | pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_margin | ≤ 180 mV | 155.3 | 128 | 178.3 | 177.8 | extracted bias, core, pass, pg | met |
-| step_sink_deviation_margin | ≤ 180 mV | 147.7 | 128.8 | 176.8 | 178.6 | extracted bias, core, pass, pg | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 167.7 (10) | 140.2 (10) | 190 (10) | 188.2 (10) | extracted bias, core, pass, pg | met |
-| step_sink_deviation_mismatch | ≤ 200 mV | 156 (10) | 135.1 (10) | 186 (10) | 187.6 (10) | extracted bias, core, pass, pg | met |
-| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.01 | extracted bias, core, pass, pg | met |
-| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.548 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
-| vbfp_loop_overshoot | ≤ 23 % | 1.912 | 0.646 | 4.034 | 0.5638 | extracted bias, core, pass, pg | met |
-| vbfn_loop_overshoot | ≤ 23 % | 5.674 | 2.656 | 1.473 | 0.7018 | extracted bias, core, pass, pg | met |
-| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted bias, core, pass, pg | met |
-| clamped_ivin | ≤ 10 uA | 7.369 | 7.201 | 8.621 | 7.357 | extracted bias, core, pass, pg | met |
-| clamped_gp | ≤ 20 mV | -0.006718 | -0.01292 | 0.9436 | 0.5112 | extracted bias, core, pass, pg | met |
-| clamped_gn | ≤ 20 mV | 0.008874 | 0.008211 | 0.5422 | 0.2982 | extracted bias, core, pass, pg | met |
-| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted bias, core, pass, pg | met |
-| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.553e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted bias, core, pass, pg | met |
-| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.334e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted bias, core, pass, pg | met |
-| model_step_deviation | ≤ 200 mV | 154.9 | 127.2 | 178.5 | 179.1 | model; extracted bias, core, pass, pg | met |
+| step_source_deviation_margin | ≤ 180 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 162.1 (10) | 135.5 (10) | 185.1 (10) | 183.1 (10) | extracted macro | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 150.9 (10) | 133.7 (10) | 180.3 (10) | 181.9 (10) | extracted macro | met |
+| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.009 | extracted bias, core, pass, pg | met |
+| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.544 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
+| vbfp_loop_overshoot | ≤ 23 % | 2.089 | 0.7791 | 4.3 | 0.8197 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 5.383 | 2.633 | 1.429 | 0.7533 | extracted bias, core, pass, pg | met |
+| trimmed_vout_error | ≤ 12 mV | 5.537 (10) | 6.909 (10) | 6.945 (10) | 7.281 (10) | extracted macro | met |
+| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.5 (10) | 93.53 (10) | 93.46 (10) | 93.53 (10) | extracted macro | met |
+| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.8 (10) | 106.8 (10) | extracted macro | met |
+| step_source_deviation_trim_ends | ≤ 200 mV | 154.9 (2) | 127.8 (2) | 178.8 (2) | 177.9 (2) | extracted macro | met |
+| step_sink_deviation_trim_ends | ≤ 200 mV | 147.8 (2) | 128.8 (2) | 176.9 (2) | 178.5 (2) | extracted macro | met |
+| step_source_settling_trim_ends | ≤ 10 us | 1.035 (2) | 1.219 (2) | 1.009 (2) | 1.181 (2) | extracted macro | met |
+| step_sink_settling_trim_ends | ≤ 10 us | 1.077 (2) | 1.153 (2) | 1.687 (2) | 1.195 (2) | extracted macro | met |
+| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted macro | met |
+| clamped_ivin | ≤ 10 uA | 7.354 | 7.186 | 8.612 | 7.344 | extracted macro | met |
+| clamped_gp | ≤ 20 mV | -0.006671 | -0.01285 | 0.9439 | 0.5116 | extracted macro | met |
+| clamped_gn | ≤ 20 mV | 0.008833 | 0.008154 | 0.5422 | 0.2982 | extracted macro | met |
+| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
+| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.536e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.287e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
+| model_step_deviation | ≤ 200 mV | 154.5 | 126.7 | 179.5 | 180.5 | model; extracted bias, core, pass, pg | met |
 | model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-Every row is met, the specification's and the project's own, and signoff/pending holds no row. Of the stretch rows, which gate nothing: psr_100k missed (30.42, 31.14, 29.26, 26.82 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
+Every row is met, the specification's and the project's own, the trimmed rows among them. signoff/pending holds one row, ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (30.07, 30.32, 29.44, 26.25 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
 The assembled macro, ldo_top, measures 458.90 x 290.00 um (133081 um2, the area of signoff/ldo_top.toml in the CI run above). Its leaves measure (each configuration's area in the same run): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 240.00 x 108.60 um (26064 um2, with the six-bit trimmed divider), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 65.90 x 136.97 um (9043 um2). The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
 
@@ -189,7 +196,7 @@ The table below sets the macro with the core alone extracted against the macro w
   (`$PYTHON_EXE doc/plots/layout_png.py CELL`).
 - **Run times, on 8 cores of a shared machine:** `make` (sequencer build, ladder check, the
   four leaves and the macro drawn) takes about a minute; `make sim` a few minutes; `make test`,
-  the whole sign-off, about an hour, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3).
+  the whole sign-off, about 43 minutes, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3, CI run time).
 - **What `make sim` prints:** the function bench at tt on the whole macro, its figures (the time to ready, en_pass after power-down, and VOUT's worst error over the run's checkpoints) and a line for each row it
   feeds. signoff words each of those rows "met on the schematic", also where a leaf's layout
   key made the bench simulate its extraction. Its last line, "Not a sign-off. Schematic of
@@ -230,7 +237,7 @@ that everything that failed stands in signoff/pending. There are seven configura
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with every drawn leaf's extraction, the model against the transistors at each corner, the sequencer's benches and its flow, the production trim's search and its rows; the circuit faults and the logic fault |
+| signoff/ldo.toml | models | every row of the specification (the locked signoff/ldo.limits.toml) and the project's own rows: the transistor rows on the whole macro with every drawn leaf's extraction, the model against the transistors at each corner, the sequencer's benches and its flow, the production trim's search and its rows; two planted faults that its benches must catch on the whole extraction (the core's FB and VREF pins swapped in the assembly's wiring; MN drawn and netlisted with a quarter of its fingers) and the logic fault |
 | signoff/ldo_core.toml | analog | the drawn core alone: DRC, LVS, LEF, extraction, its area, its phase margin on the pass stage (row core_phase_margin), and a layout fault (a pair drain on the wrong mirror) |
 | signoff/ldo_pass.toml | analog | the drawn pass stage with its trimmed divider: DRC, LVS, LEF, the capacitance at GP (row pass_gp_capacitance, at most 2.5 pF), every trim code's step between 0.5 and 1.5 nominal steps (rows vout_code_step_min and _max, pg_code_step_min and _max, 10 samples at four corners), and five layout faults (an enable gate fed from the wrong pin; a divider unit left hanging on FB and on UV; the FB taps and the OV select ports in reverse order) |
 | signoff/ldo_bias.toml | analog | the drawn bias block: DRC, LVS, LEF, and its wake-up (row bias_settle_us, at most 2 us) |
