@@ -58,7 +58,7 @@ an estimate of the wiring between them: "extracted bias, core, pass, pg". The mo
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 0788f08 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 42.7 minutes on 8 cores of a shared machine; every row was met, and the macro's configuration ended SIGNOFF FAIL on one planted fault whose patch no longer applied, since moved into the assembly's script, design notes, section 12.5). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The table below sets the macro with the core alone extracted against the macro w
   (`$PYTHON_EXE doc/plots/layout_png.py CELL`).
 - **Run times, on 8 cores of a shared machine:** `make` (sequencer build, ladder check, the
   four leaves and the macro drawn) takes about a minute; `make sim` a few minutes; `make test`,
-  the whole sign-off, about 43 minutes, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3, CI run time).
+  the whole sign-off, 37 to 43 minutes, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3, CI run time).
 - **What `make sim` prints:** the function bench at tt on the whole macro, its figures (the time to ready, en_pass after power-down, and VOUT's worst error over the run's checkpoints) and a line for each row it
   feeds. signoff words each of those rows "met on the schematic", also where a leaf's layout
   key made the bench simulate its extraction. Its last line, "Not a sign-off. Schematic of

@@ -74,7 +74,7 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 0788f08 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 42.7 minutes on 8 cores of a shared machine; every row was met, and the macro's configuration ended SIGNOFF FAIL on one planted fault whose patch no longer applied, since moved into the assembly's script, design notes, section 12.5). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -144,8 +144,8 @@ Every row is met, the specification's and the project's own, the trimmed rows am
 ## 5. Typical curves
 
 The curves below are figures of the whole macro's extraction, drawn by doc/plots/plots.py
-(`make plots`) from `signoff sim` runs without mismatch, on commit 0788f08's circuits and
-layout, those of section 4's run; the load steps
+(`make plots`) from `signoff sim` runs without mismatch, on the circuits and layout of
+section 4's run (commit 5c2033c); the load steps
 come from the model bench at ff_hot_low, with the real-number model's steps (dashed) beside
 the transistors'. The model is judged on its step deviation from its own level before the
 edge (row model_agreement, 6.628 mV at ff_hot_low in the CI run); that level, 912.0 mV at
@@ -360,8 +360,8 @@ centre of the load span instead.
 
 **Trimmed figures**, extracted (whole macro), from the search on 10 mismatch samples at each
 corner, each judged at its corner (`signoff sim signoff/ldo.toml trim --corner
-tt,ss_cold,ff_hot,ff_hot_low --samples 10`, commit 951aa12; the CI run of commit 0788f08,
-on the same samples, gave the same codes and figures to the printed digit, and its rows are in
+tt,ss_cold,ff_hot,ff_hot_low --samples 10`, commit 951aa12; the CI runs of commits 0788f08 and 5c2033c,
+on the same samples, gave the same codes and figures to the printed digit, and their rows are in
 section 4):
 
 | corner | codes chosen | VOUT error, untrimmed (mV) | VOUT error, trimmed (mV) | UV trip, trimmed (%) | OV trip, trimmed (%) |

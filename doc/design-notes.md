@@ -503,7 +503,7 @@ select lines, synthesis gives 232 cells, 71 of them flops (2,820 um2): they alon
 113% of the 50 x 50 um core. Fix: a 70 x 70 um core in a 90 x 90 um die, 10 um each side for
 the 54 pins; routed, 369 cells and 3,860 um2, 82% full as the flow reports it, no route
 violations. The trim pins have their own input constraint. Setup slack 77.02 ns and hold
-slack 0.100 ns (the CI run of commit 0788f08, rows seq_setup_slack and seq_hold_slack).
+slack 0.100 ns (the CI run of commit 5c2033c, rows seq_setup_slack and seq_hold_slack).
 
 ## 11. The drawn leaves
 
@@ -637,8 +637,8 @@ drift and leakage lines are far larger than what the runs show, and the worst tr
 is 7.28 mV.
 
 Figures, `signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot,ff_hot_low --samples
-10` on commit 951aa12 (the same samples as CI; the CI run of commit 0788f08 gave the same
-codes and figures to the printed digit):
+10` on commit 951aa12 (the same samples as CI; the CI runs of commits 0788f08 and 5c2033c
+gave the same codes and figures to the printed digit):
 
 | corner | codes chosen | untrimmed error (mV) | trimmed error (mV) | trimmed span (mV) | UV codes, trimmed UV (%) | OV codes, trimmed OV (%) |
 |---|---|---|---|---|---|---|
@@ -666,20 +666,20 @@ figures. The code bench set each of its 73 codes by alterparam and reset, which
 rebuilds every device; it now alters the select sources and solves again, which gave the
 same steps to eleven digits in a quarter of the run (10 samples at ff_hot_low).
 
-**CI run time (pending, row ci:run_time).** `.ci/run` on a clean clone of commit 0788f08,
-with an empty HOME, took 42.7 minutes on 8 cores of a shared machine, against the 30 minutes
-it should take (it met every row, and stopped on a fault's patch that no longer applied,
-section 12.5). The steps before the sign-off (build, layout, LEF check, the measurement,
-sequencer and model tests) took about 5.4 minutes; `make signoff` then starts the seven
-configurations at once, and each ended, counted from that start: ldo_bias 0.3, ldo_pg 0.5,
-ldo_core 2.1, ldo_crossings 3.2, ldo_top 5.0, ldo_pass 10.0 and ldo 37.3 minutes (spec 32.6,
-faults 4.8). The macro's configuration sets the time. Its benches, in core-seconds of ngspice under the 8-way load of
+**CI run time (pending, row ci:run_time).** `.ci/run` on a clean clone of commit 5c2033c,
+with an empty HOME, took 36.8 minutes on 8 cores of a shared machine, against the 30 minutes
+it should take. The steps before the sign-off (build, layout, LEF check, the measurement,
+sequencer and model tests) took 4.6 minutes; `make signoff` then starts the seven
+configurations at once, and each ended, counted from that start: ldo_bias 0.2, ldo_pg 0.5,
+ldo_core 1.8, ldo_crossings 2.8, ldo_top 4.5, ldo_pass 9.0 and ldo 32.2 minutes (spec 27.4,
+faults 4.9). The run of commit 0788f08, the same circuits and benches, took 42.7 minutes
+(ldo 37.3, spec 32.6), so the shared machine moves the total by a sixth. The macro's configuration sets the time. Its benches, in core-seconds of ngspice under the 8-way load of
 an earlier CI run (commit 2bb5560): loadstep 5547 (104 runs), pgwin 3520, loop 3346, iq 1392,
 trim 1305, dcload 1230, model 1105, function 747, wakeup 548, pd_hiz 485, wakeup_balanced 467.
 A run under that load is about 2.6 times slower than the same run alone, and about a fifth of
 a load step run alone is ngspice's front end, before the first time point. Every one of these runs
 simulates the whole extraction of ldo_top; with each leaf extracted and the wires between
-them estimated, the whole of CI took 28.7 minutes (commit b37616e), about two thirds of this run.
+them estimated, the whole of CI took 28.7 minutes (commit b37616e), about four fifths of this run.
 Three attempts:
 1. The code bench alters the select sources and solves again, where it rebuilt every device
    for each code: a quarter of its run (commit 951aa12). Kept.
@@ -690,7 +690,7 @@ Three attempts:
    configurations no longer wait for the macro's (commit 9b5c0fd). Kept: the leaves end
    within the macro's configuration, which alone remains.
 No row was dropped and no row sampled less. The row stays pending with its best figure, the
-42.7 minutes above. An earlier cut, the load step's edge at 2 us from the operating point in
+36.8 minutes above. An earlier cut, the load step's edge at 2 us from the operating point in
 place of 5 us (commit a306296), made each load step about an eighth shorter with the same
 figures at tt and ff_hot.
 
@@ -768,7 +768,8 @@ is capacitance only:
   wired, in layout/ldo_top.tcl, whose channel wires land FB on the core's VREF pin and VREF on
   its FB pin; the fault rebuilds the layout, and row wakeup_pg fails on the whole extraction
   (`signoff sim signoff/ldo.toml wakeup --corner tt` on a patched copy: power-good never
-  rises into either load, VOUT ends at 0 V and at 1.8 V).
+  rises into either load, VOUT ends at 0 V and at 1.8 V). In the CI run of commit 5c2033c
+  the macro's configuration caught its three faults.
 - *The LEF's pins were whole wires.* Magic wrote each pin as all of its net's metal on the
   pin's layer, so IBIAS, EN_PASS and PG reached 145 to 180 um into the macro. Fix: `lef write
   -hide -pinonly`: each pin is its label's box at the edge, and the rest is obstruction.
