@@ -143,7 +143,8 @@ Every row is met, the specification's and the project's own, the trimmed rows am
 
 ## 5. Typical curves
 
-The curves below are figures of the whole macro's extraction, drawn by doc/plots/plots.py
+The curves below are figures of the whole macro's extraction (the loop gain, as its rows,
+of each leaf's own extraction), drawn by doc/plots/plots.py
 (`make plots`) from `signoff sim` runs without mismatch, on the circuits and layout of
 section 4's run (commit 5c2033c); the load steps
 come from the model bench at ff_hot_low, with the real-number model's steps (dashed) beside

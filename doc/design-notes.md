@@ -677,9 +677,12 @@ faults 4.9). The run of commit 0788f08, the same circuits and benches, took 42.7
 an earlier CI run (commit 2bb5560): loadstep 5547 (104 runs), pgwin 3520, loop 3346, iq 1392,
 trim 1305, dcload 1230, model 1105, function 747, wakeup 548, pd_hiz 485, wakeup_balanced 467.
 A run under that load is about 2.6 times slower than the same run alone, and about a fifth of
-a load step run alone is ngspice's front end, before the first time point. Every one of these runs
-simulates the whole extraction of ldo_top; with each leaf extracted and the wires between
-them estimated, the whole of CI took 28.7 minutes (commit b37616e), about four fifths of this run.
+a load step run alone is ngspice's front end, before the first time point. The benches that
+instantiate ldo_top simulate its whole extraction; loop, pgwin and inner_loops instantiate
+each leaf's own extraction. Commit b37616e, with each leaf extracted and the wires between
+them estimated, took 28.7 minutes of CI, about four fifths of this run; but it had neither
+the trim bench nor the trim-end load steps (16 more loadstep runs), so the two runs do not
+show what the whole extraction alone costs.
 Three attempts:
 1. The code bench alters the select sources and solves again, where it rebuilt every device
    for each code: a quarter of its run (commit 951aa12). Kept.
@@ -768,8 +771,10 @@ is capacitance only:
   wired, in layout/ldo_top.tcl, whose channel wires land FB on the core's VREF pin and VREF on
   its FB pin; the fault rebuilds the layout, and row wakeup_pg fails on the whole extraction
   (`signoff sim signoff/ldo.toml wakeup --corner tt` on a patched copy: power-good never
-  rises into either load, VOUT ends at 0 V and at 1.8 V). In the CI run of commit 5c2033c
-  the macro's configuration caught its three faults.
+  rises into either load, VOUT ends at 0 V and at 1.8 V). The patched layout matches, in
+  `signoff run signoff/ldo_top.toml --only lvs`, a copy of ip/ldo_top.spice with the core's
+  FB and VREF swapped, so the patch makes that swap and no other connection. In the CI run
+  of commit 5c2033c the macro's configuration caught its three faults.
 - *The LEF's pins were whole wires.* Magic wrote each pin as all of its net's metal on the
   pin's layer, so IBIAS, EN_PASS and PG reached 145 to 180 um into the macro. Fix: `lef write
   -hide -pinonly`: each pin is its label's box at the edge, and the rest is obstruction.
