@@ -72,8 +72,7 @@ Plan review
    * - R7. VDD up with en high before VIN releases clamped gates at a low VIN.
      - Serious
      - VDD and VIN are one rail (datasheet).
-     - Recorded run vin_ramp at every corner: VOUT at most 0.883 V before power-good, and
-       power-good never high above 108%.
+     - Recorded run vin_ramp at every corner: power-good never high above 108%.
    * - R8. en falls and the clock stops: en_pass falls only on the third edge.
      - Serious
      - en_pass and ready cleared asynchronously by en.

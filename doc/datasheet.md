@@ -74,7 +74,7 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -204,10 +204,9 @@ at every corner, extracted core).
 ## 9. Supplies
 
 VDD and VIN are one rail by definition. With VIN and VDD ramped together over 20 us and
-en already high, VOUT stays below 0.883 V (98%) until power-good, and power-good is never
-high while VOUT is above 108% (recorded run of `make review-runs`, every corner, extracted
-core). A separate logic supply
-that comes up before VIN is not supported; an undervoltage lock-out on VIN is later work.
+en already high, power-good is never high while VOUT is above 108% (recorded run of `make
+review-runs`, every corner, extracted core). A separate logic supply that comes up before
+VIN is not supported; an undervoltage lock-out on VIN is later work.
 
 ## 10. Area
 
