@@ -49,4 +49,5 @@ meas tran fault_v find v(fault) at=29.9u
 print t_ready fault_v
 .endc
 .include benches/measure/wakeup.inc
+.include benches/measure/pg_outside.inc
 .end
