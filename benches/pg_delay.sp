@@ -19,10 +19,12 @@ VIN   vin   0 {vdd}
 VREF  vrefs 0 {vref_v}
 RREF  vrefs vref 1k
 
-* enables held high through a source resistance
+* enables held high through a source resistance; RELEASE high from the
+* start, as in regulation, so that the start-up blanking has long ended
 VEN   ens   0 {vdd}
 REA   ens   en_amp  1k
 REB   ens   bias_ok 1k
+RREL  ens   release 1k
 
 * bias lines: a diode-connected unit at 250 nA each
 XNB   nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,7 +40,7 @@ VOV   ovs   0 PWL(0 {vref_v-overdrive} 60u {vref_v-overdrive} {60u+edge} {vref_v
 RUV   uvs   uv  400k
 ROV   ovs   ov  400k
 
-XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
+XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb release ldo_pg
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 
 .control

@@ -25,7 +25,7 @@ XPASS vin 0 vout gp gn en_pass bias_ok uv fb ov release
 + svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7
 + suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_pass
-XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb ldo_pg
+XPG   vin 0 uv ov vref en_amp bias_ok pg nb pb release ldo_pg
 XPGL  pg 0 0 vin vin pgbuf sky130_fd_sc_hd__buf_1
 CwGP  gp  0 20f
 CwGN  gn  0 20f

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * ldo_pg.spice  power-good window comparator with hysteresis
 * ------------------------------------------------------------------------------
-* PG = (UV > VREF) and (OV < VREF) and EN_AMP and BIAS_OK.
+* PG = (UV > VREF) and (OV < VREF) and EN_AMP and BIAS_OK, and held low for
+* about 2.6 us after RELEASE rises.
 * Taps UV = 105/147 VOUT, OV = 92/147 VOUT: trips at 93.3 % and 106.5 % of 0.9 V.
 * Hysteresis only while a comparator reports bad, so the rising trip sits
 * about 1 % inside the window and the falling trip stays on the nominal one.
@@ -80,7 +81,7 @@ XMbad_n bad GOOD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as
 .ends ldo_pg_comparator
 
 * power-good block
-.subckt ldo_pg VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB
+.subckt ldo_pg VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB RELEASE
 
 * enable: NAND2 and inverter
 XMenable_bar_p1 enable_bar EN_AMP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,13 +96,42 @@ Xundervoltage VIN VSS UV VREF PB enable enable_bar uv_good ldo_pg_comparator
 * overvoltage: good while VREF > OV
 Xovervoltage VIN VSS VREF OV PB enable enable_bar ov_good ldo_pg_comparator
 
-* output: NAND3 and inverter
+* start-up blanking: PG held low from RELEASE rising until settled
+* The output crosses the whole window within about 0.2 us after release (from
+* a termination to 1.8 V), faster than the comparators, whose race then gave
+* PG pulses below 92%. A PB-mirrored charge of settled's capacitor times it;
+* it is discharged at once when RELEASE falls, and takes no current while
+* RELEASE is low or once settled has charged.
+XMrelease_bar_p release_bar RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrelease_bar_n release_bar RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettle_source settle_supply PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an eighth of a bias unit, about 38 nA: 2.6 us to the trigger at tt
+XMsettle_switch settle release_bar settle_supply VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettle_reset settle release_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCsettle settle VSS sky130_fd_pr__cap_mim_m3_1 W=6.8 L=6.8
+* 97 fF; a MIM, not a gate, so that the time holds over process
+* Schmitt trigger on the slow ramp: settled_bar falls once settle is high
+XMsettled_p1 settled_p_stack settle VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettled_p2 settled_bar settle settled_p_stack VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettled_p_feedback settled_p_stack settled_bar VSS VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettled_n1 settled_n_stack settle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettled_n2 settled_bar settle settled_n_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettled_n_feedback settled_n_stack settled_bar VIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* blank_bar low while released and not yet settled: NAND2
+XMblank_bar_p1 blank_bar RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMblank_bar_p2 blank_bar settled_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMblank_bar_n1 blank_bar RELEASE blank_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMblank_bar_n2 blank_stack settled_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output: NAND4 and inverter
 XMpg_bar_p1 pg_bar uv_good VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpg_bar_p2 pg_bar ov_good VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpg_bar_p3 pg_bar enable VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_p4 pg_bar blank_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpg_bar_n1 pg_bar uv_good pg_stack1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpg_bar_n2 pg_stack1 ov_good pg_stack2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpg_bar_n3 pg_stack2 enable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_n3 pg_stack2 enable pg_stack3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpg_bar_n4 pg_stack3 blank_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpg_p PG pg_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpg_n PG pg_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L=0.25: W=1 L=0.15 leaked 52 nA at ff_hot

@@ -15,6 +15,6 @@ XCORE VIN VSS VOUT FB VREF GP GN EN_AMP RELEASE NB PB ldo_core
 XPASS VIN VSS VOUT GP GN EN_PASS BIAS_OK UV FB OV RELEASE
 + SVF0 SVF1 SVF2 SVF3 SVF4 SVF5 SVF6 SVF7 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
 + ldo_pass
-XPG   VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB ldo_pg
+XPG   VIN VSS UV OV VREF EN_AMP BIAS_OK PG NB PB RELEASE ldo_pg
 
 .ends ldo_top

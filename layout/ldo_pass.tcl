@@ -501,6 +501,33 @@ stack [col_x WU 0] [pad_y WU top] 1 3
 column3 [col_x WU 0] [pad_y WU top] [dict get $top_link N90]
 metal3_row [dict get $corridor N90] [col_x WU 0] [dict get $top_link N90]
 
+# feed-forward capacitors onto the code-0 power-good taps, over the upper
+# trim rows above their select lines, each between the metal3 columns of
+# WU's and EU's first columns: the top plate up from the tap's switch stub on
+# metal4, the bottom plate's contact strip, east, on a metal4 bus over both
+# and down east of them onto VOUT's line
+set cap_y 84.0
+set cap_bus_y 100.2
+set cap_riser_x 212.2
+foreach {name net row column cap_x} {XCFO VT56 WU 32 130.0  XCFU VT4 EU 16 178.0} {
+    box [on_grid $cap_x]um [on_grid $cap_y]um [on_grid $cap_x]um [on_grid $cap_y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 15 nx 1 ny 1
+    lassign [placed_box] left bottom
+    if {abs($left - $cap_x) > 0.01 || abs($bottom - $cap_y) > 0.01} {
+        error "$name stands at $left $bottom, not $cap_x $cap_y"
+    }
+    set xt [col_x $row $column]
+    set y [expr {[row_cy $row] + 8.65}]
+    stack $xt $y 1 4
+    metal3_pad $xt $y
+    paint_box metal4 [expr {$xt - 0.2}] $y [expr {$xt + 0.2}] [expr {$cap_y + 1.0}]
+    set strip [expr {$cap_x + 31.6}]
+    paint_box metal4 [expr {$strip - 0.24}] [expr {$cap_y + 14.0}] [expr {$strip + 0.24}] [expr {$cap_bus_y + 0.2}]
+    lappend strips $strip
+}
+paint_box metal4 [expr {[lindex $strips 0] - 0.24}] [expr {$cap_bus_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
+paint_box metal4 [expr {$cap_riser_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
+
 # the select lines' ports at the east edge
 dict for {net y} $select_y { label_pin $net metal2 [expr {$ladder_edge - 0.1}] $y }
 

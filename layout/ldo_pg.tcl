@@ -750,21 +750,25 @@ foreach net [dict keys $comparator_trunks] {
 }
 set uv_good_x [expr {[dict get $block_x ENABLE_BAR] - $trunk_pitch}]
 set position 1
-foreach net {pg_bar PG EN_AMP BIAS_OK} {
+foreach net {pg_bar PG EN_AMP BIAS_OK RELEASE} {
     dict set logic_x $net [expr {[dict get $block_x VIN] + $position * $trunk_pitch}]
     incr position
 }
-set block_width [expr {[dict get $logic_x BIAS_OK] + $east_margin}]
+set block_width [expr {[dict get $logic_x RELEASE] + $east_margin}]
 
 # logic rows
-# NAND2 and inverter for the enable, NAND3 and inverter for PG, from the
+# NAND2 and inverter for the enable, NAND4 and inverter for PG, from the
 # west bay's trunks; pg_bar and the pins' trunks stand east of the supplies.
+# Over them the start-up blanking: RELEASE's inverter, the settle ramp's
+# reset, source and switch, its Schmitt trigger and the NAND2 of RELEASE and
+# settled_bar, on trunks east of the rows.
 set logic_rows {
     {VSS {
         {enable_bar_n2 n 0.42 0.15 VSS BIAS_OK enable_stack}
         {enable_bar_n1 n 0.42 0.15 enable_stack EN_AMP enable_bar}
         {enable_n n 0.42 0.15 VSS enable_bar enable}
-        {pg_bar_n3 n 0.42 0.15 VSS enable pg_stack2}
+        {pg_bar_n4 n 0.42 0.15 VSS blank_bar pg_stack3}
+        {pg_bar_n3 n 0.42 0.15 pg_stack3 enable pg_stack2}
         {pg_bar_n2 n 0.42 0.15 pg_stack2 ov_good pg_stack1}
         {pg_bar_n1 n 0.42 0.15 pg_stack1 uv_good pg_bar}
         {pg_n n 0.42 0.25 VSS pg_bar PG}
@@ -773,16 +777,46 @@ set logic_rows {
         {enable_bar_p1 p 0.42 0.15 VIN EN_AMP enable_bar}
         {enable_bar_p2 p 0.42 0.15 VIN BIAS_OK enable_bar}
         {enable_p p 0.42 0.15 VIN enable_bar enable}
+        {pg_bar_p4 p 0.42 0.15 VIN blank_bar pg_bar}
         {pg_bar_p3 p 0.42 0.15 VIN enable pg_bar}
         {pg_bar_p2 p 0.42 0.15 VIN ov_good pg_bar}
         {pg_bar_p1 p 0.42 0.15 VIN uv_good pg_bar}
         {pg_p p 0.84 0.25 VIN pg_bar PG}
     }}
+    {VSS {
+        {release_bar_n n 0.42 0.15 VSS RELEASE release_bar}
+        {settle_reset n 0.42 0.5 VSS release_bar settle}
+        {settled_n1 n 0.42 0.5 VSS settle settled_n_stack}
+        {settled_n2 n 0.42 0.5 settled_n_stack settle settled_bar}
+        {settled_n_feedback n 0.42 0.15 VIN settled_bar settled_n_stack}
+        {blank_bar_n2 n 0.42 0.15 VSS settled_bar blank_stack}
+        {blank_bar_n1 n 0.42 0.15 blank_stack RELEASE blank_bar}
+    }}
+    {VIN {
+        {release_bar_p p 0.42 0.15 VIN RELEASE release_bar}
+        {settle_source p 1 16 VIN PB settle_supply}
+        {settle_switch p 0.42 0.5 settle_supply release_bar settle}
+        {settled_p1 p 0.42 0.5 VIN settle settled_p_stack}
+        {settled_p2 p 0.42 0.5 settled_p_stack settle settled_bar}
+        {settled_p_feedback p 0.42 0.15 VSS settled_bar settled_p_stack}
+        {blank_bar_p1 p 0.42 0.15 VIN RELEASE blank_bar}
+        {blank_bar_p2 p 0.42 0.15 VIN settled_bar blank_bar}
+    }}
 }
 set logic_left [expr {[dict get $block_x GOOD] + 1.4}]
 set trunk_x [dict merge $logic_x [dict create enable_bar [dict get $block_x ENABLE_BAR] \
     enable [dict get $block_x ENABLE] ov_good [dict get $block_x GOOD] uv_good $uv_good_x \
-    VIN [dict get $block_x VIN] VSS [dict get $block_x VSS]]]
+    VIN [dict get $block_x VIN] VSS [dict get $block_x VSS] PB [dict get $block_x PB]]]
+# the blanking's own trunks, east of its widest row
+set rows_right 0
+foreach row $logic_rows {
+    set rows_right [expr {max($rows_right, [lindex [row_plan $row left $logic_left] 2])}]
+}
+set position 0
+foreach net {settle release_bar settled_bar blank_bar} {
+    dict set trunk_x $net [expr {$rows_right + 1.6 + $position * $trunk_pitch}]
+    incr position
+}
 set trunk_ends {}
 set south_vss [expr {$ring_margin - 0.2 + $strap_width / 2.0}]
 set south_vin [expr {$south_vss + $strap_width / 2.0 + 0.6 + $strap_width / 2.0}]
@@ -790,11 +824,32 @@ set south_vin [expr {$south_vss + $strap_width / 2.0 + 0.6 + $strap_width / 2.0}
 set pin_y [dict create PG [expr {$south_vin + $strap_width / 2.0 + 1.0}]]
 dict set pin_y EN_AMP [expr {[dict get $pin_y PG] + 0.8}]
 dict set pin_y BIAS_OK [expr {[dict get $pin_y PG] + 1.6}]
-set logic_bottom [expr {[dict get $pin_y BIAS_OK] + 1.4}]
+dict set pin_y RELEASE [expr {[dict get $pin_y PG] + 2.4}]
+set logic_bottom [expr {[dict get $pin_y RELEASE] + 1.4}]
 set logic_top [draw_rows $logic_rows left $logic_left $logic_bottom]
-if {[lindex $last_rows 0 1] > [dict get $block_x tail] - 1.4} {
+if {[dict get $trunk_x blank_bar] > [dict get $block_x tail] - 1.4} {
     error "the logic rows reach the comparators' east bay"
 }
+# the settle capacitor east of the third row, under the fourth row's
+# channel, where only metal2 runs: its top plate north and east on metal4 to
+# the settle trunk, its bottom plate down beside its contact strip onto the third
+# row's VSS strap
+set settle_cap {36.0 24.6}
+lassign $settle_cap cap_x cap_y
+box [on_grid $cap_x]um [on_grid $cap_y]um [on_grid $cap_x]um [on_grid $cap_y]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Csettle w 6.8 l 6.8 nx 1 ny 1
+lassign [placed_box] left bottom right top
+if {abs($left - $cap_x) > 0.01 || abs($bottom - $cap_y) > 0.01} {
+    error "Csettle stands at $left $bottom, not $cap_x $cap_y"
+}
+set exit_y [expr {$cap_y + 7.8}]
+paint_box metal4 [expr {$cap_x + 0.6}] [expr {$cap_y + 6.0}] [expr {$cap_x + 1.0}] [expr {$exit_y + 0.2}]
+paint_box metal4 [expr {$cap_x + 0.6}] [expr {$exit_y - 0.2}] [dict get $trunk_x settle] [expr {$exit_y + 0.2}]
+dict lappend trunk_ends settle $exit_y
+set strip_x [expr {$cap_x + 8.4}]
+set strap_y [lindex $last_rows 2 2]
+via_metal1_metal3 $strip_x $strap_y
+puts "logic rows: [format %.2f $logic_left] to [format %.2f $rows_right], trunks to [format %.2f [dict get $trunk_x blank_bar]], tail at [format %.2f [dict get $block_x tail]], top [format %.2f $logic_top]"
 
 # comparators
 # The lower one upside down, its inner edge at the gap.
@@ -880,10 +935,13 @@ foreach net {enable_bar enable ov_good} {
     lassign [trunk_span $net] low high
     paint_trunk [dict get $trunk_x $net] $low $lower_y
 }
-foreach net {uv_good pg_bar} {
+foreach net {uv_good pg_bar release_bar settle settled_bar blank_bar} {
     lassign [trunk_span $net] low high
     paint_trunk [dict get $trunk_x $net] $low $high
 }
+# PB down from the lower comparator's outer edge to the settle source's track
+lassign [trunk_span PB] low high
+paint_trunk [dict get $trunk_x PB] $low $lower_y
 dict for {net y} $pin_y {
     lassign [trunk_span $net] low high
     set x [dict get $trunk_x $net]
@@ -908,7 +966,7 @@ pin VSS metal3 0 [expr {$south_vss - $strap_width / 2.0}] $block_width [expr {$s
 foreach {net class use} {
     VIN inout power  VSS inout ground  UV input analog  OV input analog
     VREF input analog  NB input analog  PB input analog  EN_AMP input signal
-    BIAS_OK input signal  PG output signal
+    BIAS_OK input signal  RELEASE input signal  PG output signal
 } {
     port $net class $class
     port $net use $use

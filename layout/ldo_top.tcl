@@ -190,7 +190,7 @@ proc place {leaf turn x y} {
 # floorplan
 # ------------------------------------------------------------------------------
 set margin 2.5        ;# leaf to the macro's edge: the tap ring and its spacing
-set pg_gap 4.0        ;# power-good's pin edge to the core: the VIN branch to it
+set pg_gap 4.8        ;# power-good's pin edge to the core: the VIN branch to it
 set channel 20.0      ;# the core's east edge to the pass stage
 set strap 10.0        ;# VIN and VSS straps, VOUT's height
 
@@ -255,7 +255,7 @@ if {[lindex $xs 0] < $core_east + 1.0 || [lindex $xs end] > $stack_x - 1.5} {
 }
 
 # metal2 lines in the gap over power-good, from its pin edge
-set gap_lines {EN_AMP 1.2 BIAS_OK 2.0 VIN 2.0 VSS 2.8 PG 3.6}
+set gap_lines {EN_AMP 1.2 BIAS_OK 2.0 VIN 2.0 VSS 2.8 RELEASE 3.6 PG 4.4}
 proc gap_y {net} { return [expr {$::pg_top + [dict get $::gap_lines $net]}] }
 
 # ------------------------------------------------------------------------------
@@ -324,12 +324,18 @@ vline metal4 $x $y [level FB] $signal
 core_to_level FB [level FB] $x
 name_net FB metal4 $x [expr {$y + 20.0}]
 
-# the release gate's output up to the core
+# the release gate's output up to the core, and down to power-good's
+# start-up blanking in the gap
 set x [dict get $track_x RELEASE]
 set y [pass_to_track RELEASE $x]
-vline metal4 $x $y [level RELEASE] $signal
+vline metal4 $x [gap_y RELEASE] [level RELEASE] $signal
 core_to_level RELEASE [level RELEASE] $x
 name_net RELEASE metal4 $x [expr {$y + 5.0}]
+stack $x [gap_y RELEASE] 2 4
+set onto [pin_x ldo_pg RELEASE]
+hline metal2 [gap_y RELEASE] $x $onto $thin
+stack $onto [gap_y RELEASE] 2 3
+pg_landing RELEASE [gap_y RELEASE]
 
 # bias outputs: west from the bias block to their tracks; NB and PB up to
 # the core and down onto power-good, BIAS_OK to the pass stage and power-good
