@@ -39,7 +39,7 @@ RT    vout vterm 90
 CL    vout 0 5p
 
 .control
-save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd)
+save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd) v(en_pass)
 tran 10n 30u
 let run_end = 30u
 let half_vdd = 0.5*v(vdd)[0]
@@ -50,4 +50,5 @@ print t_ready fault_v
 .endc
 .include benches/measure/wakeup.inc
 .include benches/measure/pg_outside.inc
+.include benches/measure/release_peak.inc
 .end

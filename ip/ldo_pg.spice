@@ -108,8 +108,9 @@ XMsettle_source settle_supply PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 a
 * an eighth of a bias unit, about 38 nA: 2.6 us to the trigger at tt
 XMsettle_switch settle release_bar settle_supply VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettle_reset settle release_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCsettle settle VSS sky130_fd_pr__cap_mim_m3_1 W=6.8 L=6.8
-* 97 fF; a MIM, not a gate, so that the time holds over process
+XCsettle settle VSS sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
+* 67 fF, and about 25 fF of the node's wiring as drawn; a MIM, not a gate,
+* so that the time holds over process
 * Schmitt trigger on the slow ramp: settled_bar falls once settle is high
 XMsettled_p1 settled_p_stack settle VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettled_p2 settled_bar settle settled_p_stack VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

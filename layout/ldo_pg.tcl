@@ -835,18 +835,19 @@ if {[dict get $trunk_x blank_bar] > [dict get $block_x tail] - 1.4} {
 # the settle trunk, its bottom plate down beside its contact strip onto the third
 # row's VSS strap
 set settle_cap {36.0 24.6}
+set settle_side 5.6
 lassign $settle_cap cap_x cap_y
 box [on_grid $cap_x]um [on_grid $cap_y]um [on_grid $cap_x]um [on_grid $cap_y]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Csettle w 6.8 l 6.8 nx 1 ny 1
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Csettle w $settle_side l $settle_side nx 1 ny 1
 lassign [placed_box] left bottom right top
 if {abs($left - $cap_x) > 0.01 || abs($bottom - $cap_y) > 0.01} {
     error "Csettle stands at $left $bottom, not $cap_x $cap_y"
 }
-set exit_y [expr {$cap_y + 7.8}]
-paint_box metal4 [expr {$cap_x + 0.6}] [expr {$cap_y + 6.0}] [expr {$cap_x + 1.0}] [expr {$exit_y + 0.2}]
+set exit_y [expr {$cap_y + $settle_side + 1.0}]
+paint_box metal4 [expr {$cap_x + 0.6}] [expr {$cap_y + $settle_side - 0.8}] [expr {$cap_x + 1.0}] [expr {$exit_y + 0.2}]
 paint_box metal4 [expr {$cap_x + 0.6}] [expr {$exit_y - 0.2}] [dict get $trunk_x settle] [expr {$exit_y + 0.2}]
 dict lappend trunk_ends settle $exit_y
-set strip_x [expr {$cap_x + 8.4}]
+set strip_x [expr {$cap_x + $settle_side + 1.6}]
 set strap_y [lindex $last_rows 2 2]
 via_metal1_metal3 $strip_x $strap_y
 puts "logic rows: [format %.2f $logic_left] to [format %.2f $rows_right], trunks to [format %.2f [dict get $trunk_x blank_bar]], tail at [format %.2f [dict get $block_x tail]], top [format %.2f $logic_top]"

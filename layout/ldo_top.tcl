@@ -324,8 +324,8 @@ vline metal4 $x $y [level FB] $signal
 core_to_level FB [level FB] $x
 name_net FB metal4 $x [expr {$y + 20.0}]
 
-# the release gate's output up to the core, and down to power-good's
-# start-up blanking in the gap
+# the release gate's output up to the core
+# and down into the gap to power-good's start-up blanking
 set x [dict get $track_x RELEASE]
 set y [pass_to_track RELEASE $x]
 vline metal4 $x [gap_y RELEASE] [level RELEASE] $signal

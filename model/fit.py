@@ -363,6 +363,41 @@ def pg_trips(rows, vin):
     return uv_fall, uv_rise, ov_rise, ov_fall
 
 
+def pg_timing(rows, vin, uv_rise, step_s, release_s):
+    """Power-good's delay and start-up blanking from blocks.sp's step (rows:
+    time, VOUT, time, PG, time, EN_PASS): VOUT rises into the window from
+    step_s with the pass devices off, then EN_PASS rises after release_s with
+    VOUT held. PG must rise exactly once after the step, then fall as EN_PASS
+    rises and rise once more. Returns the delay, from VOUT crossing the
+    undervoltage rising trip to PG's first rise, and the blanking, from EN_PASS
+    crossing half the supply to PG's second rise."""
+    def crossing(column, level, after_s, rising=True):
+        for before, after in zip(rows, rows[1:]):
+            if after[0] < after_s:
+                continue
+            if (before[column] <= level < after[column]) if rising else (before[column] >= level > after[column]):
+                share = (level - before[column]) / (after[column] - before[column])
+                return before[0] + share * (after[0] - before[0])
+        return None
+
+    edges = []
+    for before, after in zip(rows, rows[1:]):
+        high0, high1 = before[3] > vin / 2, after[3] > vin / 2
+        if high0 != high1:
+            edges.append((high1, after[0]))
+    if rows[0][3] > vin / 2 or [e[0] for e in edges] != [True, False, True]:
+        raise FitError("power-good step: PG " + ("high" if rows[0][3] > vin / 2 else "low") + " at the start, edges "
+                       + ", ".join("rise" if e[0] else "fall" for e in edges) + ", not low, rise, fall, rise")
+    good = crossing(1, uv_rise, step_s)
+    release = crossing(5, vin / 2, release_s)
+    if good is None or release is None:
+        raise FitError("power-good step: VOUT or EN_PASS never crosses")
+    (_, first_rise), (_, fall), (_, second_rise) = edges
+    if not good < first_rise < release <= fall < second_rise:
+        raise FitError("power-good step: edges out of order")
+    return first_rise - good, second_rise - release
+
+
 def fit_all(folder, temp_c, bench_load_f, vref_v):
     thermal_v = BOLTZMANN_OVER_Q * (temp_c + 273.15)
     op = read_op(os.path.join(folder, "op.txt"))
@@ -501,7 +536,11 @@ def fit_all(folder, temp_c, bench_load_f, vref_v):
     uv_fall, uv_rise, ov_rise, ov_fall = pg_trips(
         read_table(os.path.join(folder, "pgramp.txt"), 4), vin)
 
-    # wake-up: BIAS_OK after EN_BIAS, VOUT's rise after EN_PASS, PG's delay
+    # power-good's delay and start-up blanking
+    pg_delay, pg_blank = pg_timing(
+        read_table(os.path.join(folder, "pgstep.txt"), 6), vin, uv_rise, 1.0e-6, 4.0e-6)
+
+    # wake-up: BIAS_OK after EN_BIAS, VOUT's rise after EN_PASS
     wake = read_table(os.path.join(folder, "wake.txt"), 6)
     times = [r[0] for r in wake]
     vout = [r[1] for r in wake]
@@ -516,8 +555,6 @@ def fit_all(folder, temp_c, bench_load_f, vref_v):
     t_bias = first(lambda r: r[5] > vin / 2, 0.5e-6) - 0.51e-6
     t10 = first(lambda r: r[1] > 0.1 * final, 6.5e-6)
     t90 = first(lambda r: r[1] > 0.9 * final, 6.5e-6)
-    t_good = first(lambda r: r[1] > uv_rise, 6.5e-6)
-    t_pg = first(lambda r: r[3] > vin / 2, 6.5e-6)
     if abs(final - vout0) > 0.01:
         raise FitError(f"wake-up ends at {final:.4g} V, not at the rest point {vout0:.4g} V")
 
@@ -543,7 +580,7 @@ def fit_all(folder, temp_c, bench_load_f, vref_v):
         "EA_GP_TAU_S": lag["p"], "EA_GN_TAU_S": lag["n"],
         "PG_UV_FALL_V": uv_fall, "PG_UV_RISE_V": uv_rise,
         "PG_OV_RISE_V": ov_rise, "PG_OV_FALL_V": ov_fall,
-        "PG_DELAY_S": t_pg - t_good,
+        "PG_DELAY_S": pg_delay, "PG_BLANK_S": pg_blank,
         "BIAS_OK_DELAY_S": t_bias,
         "SOFTSTART_TAU_S": (t90 - t10) / math.log(9),
     })
@@ -593,10 +630,11 @@ DESCRIPTIONS = [
         ("EA_GN_FALL_A", "most taken from GN"),
         ("EA_GP_TAU_S", "each of two equal lags into GP"), ("EA_GN_TAU_S", "each of two into GN"),
     ]),
-    ("power-good and wake-up (ramp and wake-up transients)", [
+    ("power-good and wake-up (ramp, step and wake-up transients)", [
         ("PG_UV_FALL_V", "PG falls below"), ("PG_UV_RISE_V", "PG rises again above"),
         ("PG_OV_RISE_V", "PG falls above"), ("PG_OV_FALL_V", "PG rises again below"),
         ("PG_DELAY_S", "PG edge after VOUT's crossing"),
+        ("PG_BLANK_S", "PG held low after release"),
         ("BIAS_OK_DELAY_S", "BIAS_OK after EN_BIAS"),
         ("SOFTSTART_TAU_S", "VOUT's 10-90% rise after release over ln 9"),
     ]),

@@ -29,7 +29,8 @@
 //                   en_bias); otherwise GP at VIN, GN at 0, pair and soft start
 //                   held: VOUT is high-impedance (ladder, load, termination)
 //   power-good      window comparator with hysteresis on VOUT, enabled by
-//                   en_amp and BIAS_OK, its edges PG_DELAY after VOUT's
+//                   en_amp and BIAS_OK, its edges PG_DELAY after VOUT's,
+//                   and held low for PG_BLANK after each release
 //   trim            the codes as the sequencer's select lines give them:
 //                   VOUT c = 8 svc + svf - 32, UV u = suv - 4, OV o = sov - 4
 //                   (the index of the line that is high). The ladder of
@@ -192,18 +193,19 @@ module ldo_model (
   real i_rest_a;                     // pair current at rest
   logic bias_ok, released, amp_on, window_good, pg_raw;
   real t_pg_s;                       // time since the window's state changed
+  real t_release_s;                  // time since release, up to PG_BLANK_S
 
   initial begin
     v_out = 0.0;  v_fb = 0.0;  v_gp = VIN_V;  v_gn = 0.0;
     v_mp = -VIN_V;  v_mn = 0.0;  v_ss = 0.0;
     i_ea_p1 = 0.0;  i_ea_p = 0.0;  i_ea_n1 = 0.0;  i_ea_n = 0.0;
-    t_bias_s = 0.0;  t_pg_s = 0.0;
+    t_bias_s = 0.0;  t_pg_s = 0.0;  t_release_s = 0.0;
     bias_ok = 1'b0;  window_good = 1'b0;  pg_raw = 1'b0;
     i_rest_a = pair_current(GP0_V, GN0_V);
   end
 
   assign vout_v = v_out;
-  assign pg = pg_raw;
+  assign pg = pg_raw && !(released && t_release_s < PG_BLANK_S);
 
   // ---- one fixed step -------------------------------------------------------------
   always #(MODEL_STEP_NS) begin : step
@@ -217,6 +219,8 @@ module ldo_model (
     bias_ok  = en_bias && (t_bias_s >= BIAS_OK_DELAY_S);
     amp_on   = en_amp && bias_ok;
     released = en_pass && bias_ok;
+    if (!released) t_release_s = 0.0;
+    else if (t_release_s < PG_BLANK_S) t_release_s = t_release_s + StepS;
 
     // pass devices
     i_mp = ekv(VIN_V - v_gp, MP_IS_A, MP_VT_V, MP_N, MP_THETA)

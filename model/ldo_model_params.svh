@@ -17,22 +17,22 @@ localparam real FB0_V              = 0.6002;  // FB at rest
 localparam real EA_OFFSET_V        = 0.0002053;  // FB at rest less VREF
 
 // output node and ladder (AC admittances at rest)
-localparam real R_LADDER_UP_OHM    = 6.688e+05;  // ladder from VOUT to FB
-localparam real R_LADDER_DOWN_OHM  = 1.31e+06;  // ladder from FB to VSS
-localparam real C_OUT_F            = 1.132e-11;  // VOUT to ground, the macro's own
+localparam real R_LADDER_UP_OHM    = 6.311e+05;  // ladder from VOUT to FB
+localparam real R_LADDER_DOWN_OHM  = 1.266e+06;  // ladder from FB to VSS
+localparam real C_OUT_F            = 1.144e-11;  // VOUT to ground, the macro's own
 localparam real C_BENCH_F          = 5e-12;  // the bench's capacitor on VOUT, read from benches/loadstep.sp
-localparam real C_FF_F             = 1.049e-12;  // VOUT to FB
-localparam real C_FB_F             = 1.086e-12;  // FB to ground
+localparam real C_FF_F             = 2.527e-12;  // VOUT to FB
+localparam real C_FB_F             = 1.013e-12;  // FB to ground
 
 // gates and their coupling to VOUT (AC admittances at rest and on, 10-300 MHz)
-localparam real C_GP_F             = 5.621e-13;  // GP to ground, fixed part
+localparam real C_GP_F             = 5.618e-13;  // GP to ground, fixed part
 localparam real C_GP_ON_F          = 3.855e-13;  // GP, change as MP's channel inverts
 localparam real C_GN_F             = 3.331e-13;  // GN to ground, fixed part
 localparam real C_GN_ON_F          = 4.079e-14;  // GN, change as MN's channel inverts
-localparam real C_GD_P_F           = 4.769e-14;  // VOUT to GP, direct
-localparam real C_MILLER_P_F       = 3.386e-12;  // VOUT to GP, Miller capacitor
-localparam real R_MILLER_P_OHM     = 7481;  // in series with it
-localparam real C_GD_N_F           = 6.456e-15;  // VOUT to GN, direct
+localparam real C_GD_P_F           = 4.782e-14;  // VOUT to GP, direct
+localparam real C_MILLER_P_F       = 3.382e-12;  // VOUT to GP, Miller capacitor
+localparam real R_MILLER_P_OHM     = 7479;  // in series with it
+localparam real C_GD_N_F           = 6.531e-15;  // VOUT to GN, direct
 localparam real C_MILLER_N_F       = 3.497e-12;  // VOUT to GN, Miller capacitor
 localparam real R_MILLER_N_OHM     = 1551;  // in series with it
 
@@ -58,20 +58,21 @@ localparam real MFN_N              = 1.046;  // MFN
 localparam real G_PAIR_S           = 1.005e-06;  // conductance from GP to GN
 
 // error amplifier: output currents against FB (slow sweeps, AC)
-localparam real EA_GP_GM_S         = 5.354e-05;  // into GP
+localparam real EA_GP_GM_S         = 5.357e-05;  // into GP
 localparam real EA_GP_RISE_A       = 7.229e-06;  // most added into GP
 localparam real EA_GP_FALL_A       = 2.431e-06;  // most taken from GP
-localparam real EA_GN_GM_S         = 2.857e-05;  // into GN
+localparam real EA_GN_GM_S         = 2.859e-05;  // into GN
 localparam real EA_GN_RISE_A       = 2.265e-06;  // most added into GN
-localparam real EA_GN_FALL_A       = 8.757e-06;  // most taken from GN
-localparam real EA_GP_TAU_S        = 8.366e-09;  // each of two equal lags into GP
-localparam real EA_GN_TAU_S        = 3.704e-09;  // each of two into GN
+localparam real EA_GN_FALL_A       = 8.75e-06;  // most taken from GN
+localparam real EA_GP_TAU_S        = 8.373e-09;  // each of two equal lags into GP
+localparam real EA_GN_TAU_S        = 3.695e-09;  // each of two into GN
 
-// power-good and wake-up (ramp and wake-up transients)
-localparam real PG_UV_FALL_V       = 0.8335;  // PG falls below
-localparam real PG_UV_RISE_V       = 0.8542;  // PG rises again above
-localparam real PG_OV_RISE_V       = 0.9655;  // PG falls above
-localparam real PG_OV_FALL_V       = 0.9431;  // PG rises again below
-localparam real PG_DELAY_S         = 9.15e-07;  // PG edge after VOUT's crossing
-localparam real BIAS_OK_DELAY_S    = 1.1e-06;  // BIAS_OK after EN_BIAS
-localparam real SOFTSTART_TAU_S    = 5.332e-07;  // VOUT's 10-90% rise after release over ln 9
+// power-good and wake-up (ramp, step and wake-up transients)
+localparam real PG_UV_FALL_V       = 0.8342;  // PG falls below
+localparam real PG_UV_RISE_V       = 0.8537;  // PG rises again above
+localparam real PG_OV_RISE_V       = 0.9647;  // PG falls above
+localparam real PG_OV_FALL_V       = 0.9438;  // PG rises again below
+localparam real PG_DELAY_S         = 7.404e-07;  // PG edge after VOUT's crossing
+localparam real PG_BLANK_S         = 2.932e-06;  // PG held low after release
+localparam real BIAS_OK_DELAY_S    = 1.197e-06;  // BIAS_OK after EN_BIAS
+localparam real SOFTSTART_TAU_S    = 7.446e-07;  // VOUT's 10-90% rise after release over ln 9

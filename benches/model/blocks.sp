@@ -14,6 +14,8 @@
 *               that capacitive currents stay under 5 nA: pass devices' and
 *               floating pair's I-V, amplifier's output currents, ladder
 *   pgramp.txt  VOUT forced through the power-good window at 2 mV/us, pass off
+*   pgstep.txt  VOUT raised into the window, pass off; then the pass devices
+*               released with VOUT held: power-good's delay and its blanking
 *   wake.txt    a wake-up in the sequencer's order and counts, nothing held
 * No .dc analysis: in the kit's HSPICE mode every dc point starts cold and
 * needs gmin stepping (tool notes), a third of a second each.
@@ -181,6 +183,17 @@ alter @vho[pwl] = wo
 save v(ho) v(pg) v(vin)
 tran 50n $rd 0 50n
 wrdata pgramp.txt v(ho) v(pg)
+
+* ---- power-good's delay and start-up blanking: pass devices off, VOUT held
+* at 0.80 V and raised to rest in 0.2 us from 1 us; the pass devices released
+* at 4 us with VOUT still held at rest
+compose wo values 0 0.8 1u 0.8 1.2u $o 1 $o
+alter @vho[pwl] = wo
+compose wep values 0 0 4u 0 4.02u $vi 1 $vi
+alter @vep[pwl] = wep
+save v(ho) v(pg) v(en_pass)
+tran 5n 10u 0 5n
+wrdata pgstep.txt v(ho) v(pg) v(en_pass)
 
 * ---- wake-up in the sequencer's order: bias at 0.5 us, amplifier 2 us and
 * pass devices 6 us after it (20 and 40 clocks of 10 MHz), nothing held

@@ -47,7 +47,7 @@ printf '* the corner from signoff: models, then the listed cells; the trim lines
   "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/trim_lines.inc" > "$work/corner.spice"
 "$python" model/fit.py ports ip/ldo_top.spice "$work/ldo_top_ports.spice"
 cp benches/model/blocks.sp "$work/blocks.sp"
-rm -f "$work"/op.txt "$work"/ac_*.txt "$work"/sweeps.txt "$work"/pgramp.txt "$work"/wake.txt
+rm -f "$work"/op.txt "$work"/ac_*.txt "$work"/sweeps.txt "$work"/pgramp.txt "$work"/pgstep.txt "$work"/wake.txt
 
 # 1. block simulations and the fit
 spice blocks.sp

@@ -278,6 +278,58 @@ def pg_trips_refuse_a_missing_edge():
     refuses(lambda: fit.pg_trips(rows, 1.8), fit.FitError, "a ramp with three edges")
 
 
+def pg_step_rows(pg_edges, release_at=4.0e-6):
+    """blocks.sp's step as a table: VOUT 0.8 V rising to 0.9 V over 1.0-1.2 us,
+    EN_PASS 0 to 1.8 V over release_at + 20 ns, PG toggled at each time in
+    pg_edges from low; every 10 ns to 10 us."""
+    rows = []
+    for k in range(1001):
+        t = k * 1e-8
+        vout = 0.8 + 0.1 * min(max((t - 1.0e-6) / 0.2e-6, 0.0), 1.0)
+        en_pass = 1.8 * min(max((t - release_at) / 2e-8, 0.0), 1.0)
+        pg = 1.8 * (sum(1 for edge in pg_edges if t >= edge - 1e-12) % 2)
+        rows.append([t, vout, t, pg, t, en_pass])
+    return rows
+
+
+@case
+def pg_timing_delay_and_blanking():
+    # VOUT crosses 0.85 V at 1.1 us, PG rises at 1.6 us; EN_PASS crosses 0.9 V
+    # at 4.01 us, PG falls at 4.05 us and rises again at 6.65 us
+    delay, blank = fit.pg_timing(pg_step_rows([1.6e-6, 4.05e-6, 6.65e-6]), 1.8, 0.85, 1.0e-6, 4.0e-6)
+    near(delay, 0.5e-6, 0.01, "delay")
+    near(blank, 2.64e-6, 0.01, "blanking")
+
+
+@case
+def pg_timing_keeps_delay_and_blanking_apart():
+    # a longer delay and a shorter blanking give each its own answer
+    delay, blank = fit.pg_timing(pg_step_rows([2.1e-6, 4.05e-6, 5.01e-6]), 1.8, 0.85, 1.0e-6, 4.0e-6)
+    near(delay, 1.0e-6, 0.01, "delay")
+    near(blank, 1.0e-6, 0.01, "blanking")
+
+
+@case
+def pg_timing_refuses_no_fall_at_release():
+    rows = pg_step_rows([1.6e-6])
+    refuses(lambda: fit.pg_timing(rows, 1.8, 0.85, 1.0e-6, 4.0e-6), fit.FitError,
+            "a step whose PG stays high through the release")
+
+
+@case
+def pg_timing_refuses_pg_high_at_the_start():
+    rows = pg_step_rows([0.0, 1.6e-6, 4.05e-6, 6.65e-6])
+    refuses(lambda: fit.pg_timing(rows, 1.8, 0.85, 1.0e-6, 4.0e-6), fit.FitError,
+            "a step that starts with PG high")
+
+
+@case
+def pg_timing_refuses_no_release():
+    rows = pg_step_rows([1.6e-6, 4.05e-6, 6.65e-6], release_at=20e-6)
+    refuses(lambda: fit.pg_timing(rows, 1.8, 0.85, 1.0e-6, 4.0e-6), fit.FitError,
+            "a step whose EN_PASS never rises")
+
+
 # ---- inputs that must be refused ------------------------------------------------
 
 @case
