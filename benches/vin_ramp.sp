@@ -1,7 +1,8 @@
 * vin_ramp.sp  VIN and VDD ramp together with en already high
 * ------------------------------------------------------------------------------
-* A recorded run, not a row: VOUT must stay high-impedance or within 108%
-* until power-good, and power-good low until the rail regulates.
+* Power-good must not rise while VOUT lies outside 92-108% of 0.9 V (row
+* pg_rise_outside_startup); VOUT's largest value before power-good and the
+* rest are printed for the datasheet.
 .include ip/ldo_top.spice
 .include benches/ldo_seq_cosim.spice
 .param vdd=1.8
@@ -35,7 +36,7 @@ RT    vout 0 90
 CL    vout 0 5p
 
 .control
-save v(vout) v(pg) v(vin) v(vdd) v(ready)
+save v(vout) v(pg) v(vin) v(vdd) v(ready) v(en)
 tran 10n 60u
 let pg_high = v(pg) gt 0.5*v(vdd)
 let before_pg = 1 - pg_high
@@ -45,5 +46,9 @@ let pg_while_over = vecmax(over*pg_high)
 meas tran t_pg when v(pg)=0.9 rise=1
 meas tran vout_end avg v(vout) from=55u to=60u
 print vout_max_before_pg pg_while_over t_pg vout_end
+* PG can't pass 0.9 V before VDD does, and en follows VDD: counting from en's
+* crossing of 0.9 V takes in every rise of PG
+let half_vdd = 0.9
 .endc
+.include benches/measure/pg_outside.inc
 .end

@@ -4,7 +4,7 @@
 * buffers on VDD, the same rail as VIN on a separate source.
 .include ip/ldo_top.spice
 .include benches/ldo_seq_cosim.spice
-.param vdd=1.8 vterm=0 iref=500n vref_v=0.6
+.param vdd=1.8 vterm=0 iref=500n vref_v=0.6 rewake_at=100u
 
 * supplies and bench references
 VIN   vin   0 {vdd}
@@ -20,7 +20,10 @@ VCLK  clks  0 PULSE(0 {vdd} 50n 5n 5n 45n 100n)
 RCLK  clks  clk 1k
 VRST  rsts  0 PWL(0 0 300n 0 305n {vdd})
 RRST  rsts  rst_n 1k
-VENS  ens   0 PWL(0 0 1u 0 1.005u {vdd})
+* en high at 1 us; a recorded run drops it for 1 us at rewake_at (default
+* past the run's end) for a second wake-up after a power-down
+VENS  ens   0 PWL(0 0 1u 0 1.005u {vdd} {rewake_at} {vdd} {rewake_at+5n} 0
++                 {rewake_at+1u} 0 {rewake_at+1.005u} {vdd})
 RENS  ens   en 1k
 
 * test low and every trim pin at 0: code 0, the untrimmed design

@@ -98,9 +98,10 @@ for tap in range(8):
 lines += [
     "* feed-forward onto the power-good taps, as Cff onto FB: without it the taps",
     "* lagged VOUT by about a microsecond, and a fast wake-up passed the trips",
-    "* unseen. Each 0.9 pF on its code-0 tap, sized so that the tap follows VOUT",
-    "* to within 6% from 10 kHz to 10 MHz; the trim's other taps lie within two",
-    "* units of it. Top plate on the tap, bottom plate on VOUT",
+    "* unseen. Each 0.9 pF on its code-0 tap; the trim's other taps lie within",
+    "* two units of it. On the whole extraction at tt the taps follow VOUT within",
+    "* -7% and +8% from 10 kHz to 5 MHz, against -35% at 1 MHz without them.",
+    "* Top plate on the tap, bottom plate on VOUT",
     "XCFU VT4 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=15",
     "XCFO VT56 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=15",
 ]

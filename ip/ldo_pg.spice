@@ -2,7 +2,7 @@
 * ldo_pg.spice  power-good window comparator with hysteresis
 * ------------------------------------------------------------------------------
 * PG = (UV > VREF) and (OV < VREF) and EN_AMP and BIAS_OK, and held low for
-* about 2.6 us after RELEASE rises.
+* about 3 us after RELEASE rises.
 * Taps UV = 105/147 VOUT, OV = 92/147 VOUT: trips at 93.3 % and 106.5 % of 0.9 V.
 * Hysteresis only while a comparator reports bad, so the rising trip sits
 * about 1 % inside the window and the falling trip stays on the nominal one.
@@ -105,7 +105,7 @@ Xovervoltage VIN VSS VREF OV PB enable enable_bar ov_good ldo_pg_comparator
 XMrelease_bar_p release_bar RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrelease_bar_n release_bar RELEASE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettle_source settle_supply PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* an eighth of a bias unit, about 38 nA: 2.6 us to the trigger at tt
+* an eighth of a bias unit: 2.9 us to the trigger at tt as drawn
 XMsettle_switch settle release_bar settle_supply VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettle_reset settle release_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCsettle settle VSS sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
