@@ -95,6 +95,7 @@ review-runs: all
 	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at iref=0 > build/review/wakeup_no_ibias.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot,ff_hot_low > build/review/vin_ramp.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at rewake_at=14u --at vterm=0,1.8 > build/review/wakeup_rewake.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml drivers --schematic --corner tt,ss_cold,ff_hot,ff_hot_low --at istep=10m,-10m > build/review/drivers.log 2>&1
 	@tail -n 4 build/review/*.log
 
