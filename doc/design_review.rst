@@ -394,6 +394,22 @@ of the assembled macro.
        because of it (finding D6).
      - Design notes, section 8.2.
 
+Power-good in a wake-up
+=======================
+
+.. list-table:: Finding W1
+   :header-rows: 1
+
+   * - Id and failing case
+     - Severity
+     - Fix as built
+     - Run or row
+   * - W1. Power-good rose above 108% in wake-ups: the taps lagged VOUT and the
+       comparators raced.
+     - Serious
+     - 0.9 pF feed-forward onto each code-0 tap; power-good held low 3 us after release.
+     - Rows pg_rise_outside_window and pg_rise_outside_startup (pending at ss_cold).
+
 Crossings
 =========
 

@@ -99,7 +99,7 @@ Xovervoltage VIN VSS VREF OV PB enable enable_bar ov_good ldo_pg_comparator
 * start-up blanking: PG held low from RELEASE rising until settled
 * The output crosses the whole window within about 0.2 us after release (from
 * a termination to 1.8 V), faster than the comparators, whose race then gave
-* PG pulses below 92%. A PB-mirrored charge of settled's capacitor times it;
+* PG pulses below 92%. A PB-mirrored charge of settle's capacitor times it;
 * it is discharged at once when RELEASE falls, and takes no current while
 * RELEASE is low or once settled has charged.
 XMrelease_bar_p release_bar RELEASE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

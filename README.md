@@ -11,7 +11,7 @@ finding them. The macro is drawn in Magic. Four leaves are each drawn by their o
 and signed on their own (DRC, LVS, LEF and their rows): the core (amplifier, class-AB
 control and compensation), the pass stage with its trimmed divider, the bias block and the
 power-good block. The assembled macro, ldo_top (layout/ldo_top.tcl), places and wires them
-and writes the GDS and the LEF that a chip team places, 458.90 x 290.00 um.
+and writes the GDS and the LEF that a chip team places, 458.90 x 291.60 um.
 Every macro bench simulates the whole extraction of ldo_top, the wiring between the leaves
 included, except the few that break the loop inside the macro or force its divider, which
 take the leaves' own extractions.
@@ -31,12 +31,14 @@ take the leaves' own extractions.
                                       ▼               ▼                        │
                 ldo_pass: MP 480/0.18   MN 120/0.15   10 pF MIM ──► VOUT       │
                           divider of 390 res_high_po units, 88 NMOS selectors: │
-                          UV, FB, OV taps by 32 select lines; 1 pF Cff         │
+                          UV, FB, OV taps by 32 select lines; feed-forward     │
+                          from VOUT: 1 pF onto FB, 0.9 pF onto UV and OV       │
                           gate clamps and RELEASE while EN_PASS or BIAS_OK     │
                           is low ◄────────────────────────────────────────────┘
                               │ UV, OV
                               ▼
-                ldo_pg: window comparator with hysteresis ──► PG
+                ldo_pg: window comparator with hysteresis, PG held low
+                        about 3 us after RELEASE ──► PG
  clk, rst_n, en, test, trim pins ──► ldo_seq (rtl/ldo_seq.sv) ──► EN_BIAS, EN_AMP,
                     EN_PASS, ready, fault; trim latch and decoder ──► 32 select lines
                     through the stock OpenROAD flow on sky130hd (flow/)
@@ -58,74 +60,76 @@ an estimate of the wiring between them: "extracted bias, core, pass, pg". The mo
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 6971be2 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 58.2 minutes on 8 cores of a shared machine; the last line of every configuration SIGNOFF PASS, except signoff/ldo.toml's SIGNOFF OPEN on its pending row pg_rise_outside_startup). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 22.94 (30) | 25.35 (30) | 24.03 (30) | 24.67 (30) | extracted macro | met |
-| load_regulation | ≤ 20 mV | 8.494 | 11.43 | 11.51 | 11.75 | extracted macro | met |
-| step_source_deviation | ≤ 200 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
-| step_sink_deviation | ≤ 200 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
-| step_source_settling | ≤ 10 us | 1.015 | 1.152 | 1.001 | 1.137 | extracted macro | met |
-| step_sink_settling | ≤ 10 us | 1.075 | 1.141 | 1.045 | 1.205 | extracted macro | met |
-| phase_margin | ≥ 45 deg | 71.73 (5) | 72.89 (5) | 69.77 (5) | 75.8 (5) | extracted bias, core, pass, pg | met |
+| vout_accuracy | ≤ 36 mV | 23.63 (30) | 24.69 (30) | 24.72 (30) | 26.1 (30) | extracted macro | met |
+| load_regulation | ≤ 20 mV | 8.497 | 11.42 | 11.49 | 11.6 | extracted macro | met |
+| step_source_deviation | ≤ 200 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation | ≤ 200 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_settling | ≤ 10 us | 1.029 | 1.171 | 1.025 | 1.121 | extracted macro | met |
+| step_sink_settling | ≤ 10 us | 1.097 | 1.163 | 1.109 | 1.199 | extracted macro | met |
+| phase_margin | ≥ 45 deg | 67.94 (5) | 66.76 (5) | 68.46 (5) | 72.2 (5) | extracted bias, core, pass, pg | met |
 | iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted macro | met |
-| iq_corners | ≤ 60 uA | 23.51 (30) | 19.93 (30) | 24.47 (30) | 23.8 (30) | extracted macro | met |
-| pd_current | ≤ 200 nA | 3.14 | – | – | – | extracted macro | met |
-| wakeup_settle | ≤ 20 us | 9.715 (2) | 10.12 (2) | 9.385 (2) | 10.96 (2) | extracted macro | met |
-| wakeup_pg | ≤ 20 us | 9.701 (2) | 9.819 (2) | 9.183 (2) | 10.25 (2) | extracted macro | met |
-| function_typical | ≤ 36 mV | 4.971 | – | – | – | extracted macro | met |
-| function_corners | ≤ 36 mV | 4.971 | 5.98 | 6.538 | 7.152 | extracted macro | met |
-| model_agreement | ≤ 25 mV | 2.447 | 2.433 | 5.945 | 6.628 | model; extracted bias, core, pass, pg | met |
+| iq_corners | ≤ 60 uA | 24.18 (30) | 21.36 (30) | 24.9 (30) | 24.16 (30) | extracted macro | met |
+| pd_current | ≤ 200 nA | 3.174 | – | – | – | extracted macro | met |
+| wakeup_settle | ≤ 20 us | 9.735 (2) | 11.55 (2) | 8.335 (2) | 10.72 (2) | extracted macro | met |
+| wakeup_pg | ≤ 20 us | 9.179 (2) | 9.616 (2) | 9.068 (2) | 9.906 (2) | extracted macro | met |
+| function_typical | ≤ 36 mV | 4.978 | – | – | – | extracted macro | met |
+| function_corners | ≤ 36 mV | 4.978 | 6.021 | 6.54 | 7.207 | extracted macro | met |
+| model_agreement | ≤ 25 mV | 1.3 | 4.563 | 8.004 | 7.521 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_setup_slack | ≥ 0 ns | 77.02 | – | – | – | logic | met |
 | seq_hold_slack | ≥ 0 ns | 0.1 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 30.07 | 30.32 | 29.44 | 26.25 | extracted macro | stretch, missed |
+| psr_100k | ≥ 30 dB | 29.47 | 29.48 | 29.4 | 26.6 | extracted macro | stretch, missed |
 | iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted macro | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 64.53 (30) | 62.3 (30) | 64.55 (30) | 70.63 (30) | extracted bias, core, pass, pg | met |
-| ready_step_deviation | ≤ 200 mV | 68.6 | 86.62 | 87.69 | 110.6 | extracted macro | met |
-| ready_step_settling | ≤ 10 us | 1.174 | 1.374 | 1.164 | 1.324 | extracted macro | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.76 (30) | 92.77 (30) | 92.77 (30) | 92.78 (30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.3 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.36 (3sigma, 30) | 92.37 (3sigma, 30) | 92.39 (3sigma, 30) | 92.39 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_low | ≤ 96 % | 94.87 (30) | 94.76 (30) | 94.96 (30) | 94.97 (30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
+| phase_margin_mismatch | ≥ 45 deg | 58.71 (30) | 54.01 (30) | 61.53 (30) | 65.44 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 116.1 | 114.4 | 122.4 | 143.4 | extracted macro | met |
+| ready_step_settling | ≤ 10 us | 1.274 | 1.684 | 1.214 | 1.624 | extracted macro | met |
+| pg_rise_outside_window | ≤ 0 | 0 (2) | 0 (2) | 0 (2) | 0 (2) | extracted macro | met |
+| pg_rise_outside_startup | ≤ 0 | 0 | 1 | 0 | 0 | extracted macro | pending |
+| pg_undervoltage_trip | ≥ 92 % | 92.43 (30) | 92.44 (30) | 92.47 (30) | 92.47 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.4 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.12 (3sigma, 30) | 92.13 (3sigma, 30) | 92.15 (3sigma, 30) | 92.15 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 95 (30) | 94.88 (30) | 95.09 (30) | 95.09 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.9 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
 | pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8853 (30) | 1.096 (30) | 1.123 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.14 (30) | 0.9869 (30) | 1.215 (30) | 1.246 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.022 (30) | 0.8798 (30) | 1.093 (30) | 1.099 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.132 (30) | 0.9677 (30) | 1.209 (30) | 1.225 (30) | extracted bias, core, pass, pg | met |
 | pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_margin | ≤ 180 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
-| step_sink_deviation_margin | ≤ 180 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 162.1 (10) | 135.5 (10) | 185.1 (10) | 183.1 (10) | extracted macro | met |
-| step_sink_deviation_mismatch | ≤ 200 mV | 150.9 (10) | 133.7 (10) | 180.3 (10) | 181.9 (10) | extracted macro | met |
-| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.009 | extracted bias, core, pass, pg | met |
-| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.544 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
-| vbfp_loop_overshoot | ≤ 23 % | 2.089 | 0.7791 | 4.3 | 0.8197 | extracted bias, core, pass, pg | met |
-| vbfn_loop_overshoot | ≤ 23 % | 5.383 | 2.633 | 1.429 | 0.7533 | extracted bias, core, pass, pg | met |
-| trimmed_vout_error | ≤ 12 mV | 5.537 (10) | 6.909 (10) | 6.945 (10) | 7.281 (10) | extracted macro | met |
-| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.5 (10) | 93.53 (10) | 93.46 (10) | 93.53 (10) | extracted macro | met |
-| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.8 (10) | 106.8 (10) | extracted macro | met |
-| step_source_deviation_trim_ends | ≤ 200 mV | 154.9 (2) | 127.8 (2) | 178.8 (2) | 177.9 (2) | extracted macro | met |
-| step_sink_deviation_trim_ends | ≤ 200 mV | 147.8 (2) | 128.8 (2) | 176.9 (2) | 178.5 (2) | extracted macro | met |
-| step_source_settling_trim_ends | ≤ 10 us | 1.035 (2) | 1.219 (2) | 1.009 (2) | 1.181 (2) | extracted macro | met |
-| step_sink_settling_trim_ends | ≤ 10 us | 1.077 (2) | 1.153 (2) | 1.687 (2) | 1.195 (2) | extracted macro | met |
-| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted macro | met |
-| clamped_ivin | ≤ 10 uA | 7.354 | 7.186 | 8.612 | 7.344 | extracted macro | met |
-| clamped_gp | ≤ 20 mV | -0.006671 | -0.01285 | 0.9439 | 0.5116 | extracted macro | met |
-| clamped_gn | ≤ 20 mV | 0.008833 | 0.008154 | 0.5422 | 0.2982 | extracted macro | met |
-| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
-| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.536e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
-| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.287e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
-| model_step_deviation | ≤ 200 mV | 154.5 | 126.7 | 179.5 | 180.5 | model; extracted bias, core, pass, pg | met |
+| step_source_deviation_margin | ≤ 180 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 137.1 (10) | 187.3 (10) | 185.1 (10) | extracted macro | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 156.2 (10) | 134.3 (10) | 186.4 (10) | 187.7 (10) | extracted macro | met |
+| nb_loop_overshoot | ≤ 23 % | 10.15 | 8.176 | 12 | 9.042 | extracted bias, core, pass, pg | met |
+| pb_loop_overshoot | ≤ 23 % | 13.67 | 9.079 | 19.76 | 11.54 | extracted bias, core, pass, pg | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.937 | 0.6903 | 4.012 | 1.093 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 3.463 | 1.389 | 1.146 | 0.5087 | extracted bias, core, pass, pg | met |
+| trimmed_vout_error | ≤ 12 mV | 5.691 (10) | 7.297 (10) | 7.122 (10) | 7.282 (10) | extracted macro | met |
+| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.49 (10) | 93.5 (10) | 93.53 (10) | 93.51 (10) | extracted macro | met |
+| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.7 (10) | 106.7 (10) | extracted macro | met |
+| step_source_deviation_trim_ends | ≤ 200 mV | 154.5 (2) | 127.5 (2) | 178.6 (2) | 176.9 (2) | extracted macro | met |
+| step_sink_deviation_trim_ends | ≤ 200 mV | 147.3 (2) | 128.2 (2) | 176.1 (2) | 177.9 (2) | extracted macro | met |
+| step_source_settling_trim_ends | ≤ 10 us | 1.049 (2) | 1.237 (2) | 1.047 (2) | 1.167 (2) | extracted macro | met |
+| step_sink_settling_trim_ends | ≤ 10 us | 1.099 (2) | 1.167 (2) | 1.093 (2) | 1.197 (2) | extracted macro | met |
+| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.252 | 2.248 | extracted macro | met |
+| clamped_ivin | ≤ 10 uA | 7.354 | 7.187 | 8.615 | 7.348 | extracted macro | met |
+| clamped_gp | ≤ 20 mV | -0.006664 | -0.01282 | 0.9439 | 0.5115 | extracted macro | met |
+| clamped_gn | ≤ 20 mV | 0.008827 | 0.008137 | 0.5422 | 0.2982 | extracted macro | met |
+| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
+| pd_gp | ≤ 20 mV | 0.002833 (2) | 6.537e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.288e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
+| model_step_deviation | ≤ 200 mV | 152.7 | 125.1 | 176.6 | 177.5 | model; extracted bias, core, pass, pg | met |
 | model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-Every row is met, the specification's and the project's own, the trimmed rows among them. signoff/pending holds one row, ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (30.07, 30.32, 29.44, 26.25 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
+Every row is met, the specification's and the project's own, the trimmed rows among them, except pg_rise_outside_startup at ss_cold, which stands in signoff/pending with its reason (datasheet, section 9). signoff/pending also holds ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (29.47, 29.48, 29.4, 26.6 at tt, ss_cold, ff_hot, ff_hot_low), at tt and ss_cold since the power-good taps' feed-forward (design notes, section 3); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
-The assembled macro, ldo_top, measures 458.90 x 290.00 um (133081 um2, the area of signoff/ldo_top.toml in the CI run above). Its leaves measure (each configuration's area in the same run): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 240.00 x 108.60 um (26064 um2, with the six-bit trimmed divider), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 65.90 x 136.97 um (9043 um2). The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
+The assembled macro, ldo_top, measures 458.90 x 291.60 um (133815 um2, the area of signoff/ldo_top.toml in the CI run above). Its leaves measure (each configuration's area in the same run): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 240.00 x 108.60 um (26064 um2, with the six-bit trimmed divider), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 66.70 x 155.04 um (10358 um2, with the start-up blanking). The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
 
 The table below sets the macro with the core alone extracted against the macro with every leaf extracted before the assembly was drawn, each cell "core alone / every leaf", worst over loads and samples with their count in parentheses. The first figures are from the CI run of commit d7eced9, whose tree commit a1409b0 changes in comments only; the second from the CI run of commit b37616e, in which every leaf was extracted and the wires between the leaves were still estimated loads. The results table above is the whole extraction of the assembled macro.
 
@@ -196,7 +200,7 @@ The table below sets the macro with the core alone extracted against the macro w
   (`$PYTHON_EXE doc/plots/layout_png.py CELL`).
 - **Run times, on 8 cores of a shared machine:** `make` (sequencer build, ladder check, the
   four leaves and the macro drawn) takes about a minute; `make sim` a few minutes; `make test`,
-  the whole sign-off, 37 to 43 minutes, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3, CI run time).
+  the whole sign-off, 37 to 58 minutes, against the 30 minutes it should take (the pending row ci:run_time; design notes, section 12.3, CI run time).
 - **What `make sim` prints:** the function bench at tt on the whole macro, its figures (the time to ready, en_pass after power-down, and VOUT's worst error over the run's checkpoints) and a line for each row it
   feeds. signoff words each of those rows "met on the schematic", also where a leaf's layout
   key made the bench simulate its extraction. Its last line, "Not a sign-off. Schematic of

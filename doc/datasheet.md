@@ -10,11 +10,14 @@ NMOS gate (GN), and a floating class-AB pair carries the signal between them. Th
 gates are held by replica stacks of the pass devices, whose drains sit at a copy of VOUT so
 that the replicas see the pass devices' drain voltage at every supply, which fixes the
 quiescent current of the pass devices whatever the supply. A soft start lets the reference
-rise with a 0.37 us time constant after release. With 10 mA sourced the wake-up still
-overshoots: at ff_hot_low with 90 ohm to VSS, VOUT reaches 1.017 V about 2.5 us after
-release and is back under 0.95 V 1.2 us later, before power-good is first counted (one run
-of the wakeup bench, whole extraction, commit 2bb5560).
-A res_high_po divider sets VOUT = 1.5 x VREF, and a window comparator reports power-good.
+rise with a 0.37 us time constant after release. A res_high_po divider sets VOUT = 1.5 x
+VREF, with feed-forward capacitors from VOUT onto its FB tap and its two power-good taps, so
+that the divider follows VOUT's edges. The wake-up into 90 ohm to VSS does not overshoot:
+once VOUT first comes within 1% of its final value, its largest value is 99.2% to 100.0% of
+0.9 V at the four corners. From 90 ohm to 1.8 V VOUT falls through the window and undershoots
+to 88.6% at tt and to 93.8% to 97.7% at the other corners (wakeup bench, whole extraction,
+CI run of section 4). A window comparator reports power-good, and holds it low for about
+3 us after the pass devices are released (section 7).
 A SystemVerilog sequencer wakes the macro in order and powers it down in reverse.
 
 A chip places two parts: the analog hard macro ldo_top (GDS and LEF from layout/ldo_top.tcl,
@@ -74,83 +77,85 @@ The macro is specified over the following conditions.
 
 ## 4. Electrical characteristics
 
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 5c2033c on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 36.8 minutes on 8 cores of a shared machine, last line of every configuration SIGNOFF PASS; the run of commit 0788f08, with the same circuits and layout, wrote the same table). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 6971be2 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 58.2 minutes on 8 cores of a shared machine; the last line of every configuration SIGNOFF PASS, except signoff/ldo.toml's SIGNOFF OPEN on its pending row pg_rise_outside_startup). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 22.94 (30) | 25.35 (30) | 24.03 (30) | 24.67 (30) | extracted macro | met |
-| load_regulation | ≤ 20 mV | 8.494 | 11.43 | 11.51 | 11.75 | extracted macro | met |
-| step_source_deviation | ≤ 200 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
-| step_sink_deviation | ≤ 200 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
-| step_source_settling | ≤ 10 us | 1.015 | 1.152 | 1.001 | 1.137 | extracted macro | met |
-| step_sink_settling | ≤ 10 us | 1.075 | 1.141 | 1.045 | 1.205 | extracted macro | met |
-| phase_margin | ≥ 45 deg | 71.73 (5) | 72.89 (5) | 69.77 (5) | 75.8 (5) | extracted bias, core, pass, pg | met |
+| vout_accuracy | ≤ 36 mV | 23.63 (30) | 24.69 (30) | 24.72 (30) | 26.1 (30) | extracted macro | met |
+| load_regulation | ≤ 20 mV | 8.497 | 11.42 | 11.49 | 11.6 | extracted macro | met |
+| step_source_deviation | ≤ 200 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation | ≤ 200 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_settling | ≤ 10 us | 1.029 | 1.171 | 1.025 | 1.121 | extracted macro | met |
+| step_sink_settling | ≤ 10 us | 1.097 | 1.163 | 1.109 | 1.199 | extracted macro | met |
+| phase_margin | ≥ 45 deg | 67.94 (5) | 66.76 (5) | 68.46 (5) | 72.2 (5) | extracted bias, core, pass, pg | met |
 | iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted macro | met |
-| iq_corners | ≤ 60 uA | 23.51 (30) | 19.93 (30) | 24.47 (30) | 23.8 (30) | extracted macro | met |
-| pd_current | ≤ 200 nA | 3.14 | – | – | – | extracted macro | met |
-| wakeup_settle | ≤ 20 us | 9.715 (2) | 10.12 (2) | 9.385 (2) | 10.96 (2) | extracted macro | met |
-| wakeup_pg | ≤ 20 us | 9.701 (2) | 9.819 (2) | 9.183 (2) | 10.25 (2) | extracted macro | met |
-| function_typical | ≤ 36 mV | 4.971 | – | – | – | extracted macro | met |
-| function_corners | ≤ 36 mV | 4.971 | 5.98 | 6.538 | 7.152 | extracted macro | met |
-| model_agreement | ≤ 25 mV | 2.447 | 2.433 | 5.945 | 6.628 | model; extracted bias, core, pass, pg | met |
+| iq_corners | ≤ 60 uA | 24.18 (30) | 21.36 (30) | 24.9 (30) | 24.16 (30) | extracted macro | met |
+| pd_current | ≤ 200 nA | 3.174 | – | – | – | extracted macro | met |
+| wakeup_settle | ≤ 20 us | 9.735 (2) | 11.55 (2) | 8.335 (2) | 10.72 (2) | extracted macro | met |
+| wakeup_pg | ≤ 20 us | 9.179 (2) | 9.616 (2) | 9.068 (2) | 9.906 (2) | extracted macro | met |
+| function_typical | ≤ 36 mV | 4.978 | – | – | – | extracted macro | met |
+| function_corners | ≤ 36 mV | 4.978 | 6.021 | 6.54 | 7.207 | extracted macro | met |
+| model_agreement | ≤ 25 mV | 1.3 | 4.563 | 8.004 | 7.521 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_setup_slack | ≥ 0 ns | 77.02 | – | – | – | logic | met |
 | seq_hold_slack | ≥ 0 ns | 0.1 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 30.07 | 30.32 | 29.44 | 26.25 | extracted macro | stretch, missed |
+| psr_100k | ≥ 30 dB | 29.47 | 29.48 | 29.4 | 26.6 | extracted macro | stretch, missed |
 | iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted macro | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 64.53 (30) | 62.3 (30) | 64.55 (30) | 70.63 (30) | extracted bias, core, pass, pg | met |
-| ready_step_deviation | ≤ 200 mV | 68.6 | 86.62 | 87.69 | 110.6 | extracted macro | met |
-| ready_step_settling | ≤ 10 us | 1.174 | 1.374 | 1.164 | 1.324 | extracted macro | met |
-| pg_undervoltage_trip | ≥ 92 % | 92.76 (30) | 92.77 (30) | 92.77 (30) | 92.78 (30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.3 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.36 (3sigma, 30) | 92.37 (3sigma, 30) | 92.39 (3sigma, 30) | 92.39 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_low | ≤ 96 % | 94.87 (30) | 94.76 (30) | 94.96 (30) | 94.97 (30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.8 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
+| phase_margin_mismatch | ≥ 45 deg | 58.71 (30) | 54.01 (30) | 61.53 (30) | 65.44 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 116.1 | 114.4 | 122.4 | 143.4 | extracted macro | met |
+| ready_step_settling | ≤ 10 us | 1.274 | 1.684 | 1.214 | 1.624 | extracted macro | met |
+| pg_rise_outside_window | ≤ 0 | 0 (2) | 0 (2) | 0 (2) | 0 (2) | extracted macro | met |
+| pg_rise_outside_startup | ≤ 0 | 0 | 1 | 0 | 0 | extracted macro | pending |
+| pg_undervoltage_trip | ≥ 92 % | 92.43 (30) | 92.44 (30) | 92.47 (30) | 92.47 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.4 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.12 (3sigma, 30) | 92.13 (3sigma, 30) | 92.15 (3sigma, 30) | 92.15 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 95 (30) | 94.88 (30) | 95.09 (30) | 95.09 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.9 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
 | pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.03 (30) | 0.8853 (30) | 1.096 (30) | 1.123 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.14 (30) | 0.9869 (30) | 1.215 (30) | 1.246 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.022 (30) | 0.8798 (30) | 1.093 (30) | 1.099 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.132 (30) | 0.9677 (30) | 1.209 (30) | 1.225 (30) | extracted bias, core, pass, pg | met |
 | pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_margin | ≤ 180 mV | 154.6 | 127.3 | 177.3 | 176.5 | extracted macro | met |
-| step_sink_deviation_margin | ≤ 180 mV | 147.9 | 128.8 | 176.9 | 178.5 | extracted macro | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 162.1 (10) | 135.5 (10) | 185.1 (10) | 183.1 (10) | extracted macro | met |
-| step_sink_deviation_mismatch | ≤ 200 mV | 150.9 (10) | 133.7 (10) | 180.3 (10) | 181.9 (10) | extracted macro | met |
-| nb_loop_overshoot | ≤ 23 % | 10.12 | 8.151 | 11.97 | 9.009 | extracted bias, core, pass, pg | met |
-| pb_loop_overshoot | ≤ 23 % | 14.37 | 9.544 | 20.86 | 12.37 | extracted bias, core, pass, pg | met |
-| vbfp_loop_overshoot | ≤ 23 % | 2.089 | 0.7791 | 4.3 | 0.8197 | extracted bias, core, pass, pg | met |
-| vbfn_loop_overshoot | ≤ 23 % | 5.383 | 2.633 | 1.429 | 0.7533 | extracted bias, core, pass, pg | met |
-| trimmed_vout_error | ≤ 12 mV | 5.537 (10) | 6.909 (10) | 6.945 (10) | 7.281 (10) | extracted macro | met |
-| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.5 (10) | 93.53 (10) | 93.46 (10) | 93.53 (10) | extracted macro | met |
-| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.8 (10) | 106.8 (10) | extracted macro | met |
-| step_source_deviation_trim_ends | ≤ 200 mV | 154.9 (2) | 127.8 (2) | 178.8 (2) | 177.9 (2) | extracted macro | met |
-| step_sink_deviation_trim_ends | ≤ 200 mV | 147.8 (2) | 128.8 (2) | 176.9 (2) | 178.5 (2) | extracted macro | met |
-| step_source_settling_trim_ends | ≤ 10 us | 1.035 (2) | 1.219 (2) | 1.009 (2) | 1.181 (2) | extracted macro | met |
-| step_sink_settling_trim_ends | ≤ 10 us | 1.077 (2) | 1.153 (2) | 1.687 (2) | 1.195 (2) | extracted macro | met |
-| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.242 | 2.238 | extracted macro | met |
-| clamped_ivin | ≤ 10 uA | 7.354 | 7.186 | 8.612 | 7.344 | extracted macro | met |
-| clamped_gp | ≤ 20 mV | -0.006671 | -0.01285 | 0.9439 | 0.5116 | extracted macro | met |
-| clamped_gn | ≤ 20 mV | 0.008833 | 0.008154 | 0.5422 | 0.2982 | extracted macro | met |
-| pd_termination_current | ≤ 5 uA | 1.081 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
-| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.536e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
-| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.287e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
-| model_step_deviation | ≤ 200 mV | 154.5 | 126.7 | 179.5 | 180.5 | model; extracted bias, core, pass, pg | met |
+| step_source_deviation_margin | ≤ 180 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 137.1 (10) | 187.3 (10) | 185.1 (10) | extracted macro | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 156.2 (10) | 134.3 (10) | 186.4 (10) | 187.7 (10) | extracted macro | met |
+| nb_loop_overshoot | ≤ 23 % | 10.15 | 8.176 | 12 | 9.042 | extracted bias, core, pass, pg | met |
+| pb_loop_overshoot | ≤ 23 % | 13.67 | 9.079 | 19.76 | 11.54 | extracted bias, core, pass, pg | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.937 | 0.6903 | 4.012 | 1.093 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 3.463 | 1.389 | 1.146 | 0.5087 | extracted bias, core, pass, pg | met |
+| trimmed_vout_error | ≤ 12 mV | 5.691 (10) | 7.297 (10) | 7.122 (10) | 7.282 (10) | extracted macro | met |
+| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.49 (10) | 93.5 (10) | 93.53 (10) | 93.51 (10) | extracted macro | met |
+| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.7 (10) | 106.7 (10) | extracted macro | met |
+| step_source_deviation_trim_ends | ≤ 200 mV | 154.5 (2) | 127.5 (2) | 178.6 (2) | 176.9 (2) | extracted macro | met |
+| step_sink_deviation_trim_ends | ≤ 200 mV | 147.3 (2) | 128.2 (2) | 176.1 (2) | 177.9 (2) | extracted macro | met |
+| step_source_settling_trim_ends | ≤ 10 us | 1.049 (2) | 1.237 (2) | 1.047 (2) | 1.167 (2) | extracted macro | met |
+| step_sink_settling_trim_ends | ≤ 10 us | 1.099 (2) | 1.167 (2) | 1.093 (2) | 1.197 (2) | extracted macro | met |
+| iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.252 | 2.248 | extracted macro | met |
+| clamped_ivin | ≤ 10 uA | 7.354 | 7.187 | 8.615 | 7.348 | extracted macro | met |
+| clamped_gp | ≤ 20 mV | -0.006664 | -0.01282 | 0.9439 | 0.5115 | extracted macro | met |
+| clamped_gn | ≤ 20 mV | 0.008827 | 0.008137 | 0.5422 | 0.2982 | extracted macro | met |
+| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
+| pd_gp | ≤ 20 mV | 0.002833 (2) | 6.537e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.288e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
+| model_step_deviation | ≤ 200 mV | 152.7 | 125.1 | 176.6 | 177.5 | model; extracted bias, core, pass, pg | met |
 | model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-Every row is met, the specification's and the project's own, the trimmed rows among them. signoff/pending holds one row, ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (30.07, 30.32, 29.44, 26.25 at tt, ss_cold, ff_hot, ff_hot_low); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
+Every row is met, the specification's and the project's own, the trimmed rows among them, except pg_rise_outside_startup at ss_cold, which stands in signoff/pending with its reason (section 9). signoff/pending also holds ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (29.47, 29.48, 29.4, 26.6 at tt, ss_cold, ff_hot, ff_hot_low), at tt and ss_cold since the power-good taps' feed-forward (design notes, section 3); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
 ## 5. Typical curves
 
 The curves below are figures of the whole macro's extraction (the loop gain, as its rows,
 of each leaf's own extraction), drawn by doc/plots/plots.py
 (`make plots`) from `signoff sim` runs without mismatch, on the circuits and layout of
-section 4's run (commit 5c2033c); the load steps
+section 4's run (commit 6971be2); the load steps
 come from the model bench at ff_hot_low, with the real-number model's steps (dashed) beside
 the transistors'. The model is judged on its step deviation from its own level before the
-edge (row model_agreement, 6.628 mV at ff_hot_low in the CI run); that level, 912.0 mV at
-ff_hot_low, lies 12 mV above the transistors', which no row judges.
+edge (row model_agreement, 7.521 mV at ff_hot_low in the CI run); that level, 897.4 mV at
+ff_hot_low, lies 2.7 mV below the transistors' 900.1 mV, which no row judges.
 
 ![DC load regulation at the four corners](plots/load_regulation.png)
 
@@ -169,7 +174,7 @@ The sequencer runs on the 10 MHz clock. Its steps are given in the table below.
 | en rises | en_bias on the third clock edge (two-flop synchroniser); the trim pins are latched on that edge, and the select lines follow a clock later |
 | bias | 20 cycles, then en_amp |
 | amplifier | 40 cycles, then en_pass; with test high, the test state instead (section 13), until test falls |
-| release | power-good is ignored for 40 cycles, then must be high on 4 consecutive clocks; ready follows |
+| release | power-good is ignored for 40 cycles, then must be high on 4 consecutive clocks; ready follows. The macro holds PG low for about 3 us after release, within those 40 cycles (section 7) |
 | no power-good | fault 200 cycles after en_pass; the sequencer keeps waiting |
 | en falls | en_pass and ready clear at once, without a clock; en_amp falls on the next edge, en_bias on the one after; the select lines return to code 0 two edges after en_bias falls |
 
@@ -186,12 +191,24 @@ change the state.
 
 PG is high while VOUT lies between two trips of the divider: it falls below 93.3% and
 above 106.5% of 0.9 V, nominally at code 0, and rises again about 1% inside. TRIM_UV and
-TRIM_OV move each trip in 0.5% steps (section 13). The trips move with
+TRIM_OV move each trip in 0.5% steps (section 13). PG changes within 0.94 us of a tap
+crossing its trip by 30 mV (row pg_delay_us of signoff/ldo_pg.toml). The trips move with
 VREF, because the comparators judge VOUT against 1.5 x VREF: a wrong VREF is not seen.
 Comparator and divider mismatch spread each trip with a sigma of about 0.3% of 0.9 V, so the
 nominal trips lie 4.4 sigma inside 92% and 108% untrimmed (recorded run `make pg-mismatch`,
 200 samples at tt, schematic: worst samples 92.36% and 107.45%); trimmed, within +-0.5% of
 93.3% and 106.5% (rows trimmed_uv_trip and trimmed_ov_trip, section 4).
+
+Each power-good tap has a 0.9 pF feed-forward capacitor from VOUT, as FB has its Cff, so
+the comparators see VOUT's edges: on the whole extraction at tt the taps follow VOUT within
+-7% and +8% from 10 kHz to 5 MHz, where without the capacitors they lagged by up to 35% at
+1 MHz. PG is also held low from the release of the pass devices (EN_PASS with BIAS_OK) for
+2.8 to 3.3 us (PG_BLANK_S of the model's fit at the four corners in the CI run of section
+4), because in a wake-up from a termination to 1.8 V VOUT crosses the whole window in under
+0.2 us, faster than the comparators follow. In the sequencer's wake-up PG then never rises
+while VOUT lies outside 92% to 108% of 0.9 V (row pg_rise_outside_window, both terminations,
+four corners). In the test state the pass devices stay clamped, so a tester reads PG without
+this hold. Below the supply range PG can rise early (section 9).
 
 ## 8. Faults of the references
 
@@ -203,26 +220,29 @@ at every corner, extracted core).
 
 ## 9. Supplies
 
-VDD and VIN are one rail by definition. With VIN and VDD ramped together over 20 us and
-en already high, power-good is never high while VOUT is above 108% (recorded run of `make
-review-runs`, every corner, extracted core). A separate logic supply that comes up before
-VIN is not supported; an undervoltage lock-out on VIN is later work.
+VDD and VIN are one rail by definition. With VIN and VDD ramped together over 20 us and en
+already high (row pg_rise_outside_startup), power-good does not rise while VOUT lies outside
+92% to 108% of 0.9 V at tt, ff_hot and ff_hot_low. At ss_cold it rises with VOUT at 86.2%
+and VIN still at 1.55 V, below its range: the row is pending (section 4). PG can be trusted
+once VIN is within 1.62 to 1.98 V. A separate logic supply that comes up before VIN is not
+supported; an undervoltage lock-out on VIN, which would hold PG low until then, is later
+work.
 
 ## 10. Area
 
-The assembled macro, ldo_top, measures 458.90 x 290.00 um, 133081 um2 (0.133 mm2), as
+The assembled macro, ldo_top, measures 458.90 x 291.60 um, 133815 um2 (0.134 mm2), as
 `make layout` prints it and its LEF gives it. Each drawn leaf's size is what its script
 prints, and its area the figure of its own configuration in the CI run (section 4):
 
 | cell | size (um) | area (um2) | configuration |
 |---|---|---|---|
-| ldo_top: the four leaves, their wiring, straps and tap ring | 458.90 x 290.00 | 133081 | signoff/ldo_top.toml |
+| ldo_top: the four leaves, their wiring, straps and tap ring | 458.90 x 291.60 | 133815 | signoff/ldo_top.toml |
 | ldo_core: amplifier, class-AB control, compensation | 193.69 x 203.94 | 39552 | signoff/ldo_core.toml |
-| ldo_pass: MP, MN, 10 pF output MIM, Cff, clamps, trimmed divider | 240.00 x 108.60 | 26064 | signoff/ldo_pass.toml |
+| ldo_pass: MP, MN, 10 pF output MIM, the feed-forward MIMs, clamps, trimmed divider | 240.00 x 108.60 | 26064 | signoff/ldo_pass.toml |
 | ldo_bias | 68.06 x 62.04 | 4223 | signoff/ldo_bias.toml |
-| ldo_pg | 65.90 x 136.97 | 9043 | signoff/ldo_pg.toml |
+| ldo_pg | 66.70 x 155.04 | 10358 | signoff/ldo_pg.toml |
 
-The leaves fill about 59% of the macro; the rest is the 20 um channel between the core and
+The leaves fill about 60% of the macro; the rest is the 20 um channel between the core and
 the pass stage, the channels of the signal wiring, the supply straps and sheets, and two
 empty corners (south-west beside the power-good block, north-east beside the bias block).
 The sequencer is not part of ldo_top: through the stock OpenROAD flow on sky130hd it takes a
@@ -249,7 +269,10 @@ doc/plots/layout_png.py.
   units under its VSS edge, two rows of 65 placed point-symmetric so that every code-0 ratio
   is common-centroid; then the trim segment, 64 quarter-units in four rows in one serpentine
   with the two half-units at its end, each tap's selector beside it and the 8 x 8 tree's
-  second switches in the channel under each row. GP, GN, FB, UV, OV, RELEASE, EN_PASS and
+  second switches in the channel under each row. Over the upper trim rows, above their
+  select lines, stand the two 0.9 pF feed-forward MIMs, each over the selector of its
+  code-0 power-good tap, which its top plate meets on metal4; their bottom plates reach
+  VOUT on a metal4 bus. GP, GN, FB, UV, OV, RELEASE, EN_PASS and
   BIAS_OK on the west edge, VIN north, VSS south, VOUT and the 32 select lines east. The
   estimated bus drop from the pass stage's VIN pin through MP to VOUT and the divider's top,
   with the divider's own VSS branch, is 1.37 mV at 10 mA (design notes, section 11).
@@ -257,7 +280,8 @@ doc/plots/layout_png.py.
   common-centroid stack between shorted dummies; NB, PB and BIAS_OK on the east edge.
 - **Power-good block (layout/ldo_pg.tcl).** One comparator cell placed twice, its input
   pair common-centroid in its own n-well on the tail, its mirror interdigitated with end
-  dummies; the signal pins on the east edge.
+  dummies; under them four logic rows, the enable and output gates and the start-up
+  blanking with its 67 fF MIM; the signal pins on the east edge.
 - **Macro (layout/ldo_top.tcl).** The four leaves placed by function and wired with
   straight metal, no router: the core west, its east edge (the replicas of MP and MN, the
   trunk bay, GP and GN on metal5) facing the pass stage's gate column across a 20 um channel,
@@ -278,7 +302,7 @@ doc/plots/layout_png.py.
 
 ![The drawn power-good block](plots/ldo_pg_layout.png)
 
-![The assembled macro, 458.90 x 290.00 um](plots/ldo_top_layout.png)
+![The assembled macro, 458.90 x 291.60 um](plots/ldo_top_layout.png)
 
 ## 12. Model
 
@@ -287,8 +311,8 @@ the sequencer's RTL, so its enables, ready and fault are the sequencer's own, an
 charge balance of VOUT, GP, GN, FB and the two Miller capacitors every 0.1 ns: the pass
 devices' currents from their gate voltages, 15 pF at VOUT (10 pF on chip and 5 pF of load),
 the divider, the amplifier's transconductance with its peak currents into each gate and its
-lag, the floating pair, the gates' capacitances, power-good with its window, hysteresis and
-delay, and the clamps that leave VOUT high-impedance while EN_PASS is low. The gates stay
+lag, the floating pair, the gates' capacitances, power-good with its window, hysteresis,
+delay and hold after release, and the clamps that leave VOUT high-impedance while EN_PASS is low. The gates stay
 between VSS and VIN. Its equations are in the file's header.
 
 | port | direction | meaning |
@@ -359,17 +383,15 @@ zero load would leave +10 mA 7.3 mV low at ff_hot_low before drift; the search a
 centre of the load span instead.
 
 **Trimmed figures**, extracted (whole macro), from the search on 10 mismatch samples at each
-corner, each judged at its corner (`signoff sim signoff/ldo.toml trim --corner
-tt,ss_cold,ff_hot,ff_hot_low --samples 10`, commit 951aa12; the CI runs of commits 0788f08 and 5c2033c,
-on the same samples, gave the same codes and figures to the printed digit, and their rows are in
-section 4):
+corner, each judged at its corner (the trim bench in the CI run of section 4, commit 6971be2;
+its rows are in section 4):
 
 | corner | codes chosen | VOUT error, untrimmed (mV) | VOUT error, trimmed (mV) | UV trip, trimmed (%) | OV trip, trimmed (%) |
 |---|---|---|---|---|---|
-| tt | -3 to 4 | 4.65 to 13.54 | 4.56 to 5.54 | 93.08 to 93.50 | 106.21 to 106.66 |
-| ss_cold | -3 to 4 | 4.76 to 13.95 | 5.77 to 6.91 | 93.11 to 93.53 | 106.21 to 106.65 |
-| ff_hot | -2 to 4 | 4.10 to 13.71 | 5.78 to 6.95 | 93.08 to 93.46 | 106.32 to 106.80 |
-| ff_hot_low | -3 to 4 | 4.22 to 14.21 | 5.74 to 7.28 | 93.08 to 93.53 | 106.32 to 106.82 |
+| tt | -4 to 4 | 4.61 to 14.43 | 4.00 to 5.69 | 93.14 to 93.49 | 106.33 to 106.71 |
+| ss_cold | -4 to 4 | 5.72 to 14.95 | 5.16 to 7.30 | 93.14 to 93.50 | 106.33 to 106.72 |
+| ff_hot | -4 to 4 | 5.11 to 14.03 | 5.54 to 7.12 | 93.14 to 93.53 | 106.35 to 106.73 |
+| ff_hot_low | -4 to 4 | 5.10 to 14.55 | 5.50 to 7.28 | 93.15 to 93.51 | 106.33 to 106.72 |
 
 The VOUT error is the largest |VOUT - 0.9 V| from -10 to +10 mA; untrimmed, at 27 C and 1.8 V
 on the corner's process; trimmed, at the corner. The range holds the untrimmed spread to 4.5 sigma: the recorded run `make trim-range` (200
@@ -379,14 +401,14 @@ samples at tt, whole extraction, commit 951aa12) gives a mean of -0.24 mV and a 
 
 ## 14. Integration
 
-**Pins of ldo_top** (LEF build/layout/ldo_top/ldo_top.lef, 458.90 x 290.00 um, origin at the
+**Pins of ldo_top** (LEF build/layout/ldo_top/ldo_top.lef, 458.90 x 291.60 um, origin at the
 south-west corner; each pin a box at the edge, the rest of the macro an obstruction):
 
 | edge | pins, with their centre along the edge (um) |
 |---|---|
 | north | VIN 240.32 (10 um, metal4), EN_PASS 211.92, EN_AMP 128.02, VREF 118.42 (metal4) |
-| east | VOUT 108.93 (10 um, metal4); IBIAS 250.66, EN_BIAS 240.25 (metal3); PG 72.00 and the select lines (metal2, 0.5 um pitch): SVC2-SVC5 87.43-88.93, SVF7-SVF0 92.58-96.08, SVC1, SVC0, SVC6, SVC7 117.43-118.93, SOV0-SOV7 151.83-156.03, SUV0-SUV7 156.63-160.83 |
-| south | VSS 283.35 to 458.90 (metal4) |
+| east | VOUT 110.53 (10 um, metal4); IBIAS 252.25, EN_BIAS 241.86 (metal3); PG 73.60 and the select lines (metal2, 0.5 um pitch): SVC2-SVC5 89.03-90.53, SVF7-SVF0 94.18-97.68, SVC1, SVC0, SVC6, SVC7 119.03-120.53, SOV0-SOV7 153.43-157.63, SUV0-SUV7 158.23-162.43 |
+| south | VSS 301.42 to 458.90 (metal4) |
 
 VIN is a power pin, VSS ground, VOUT a power output; the others signal or analog.
 
@@ -398,7 +420,7 @@ other capacitor, and it was not judged with more.
 
 **Supplies.** VIN carries up to 10 mA of sourced load plus the quiescent current, and VSS up
 to 10 mA of sunk load: bring each on a strap at least as wide as its pin (10 um of metal4
-for VIN; the VSS pin spans 175 um of the south edge). Inside the macro the VIN strap from the
+for VIN; the VSS pin spans 157 um of the south edge). Inside the macro the VIN strap from the
 pin to the pass stage drops an estimated 1.8 mV at 10 mA (headroom only), the VSS path under
 0.2 mV (design notes, section 12.5). VDD, the sequencer's logic supply, is the same rail as
 VIN.

@@ -121,6 +121,88 @@ through the ladder into FB. Fix: the pair in its own n-well tied to the tail. `s
 signoff/ldo.toml psr --samples 0` then gives 34.4, 34.9, 32.7 and 30.1 dB (tt, ss_cold,
 ff_hot, ff_hot_low), and the ff_hot loop run at -1 mA converges without the fallback.
 
+**Power-good rising outside the window in a wake-up.** The wakeup bench counts PG's
+rising edges while VOUT lies outside 92-108% of 0.9 V (row pg_rise_outside_window). On the
+whole extraction of commit 464a0d6 it read 1 into 90 ohm to VSS at tt, ff_hot and
+ff_hot_low, PG rising with VOUT at 110.4%, 115.5% and 111.0% (`signoff sim
+signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vterm=0,1.8`); the VIN
+ramp bench, counting the same way, read 1 at the same three corners (110.5% to 115.8%).
+Cause: the UV and OV taps sit inside the FB trim segment, 366 and 420 kOhm from AC ground,
+and lagged VOUT by about a microsecond. At tt the OV tap peaked at 101% of its share of VOUT
+while VOUT reached 112.8%, so the overvoltage comparator never saw the wake-up overshoot,
+and the same lag in the segment let the loop overshoot. Second, even taps that follow VOUT
+leave a race when VOUT crosses the whole window within 0.2 us, as it does from 90 ohm to
+1.8 V: the overvoltage comparator turns good before the undervoltage one turns bad. The
+attempts ran the wakeup deck on the whole extraction with the change written into the
+extracted netlist, and each was judged at the four corners and at ten crossings of the
+ranges (slow, typical and fast at 1.62 and 1.98 V, -40 and 85 C):
+
+1. Feed-forward capacitors of 1.2 pF on the comparators' side of the selectors. The taps
+   followed VOUT at tt, but from 90 ohm to 1.8 V the NMOS selectors cut off while VOUT sat
+   near 1.8 V, the capacitors held the wrong charge after release, and at ss_cold VOUT
+   stayed near 115% for microseconds with PG high (wakeup_settle 13.5 us). Not kept.
+2. The capacitors on the divider's own code-0 taps (VT4 and VT56), 0.9 pF each: the taps
+   follow VOUT within -7% and +8% to 5 MHz at tt, and the overshoot is gone (VOUT's largest
+   value after release 99.2% to 100.0% of 0.9 V). The count was 0 at the four corners, but
+   3 of 20 crossing runs (1.98 V, 1.8 V termination) still raised PG at 87.5% to 91.7%: the
+   race gives window-good pulses of up to 0.15 us. Kept, with attempt 4.
+3. A qualification of PG's rising edge, window-good held for a fixed time. To keep row
+   pg_delay_us within 1 us the comparators must answer in about half the time: a doubled
+   tail (0.52 uA more from VIN) and a second stage of W 0.42, L 0.5 um gave 0.45 to 0.52 us,
+   but the race then lengthened to 0.26 us, and a qualification of about 0.2 us still let
+   PG rise at 87.8% (slow, -40 C, 1.98 V). Not kept.
+4. Start-up blanking: PG held low from RELEASE rising for a time set by a PB-mirrored
+   charge of a 67 fF MIM and a Schmitt trigger, 2.9 us at tt as drawn (the model's fit),
+   3.3 us at ss_cold. Every race lies within 1.5 us of release; the comparators, their
+   trips and their delay are unchanged. With attempt 2 the count is 0 at the four corners,
+   at the twenty crossing runs on the whole extraction (through a copy of signoff/ldo.toml
+   with the crossing corners added, under build/, not committed), at `make crossings`
+   (the eight crossings of signoff/ldo_crossings.toml) and for a second wake-up after a
+   power-down (`make review-runs`, four corners, both terminations).
+
+The blanking ends before the sequencer counts power-good (40 cycles after release), so
+ready comes as before; PG now rises about 3 us after release at the earliest. Row
+pg_delay_us is unchanged (0.935 us at ff_hot_low), since the blanking only follows RELEASE.
+A first cut with a 97 fF MIM blanked for 3.8 us at tt, and about 4.4 us at ss_cold, past
+the sequencer's 4 us. Experiments outside signoff must read its .spiceinit (HSPICE
+compatibility mode): without it the load step at ff_hot read 180.2 mV where signoff reads
+177.3 mV. Attempts 1 and 3 ran without it, so their figures are indicative only; attempts 2
+and 4 were run with it, and attempt 4 again through signoff on the drawn layout.
+
+**Power-good in a VIN ramp below the operating range.** With VIN and VDD ramped together
+over 20 us and en high (row pg_rise_outside_startup), PG rises at ss_cold with VOUT at 86.2%
+and VIN at 1.55 V (`signoff sim signoff/ldo.toml vin_ramp --corner ss_cold`); commit
+464a0d6 rose there at 93.6%, inside the window. The sequencer releases at 1.33 V; below
+about 1.6 V at ss, -40 C, the comparators' tail sources lack headroom and their tails follow
+the ramping VIN, and each input pair's gate capacitance couples about 65 nA into the
+divider (measured through a source in series with each comparator's inputs), so the taps
+read 6% to 14% high, and the taps' capacitors lengthen the divider's recovery to about
+2 us. With the capacitors cut to 0.66, 0.42 and 0 pF PG still rose at 88.0%, 89.8% and
+93.1%, and with a 40 us ramp at 88.7% even without them. The remedy is an undervoltage
+lock-out on VIN, which is later work; the row stands in signoff/pending.
+
+**The loop and the wake-up with the taps' feed-forward.** The capacitors also lift the
+divider's gain to FB between 100 kHz and 1 MHz, where it had sagged to 0.73 of its ratio.
+Between the CI runs of commits 5c2033c and 6971be2 the nominal phase margin went from 69.8
+to 75.8 deg to 66.8 to 72.2 deg, the worst of 30 mismatch samples from 62.3 to 54.0 deg
+(limit 45), and the load steps moved by less than 1 mV. Row ready_step_deviation (a load
+step 0.1 us after ready, limit 200 mV) rose from 68.6-110.6 to 114.4-143.4 mV; PG there is
+high before release and now falls for the blanking, and VOUT is still 5.7 mV under its final
+value at ready at tt. What moved it was not looked into further.
+
+**Supply rejection with the taps' feed-forward.** Stretch row psr_100k at tt and ss_cold
+fell from 30.07 and 30.32 dB (CI run of commit 5c2033c) to 29.47 and 29.48 dB (CI run of
+commit 6971be2); at ff_hot_low it rose from 26.25 to 26.60 dB. The CI run's own psr deck at
+tt and ss_cold, rerun with the two capacitors deleted from its extracted netlist, reads 30.21
+and 30.42 dB. At 100 kHz the comparators' tails carry 5.3% of VIN's ripple and the input
+pairs' gate capacitance couples it into the taps: FB, UV and VT4 ripple by 34 mV per volt of
+VIN with and without the capacitors, and GP's ripple is the same in both. Through the
+capacitors that current now also reaches VOUT, whose 15 pF is about 106 kOhm at 100 kHz, and
+VOUT's ripple grows from 30.9 to 33.6 mV per volt. Tried on the same deck at tt: capacitors
+of 0.6 pF (29.59 dB), either one alone (29.68 and 29.72 dB), Cff at 0.7 and 1.4 pF with
+them (29.61 and 29.37 dB), and the capacitors to VSS in place of VOUT (26.14 dB). Not
+restored: it needs less supply coupling into the comparators' tails, which is other work.
+
 ## 4. Bias
 
 **Diode references too slow.** 500 nA into 0.45 to 0.8 pF of consumer gates took 0.6 to
@@ -693,7 +775,10 @@ Three attempts:
    configurations no longer wait for the macro's (commit 9b5c0fd). Kept: the leaves end
    within the macro's configuration, which alone remains.
 No row was dropped and no row sampled less. The row stays pending with its best figure, the
-36.8 minutes above. An earlier cut, the load step's edge at 2 us from the operating point in
+36.8 minutes above. The CI run of commit 6971be2 (the power-good taps' feed-forward and
+start-up blanking, and the VIN ramp bench as a row) took 58.2 minutes, the macro's
+configuration spec 42.6 and faults 7.1 of them; it was not run again to split what the four
+VIN ramp runs and the larger power-good block add from the shared machine's load. An earlier cut, the load step's edge at 2 us from the operating point in
 place of 5 us (commit a306296), made each load step about an eighth shorter with the same
 figures at tt and ff_hot.
 
