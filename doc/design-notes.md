@@ -156,9 +156,9 @@ ranges (slow, typical and fast at 1.62 and 1.98 V, -40 and 85 C):
    3.3 us at ss_cold. Every race lies within 1.5 us of release; the comparators, their
    trips and their delay are unchanged. With attempt 2 the count is 0 at the four corners,
    at the twenty crossing runs on the whole extraction (through a copy of signoff/ldo.toml
-   with the crossing corners added, under build/, not committed), at `make crossings`
-   (the eight crossings of signoff/ldo_crossings.toml) and for a second wake-up after a
-   power-down (`make review-runs`, four corners, both terminations).
+   with the crossing corners added, under build/, not committed), in the wakeup runs of
+   `make crossings` (the eight crossings of signoff/ldo_crossings.toml) and for a second
+   wake-up after a power-down (`make review-runs`, four corners, both terminations).
 
 The blanking ends before the sequencer counts power-good (40 cycles after release), so
 ready comes as before; PG now rises about 3 us after release at the earliest. Row
@@ -177,8 +177,8 @@ about 1.6 V at ss, -40 C, the comparators' tail sources lack headroom and their 
 the ramping VIN, and each input pair's gate capacitance couples about 65 nA into the
 divider (measured through a source in series with each comparator's inputs), so the taps
 read 6% to 14% high, and the taps' capacitors lengthen the divider's recovery to about
-2 us. With the capacitors cut to 0.66, 0.42 and 0 pF PG still rose at 88.0%, 89.8% and
-93.1%, and with a 40 us ramp at 88.7% even without them. The remedy is an undervoltage
+2 us. With the capacitors cut to 0.66, 0.42 and 0.03 pF PG rose at 88.0%, 89.8% and 93.1%
+(the last inside the window by 1.1%), and with a 40 us ramp at 88.7% even with 0.03 pF. The remedy is an undervoltage
 lock-out on VIN, which is later work; the row stands in signoff/pending.
 
 **The loop and the wake-up with the taps' feed-forward.** The capacitors also lift the
