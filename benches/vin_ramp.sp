@@ -46,8 +46,8 @@ let pg_while_over = vecmax(over*pg_high)
 meas tran t_pg when v(pg)=0.9 rise=1
 meas tran vout_end avg v(vout) from=55u to=60u
 print vout_max_before_pg pg_while_over t_pg vout_end
-* PG can't pass 0.9 V before VDD does, and en follows VDD: counting from en's
-* crossing of 0.9 V takes in every rise of PG
+* PG, on VIN, can't pass 0.9 V before VIN does, and en follows VDD, the same
+* ramp: counting from en's crossing of 0.9 V takes in every rise of PG
 let half_vdd = 0.9
 .endc
 .include benches/measure/pg_outside.inc

@@ -12,8 +12,9 @@
 # second stage with the Schmitt trigger in a row of NMOS and a row of PMOS,
 # each of those devices in its own guard ring. The analog nets run to trunks
 # in a bay east of the rows, the switching nets to a bay west of them. The
-# enable and output logic stands in two rows at the south edge; its pins
-# leave east below it. VIN is the north strap, VSS the south one.
+# enable and output logic and the start-up blanking stand in four rows at
+# the south edge; their pins leave east below them. VIN is the north strap,
+# VSS the south one.
 # units
 set scale 200.0
 proc on_grid {value} {
@@ -832,8 +833,8 @@ if {[dict get $trunk_x blank_bar] > [dict get $block_x tail] - 1.4} {
 }
 # the settle capacitor east of the third row, under the fourth row's
 # channel, where only metal2 runs: its top plate north and east on metal4 to
-# the settle trunk, its bottom plate down beside its contact strip onto the third
-# row's VSS strap
+# the settle trunk, its bottom plate down beside its contact strip onto the
+# third row's VSS strap
 set settle_cap {36.0 24.6}
 set settle_side 5.6
 lassign $settle_cap cap_x cap_y
@@ -850,7 +851,6 @@ dict lappend trunk_ends settle $exit_y
 set strip_x [expr {$cap_x + $settle_side + 1.6}]
 set strap_y [lindex $last_rows 2 2]
 via_metal1_metal3 $strip_x $strap_y
-puts "logic rows: [format %.2f $logic_left] to [format %.2f $rows_right], trunks to [format %.2f [dict get $trunk_x blank_bar]], tail at [format %.2f [dict get $block_x tail]], top [format %.2f $logic_top]"
 
 # comparators
 # The lower one upside down, its inner edge at the gap.
