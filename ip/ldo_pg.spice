@@ -109,7 +109,7 @@ XMsettle_source settle_supply PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 a
 XMsettle_switch settle release_bar settle_supply VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettle_reset settle release_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCsettle settle VSS sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
-* 67 fF, and about 25 fF of the node's wiring as drawn; a MIM, not a gate,
+* 66 fF, and about 25 fF of the node's wiring as drawn; a MIM, not a gate,
 * so that the time holds over process
 * Schmitt trigger on the slow ramp: settled_bar falls once settle is high
 XMsettled_p1 settled_p_stack settle VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

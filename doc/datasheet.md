@@ -281,7 +281,7 @@ doc/plots/layout_png.py.
 - **Power-good block (layout/ldo_pg.tcl).** One comparator cell placed twice, its input
   pair common-centroid in its own n-well on the tail, its mirror interdigitated with end
   dummies; under them four logic rows, the enable and output gates and the start-up
-  blanking with its 67 fF MIM; the signal pins on the east edge.
+  blanking with its 66 fF MIM; the signal pins on the east edge.
 - **Macro (layout/ldo_top.tcl).** The four leaves placed by function and wired with
   straight metal, no router: the core west, its east edge (the replicas of MP and MN, the
   trunk bay, GP and GN on metal5) facing the pass stage's gate column across a 20 um channel,

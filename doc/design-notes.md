@@ -152,7 +152,7 @@ ranges (slow, typical and fast at 1.62 and 1.98 V, -40 and 85 C):
    but the race then lengthened to 0.26 us, and a qualification of about 0.2 us still let
    PG rise at 87.8% (slow, -40 C, 1.98 V). Not kept.
 4. Start-up blanking: PG held low from RELEASE rising for a time set by a PB-mirrored
-   charge of a 67 fF MIM and a Schmitt trigger, 2.9 us at tt as drawn (the model's fit),
+   charge of a 66 fF MIM and a Schmitt trigger, 2.9 us at tt as drawn (the model's fit),
    3.3 us at ss_cold. Every race lies within 1.5 us of release; the comparators, their
    trips and their delay are unchanged. With attempt 2 the count is 0 at the four corners,
    at the twenty crossing runs on the whole extraction (through a copy of signoff/ldo.toml
@@ -310,7 +310,7 @@ the inner-loop bench's 2% IBIAS step. The second pole is nb_core, where the 0.45
 through 55 kOhm. Fix: 88 fF and 108 kOhm isolation: 55 to 61 deg, 9.9 to 14.8%.
 
 **PB overshoot set by the line.** With the PB line behind 55 kOhm, more PB margin did not bring
-the overshoot down (23.4% at ff_hot with 59 deg). Fix: 108 kOhm isolation with a 167 fF Miller
+the overshoot down (23.4% at ff_hot with 59 deg). Fix: 108 kOhm isolation with a 166 fF Miller
 capacitor, 14.3% at ff_hot. A first cure, a 250 fF Miller capacitor with an 800 kOhm zero,
 met the step but let PB settle only 0.35 us before EN_AMP at ss_cold.
 
