@@ -153,7 +153,7 @@ Review of the first cut
        ss_cold (CI run).
    * - C4. The bias block's NB and PB loops and the replica loops had no stability figure.
      - Moderate
-     - NB loop damped (88 fF, 108 kOhm isolation), PB loop (166 fF Miller, 108 kOhm
+     - NB loop damped (88 fF, 108 kOhm isolation), PB loop (167 fF Miller, 108 kOhm
        isolation); the block benches that named the kit's path are removed, and the
        inner_loops bench replaces them.
      - Rows nb_loop_overshoot, pb_loop_overshoot, vbfp_loop_overshoot, vbfn_loop_overshoot

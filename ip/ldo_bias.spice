@@ -47,7 +47,7 @@ XMpb_pull_c pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 a
 XMpb_pull_d pb_core pb_drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-up bias: one unit
 XMpb_pull_up pb_core pb_core VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller cap, 166 fF, with zero resistor, 400 k: 69 deg at ff_hot, 79-95
+* Miller cap, 167 fF, with zero resistor, 400 k: 69 deg at ff_hot, 79-95
 * deg elsewhere (double injection at the error gate). Hazard: pb_core is high
 * impedance (one diode), so the load pole is low and needs this zero; a cap
 * to ground would have to slew 0.9 V on wake-up, this one moves only 0.2 V

@@ -310,7 +310,7 @@ the inner-loop bench's 2% IBIAS step. The second pole is nb_core, where the 0.45
 through 55 kOhm. Fix: 88 fF and 108 kOhm isolation: 55 to 61 deg, 9.9 to 14.8%.
 
 **PB overshoot set by the line.** With the PB line behind 55 kOhm, more PB margin did not bring
-the overshoot down (23.4% at ff_hot with 59 deg). Fix: 108 kOhm isolation with a 166 fF Miller
+the overshoot down (23.4% at ff_hot with 59 deg). Fix: 108 kOhm isolation with a 167 fF Miller
 capacitor, 14.3% at ff_hot. A first cure, a 250 fF Miller capacitor with an 800 kOhm zero,
 met the step but let PB settle only 0.35 us before EN_AMP at ss_cold.
 
