@@ -4,25 +4,31 @@
 * buffers on VDD, the same rail as VIN on a separate source.
 .include ip/ldo_top.spice
 .include benches/ldo_seq_cosim.spice
-.param vdd=1.8 vterm=0 iref=500n vref_v=0.6 rewake_at=100u
+.param vdd=1.8 vterm=0 iref=500n vref_v=0.6 rewake_at=100u en_at=1u term_at=0
++ supply_at=0 supply_ramp=10n
 
-* supplies and bench references
-VIN   vin   0 {vdd}
-VDD   vdd   0 {vdd}
+* supplies and bench references; with supply_at > 0, VIN and VDD rise
+* together from 0 V at supply_at over supply_ramp
+.param supply_start={supply_at > 0 ? 0 : vdd}
+VIN   vin   0 PWL(0 {supply_start} {max(supply_at, 1n)} {supply_start} {max(supply_at, 1n)+supply_ramp} {vdd})
+VDD   vdd   0 PWL(0 {supply_start} {max(supply_at, 1n)} {supply_start} {max(supply_at, 1n)+supply_ramp} {vdd})
 VBR   vbr   0 1.8
 IB    vbr   ibias {iref}
 VREF  vrefs 0 {vref_v}
 RREF  vrefs vref 1k
-VTERM vterm 0 {vterm}
+* the termination rail is up from the start, or with term_at > 0 switched on
+* from 0 V at term_at while the macro is powered down (en_at later)
+.param rail_start={term_at > 0 ? 0 : vterm}
+VTERM vterm 0 PWL(0 {rail_start} {max(term_at, 1n)} {rail_start} {max(term_at, 1n)+10n} {vterm})
 
 * 10 MHz clock and controls, 5 ns edges through 1 kOhm
 VCLK  clks  0 PULSE(0 {vdd} 50n 5n 5n 45n 100n)
 RCLK  clks  clk 1k
 VRST  rsts  0 PWL(0 0 300n 0 305n {vdd})
 RRST  rsts  rst_n 1k
-* en high at 1 us; a recorded run drops it for 1 us at rewake_at (default
+* en high at en_at; a recorded run drops it for 1 us at rewake_at (default
 * past the run's end) for a second wake-up after a power-down
-VENS  ens   0 PWL(0 0 1u 0 1.005u {vdd} {rewake_at} {vdd} {rewake_at+5n} 0
+VENS  ens   0 PWL(0 0 {en_at} 0 {en_at+5n} {vdd} {rewake_at} {vdd} {rewake_at+5n} 0
 +                 {rewake_at+1u} 0 {rewake_at+1.005u} {vdd})
 RENS  ens   en 1k
 
@@ -45,7 +51,7 @@ CL    vout 0 5p
 save v(vout) v(pg) v(ready) v(fault) v(en) v(vdd) v(en_pass)
 tran 10n 30u
 let run_end = 30u
-let half_vdd = 0.5*v(vdd)[0]
+let half_vdd = 0.5*vecmax(v(vdd))
 let t_ready = -1
 meas tran t_ready when v(ready)=$&half_vdd rise=1
 meas tran fault_v find v(fault) at=29.9u
