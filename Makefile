@@ -96,6 +96,8 @@ review-runs: all
 	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vref_v=0 > build/review/wakeup_no_vref.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml vin_ramp --corner tt,ss_cold,ff_hot,ff_hot_low > build/review/vin_ramp.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at rewake_at=14u --at vterm=0,1.8 > build/review/wakeup_rewake.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vterm=1.8 --at term_at=1u --at supply_at=1u --at en_at=4u > build/review/wakeup_rail_with_supplies.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo.toml wakeup --corner tt,ss_cold,ff_hot,ff_hot_low --at vterm=1.8 --at supply_at=0.5u --at supply_ramp=2u --at en_at=3u > build/review/wakeup_supply_ramp.log 2>&1
 	-$(SIGNOFF) sim signoff/ldo.toml drivers --schematic --corner tt,ss_cold,ff_hot,ff_hot_low --at istep=10m,-10m > build/review/drivers.log 2>&1
 	@tail -n 4 build/review/*.log
 
@@ -109,6 +111,8 @@ crossings: all
 	  $(SIGNOFF) sim signoff/ldo_crossings.toml $$bench --corner $(CROSSINGS) > build/review/crossings_$$bench.log 2>&1; \
 	done
 	-$(SIGNOFF) sim signoff/ldo_crossings.toml wakeup --corner $(CROSSINGS) --at vterm=0,1.8 > build/review/crossings_wakeup.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo_crossings.toml wakeup --corner $(CROSSINGS) --at vterm=1.8 --at term_at=1u --at en_at=3u > build/review/crossings_wakeup_rail_first.log 2>&1
+	-$(SIGNOFF) sim signoff/ldo_crossings.toml wakeup --corner $(CROSSINGS) --at vterm=1.8 --at term_at=1u --at supply_at=1u --at en_at=4u > build/review/crossings_wakeup_rail_with_supplies.log 2>&1
 	@grep -h "^row\|Error" build/review/crossings_*.log
 
 # both load steps with 30 mismatch samples at the worst corner, outside CI

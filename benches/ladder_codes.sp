@@ -1,9 +1,11 @@
 * ladder_codes.sp  the divider's ratios at every trim code
 * ------------------------------------------------------------------------------
 * The divider inside ldo_pass (its extraction, where the layout is signed),
-* VOUT held at 0.9 V, the pass gates clamped (EN_PASS and BIAS_OK low) and FB,
-* UV and OV loaded as the gates they drive, by capacitors alone. One operating
-* point a code: TRIM_VOUT c = -32..31 takes VT(c+32) to FB through the 8 x 8
+* VOUT held at 0.9 V, the gates released (EN_PASS and BIAS_OK high, so FB's
+* preset is off), the pass devices held off by the bench (GP to VIN, GN to
+* VSS through 100 kOhm), and FB, UV and OV loaded as the gates they drive, by
+* capacitors alone. One operating point a code: TRIM_VOUT c = -32..31 takes
+* VT(c+32) to FB through the 8 x 8
 * tree (SVF(t mod 8), SVC(t div 8)); TRIM_UV and TRIM_OV, stepped together
 * from -4 to 3, take UV tap u+4 and OV tap o+4 through SUV and SOV. Prints
 * each ratio, each code's step from the code below in nominal steps
@@ -27,7 +29,9 @@
 
 VIN   vin  0 {vdd}
 VOUTS vout 0 0.9
-VOFF  off  0 0
+VON   on   0 {vdd}
+RGP   vin  gp 100k
+RGN   gn   0  100k
 VPROBE probe 0 {leak_probe}
 CFB fb 0 0.1p
 CUV uv 0 1p
@@ -65,7 +69,7 @@ VSOV5 sov5 0 {pg_tap == 5 ? vdd : 0}
 VSOV6 sov6 0 {pg_tap == 6 ? vdd : 0}
 VSOV7 sov7 0 {pg_tap == 7 ? vdd : 0}
 
-XPASS vin 0 vout gp gn off off uv fb ov release
+XPASS vin 0 vout gp gn on on uv fb ov release
 + svf0 svf1 svf2 svf3 svf4 svf5 svf6 svf7 svc0 svc1 svc2 svc3 svc4 svc5 svc6 svc7 suv0 suv1 suv2 suv3 suv4 suv5 suv6 suv7 sov0 sov1 sov2 sov3 sov4 sov5 sov6 sov7
 + ldo_pass
 
@@ -134,9 +138,10 @@ end
 * code 0 again, for the leakage on the schematic. Channels: the switches
 * whose select line is low (SVF1-7 on 56 first-level switches, and seven each
 * of SVC, SUV and SOV), with at most the few mV between neighbouring taps
-* across them. Junctions: the drain and source of all 88 switches,
-* reverse-biased to VSS, which draw their current from the taps and group
-* nodes.
+* across them, and FB's preset, off with its gate at VIN.
+* Junctions: the drain and source of all 88 switches, reverse-biased to VSS,
+* which draw their current from the taps and group nodes, and of FB's preset,
+* reverse-biased to its VIN well, which feed current into FB and N90.
 alterparam pg_tap = 4
 reset
 op
@@ -163,6 +168,11 @@ if probe_on > 0.5
     let off_leak = off_leak + abs(@m.xpass.xlad.xsc{$t}.msky130_fd_pr__nfet_01v8[id])
     let off_leak = off_leak + abs(@m.xpass.xlad.xsu{$t}.msky130_fd_pr__nfet_01v8[id])
     let off_leak = off_leak + abs(@m.xpass.xlad.xso{$t}.msky130_fd_pr__nfet_01v8[id])
+  end
+  foreach name xpf
+    let junction_leak = junction_leak + abs(@m.xpass.xlad.{$name}.msky130_fd_pr__pfet_01v8[ibd])
+    let junction_leak = junction_leak + abs(@m.xpass.xlad.{$name}.msky130_fd_pr__pfet_01v8[ibs])
+    let off_leak = off_leak + abs(@m.xpass.xlad.{$name}.msky130_fd_pr__pfet_01v8[id])
   end
   let {$codes}.off_leak_a[0] = off_leak
   let {$codes}.junction_leak_a[0] = junction_leak

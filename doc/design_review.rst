@@ -336,8 +336,8 @@ of the assembled macro.
        n-well junctions on VIN onto FB.
      - Serious
      - Single nfet_01v8 selectors, W = 1, L = 1 um, body on VSS, in an 8 x 8 tree into FB: 94
-       pA of leakage at ff, 85 C, 1.98 V, 51 uV of VOUT (the generator's comment, from the
-       code bench's leakage probe). The load steps judged at codes -32 and +31.
+       pA of leakage with FB's preset at ff, 85 C, 1.98 V, 51 uV of VOUT (the
+       generator's comment, from the code bench's leakage probe). The load steps judged at codes -32 and +31.
      - Row vout_code_step_min at ff_hot (monotonic codes); rows
        step_source_deviation_trim_ends, step_sink_deviation_trim_ends and their settling
        rows; phase_margin_mismatch with the selectors on FB; stretch row psr_100k.
@@ -397,7 +397,7 @@ of the assembled macro.
 Power-good in a wake-up
 =======================
 
-.. list-table:: Finding W1
+.. list-table:: Findings W1 and W2
    :header-rows: 1
 
    * - Id and failing case
@@ -409,6 +409,11 @@ Power-good in a wake-up
      - Serious
      - 0.9 pF feed-forward onto each code-0 tap; power-good held low 3 us after release.
      - Rows pg_rise_outside_window and pg_rise_outside_startup (pending at ss_cold).
+   * - W2. Rail up in power-down: FB floated beyond the selectors' reach, VOUT fell to
+       78.5%, PG rose at 90.8%.
+     - Moderate
+     - PMOS preset while held: FB to the 90-unit node, 8% under its tap.
+     - Row pg_rise_outside_rail_first; make review-runs.
 
 Crossings
 =========

@@ -53,7 +53,7 @@ lines = [
     + " ".join(f"SVF{t}" for t in range(8)) + " "
     + " ".join(f"SVC{g}" for g in range(8)) + " "
     + " ".join(f"SUV{t}" for t in range(8)) + " "
-    + " ".join(f"SOV{t}" for t in range(8)),
+    + " ".join(f"SOV{t}" for t in range(8)) + " RELEASE VIN",
 ]
 position = 0
 while position < UNITS:
@@ -77,11 +77,11 @@ lines += [
     "* logic; each only joins a tap to a gate, so no DC current flows in any switch.",
     "* L = 1 um against subthreshold leakage; W = 1 um: about 12 kOhm on at ss,",
     "* -40 C, 1.62 V with the tap at 0.6 V, small beside the tap's 400 kOhm.",
-    "* Leakage at ff, 85 C, 1.98 V, code 0, summed over the 88 selectors: 94 pA",
-    "* from their drain and source junctions, 1e-7 pA through the off channels;",
-    "* it moves the regulated VOUT by 51 uV, 0.02 of a step. signoff sim",
-    "* signoff/ldo_pass.toml ladder_codes --corner ff_hot --samples 0 --schematic",
-    "* --at leak_probe=1 (benches/ladder_codes.sp).",
+    "* Leakage at ff, 85 C, 1.98 V, code 0, summed over the 88 selectors and FB's",
+    "* preset below: 94 pA from their drain and source junctions, 1e-7 pA",
+    "* through the off channels; it moves the regulated VOUT by 51 uV, 0.02 of a",
+    "* step. signoff sim signoff/ldo_pass.toml ladder_codes --corner ff_hot",
+    "* --samples 0 --schematic --at leak_probe=1 (benches/ladder_codes.sp).",
     "* FB tree: VTt on SVF(t mod 8) to VG(t div 8), VGg on SVCg to FB; one of eight",
     "* first-level switches and one of eight second-level ones on, so seven off",
     "* second-level switches and their group nodes reach FB.",
@@ -104,6 +104,13 @@ lines += [
     "* Top plate on the tap, bottom plate on VOUT",
     "XCFU VT4 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=15",
     "XCFO VT56 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=15",
+    "* FB's preset while the pass devices are held (RELEASE low): with VOUT",
+    "* pulled up by a 1.8 V termination the FB taps rise beyond 0.92 V, the",
+    "* selectors' reach at ss, -40 C, 1.62 V, and FB floated where Cff's edge left",
+    "* it, up to 1.65 V, so that the loop sank VOUT to 78% after release. The",
+    "* preset holds FB on the 90-unit node, 8% below its code-0 tap, so that FB",
+    "* reads low at release; PMOS, so that it passes the node's whole range",
+    "XPF FB RELEASE N90 VIN sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
 ]
 lines.append(".ends ldo_ladder")
 sys.stdout.write("\n".join(lines) + "\n")

@@ -26,11 +26,12 @@ XMND2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.99 as=0.99 pd=6.66
 * on-chip output capacitor, 10 pF
 XCO  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
-* divider with its trim selectors, and feed-forward from VOUT to FB against
-* the FB pole; the select lines are static, one-hot per group
+* divider with its trim selectors and FB's preset while held, and
+* feed-forward from VOUT to FB against the FB pole; the select lines are
+* static, one-hot per group
 XLAD VOUT VSS UV FB OV
 + SVF0 SVF1 SVF2 SVF3 SVF4 SVF5 SVF6 SVF7 SVC0 SVC1 SVC2 SVC3 SVC4 SVC5 SVC6 SVC7 SUV0 SUV1 SUV2 SUV3 SUV4 SUV5 SUV6 SUV7 SOV0 SOV1 SOV2 SOV3 SOV4 SOV5 SOV6 SOV7
-+ ldo_ladder
++ RELEASE VIN ldo_ladder
 XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * release only with EN_PASS and BIAS_OK both high; RELEASE also opens the

@@ -6,7 +6,8 @@
 # West to east: the gate column (the west pins, the release gate, the two
 # clamps beside the gate bars), then MP over the feed-forward capacitor over
 # MN, then the 10 pF MIM with the divider's whole units under its VSS bottom
-# plate, then the divider's trim rows. VIN runs along the north edge on
+# plate, FB's preset over its north-east corner, then the divider's trim
+# rows. VIN runs along the north edge on
 # metal4, VSS along the south edge on metal3, VOUT leaves on a metal4 strip
 # along the east edge. FB, UV and OV run west to their pins in a channel along
 # the south edge, under VSS metal3 all the way; the divider's bottom reaches
@@ -528,6 +529,36 @@ foreach {name net row column cap_x} {XCFO VT56 WU 32 130.0  XCFU VT4 EU 16 178.0
 paint_box metal4 [expr {[lindex $strips 0] - 0.24}] [expr {$cap_bus_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
 paint_box metal4 [expr {$cap_riser_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
 
+# FB's preset while held: a PMOS (W 1, L 1) in its n-tap ring over the MIM's
+# north-east corner beside the corridor. West strip on N90, east strip on FB,
+# each by metal2 east to its metal3 column; FB's column goes on up to it. The
+# gate on a metal2 line west of the ring, which RELEASE reaches from the gate
+# column; the ring's VIN on a metal4 column up into the VIN strap.
+set preset_x 109.0
+set preset_y 78.0
+set release_x [expr {$preset_x - 0.6}]
+set release_y 77.0
+box [on_grid $preset_x]um [on_grid $preset_y]um [on_grid $preset_x]um [on_grid $preset_y]um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 XPF w 1 l 1 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
+set west [expr {$preset_x + 0.57}]
+set east [expr {$preset_x + 1.86}]
+stack $west [expr {$preset_y + 0.65}] 1 2
+track $west [dict get $corridor N90] [expr {$preset_y + 0.65}]
+stack [dict get $corridor N90] [expr {$preset_y + 0.65}] 2 3
+stack $east [expr {$preset_y + 1.3}] 1 2
+track $east [dict get $corridor FB] [expr {$preset_y + 1.3}]
+stack [dict get $corridor FB] [expr {$preset_y + 1.3}] 2 3
+column3 [dict get $corridor FB] [fb_y WU fb] [expr {$preset_y + 1.3}]
+paint_box metal1 [expr {$release_x - 0.15}] [expr {$preset_y + 1.68}] [expr {$preset_x + 0.8}] [expr {$preset_y + 1.91}]
+stack $release_x [expr {$preset_y + 1.795}] 1 2
+paint_box metal2 [expr {$release_x - 0.15}] [expr {$release_y - 0.15}] \
+    [expr {$release_x + 0.15}] [expr {$preset_y + 1.795}]
+label_pin RELEASE metal2 $release_x $release_y
+stack [expr {$preset_x + 2.2}] $preset_y 1 4
+metal3_pad [expr {$preset_x + 2.2}] $preset_y
+paint_box metal4 [expr {$preset_x + 2.0}] [expr {$preset_y - 0.16}] [expr {$preset_x + 2.4}] 105.3
+label_pin VIN metal4 [expr {$preset_x + 2.2}] 104.0
+
 # the select lines' ports at the east edge
 dict for {net y} $select_y { label_pin $net metal2 [expr {$ladder_edge - 0.1}] $y }
 
@@ -827,6 +858,13 @@ dict for {net ends} $columns {
     set west [expr {$net eq "ENPB" ? [tcl::mathfunc::min {*}$xs] - 0.15 : 0}]
     paint_box metal2 $west [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
+# RELEASE on to FB's preset: up a metal3 column between the first
+# two slots' columns, then east over MP and the MIM on metal2
+set x 4.6
+stack $x [dict get $track RELEASE] 2 3
+column $x [dict get $track RELEASE] $release_y
+stack $x $release_y 2 3
+paint_box metal2 [expr {$x - 0.15}] [expr {$release_y - 0.15}] $release_x [expr {$release_y + 0.15}]
 
 # ------------------------------------------------------------------------------
 # capacitors

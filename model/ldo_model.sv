@@ -12,7 +12,9 @@
 //         in, floating pair current out
 //   GN    C_GN to ground, changing as MN's; floating pair current in,
 //         amplifier current out
-//   FB    C_FB to ground; (VOUT - FB)/R_UP in, FB/R_DOWN out
+//   FB    C_FB to ground; (VOUT - FB)/R_UP in, FB/R_DOWN out; while the
+//         pass devices are held, the preset's R_UP and R_DOWN, which set the
+//         ladder's 90-unit fraction whatever the code
 //
 //   pass devices    I = Is L^2/(1 + theta L), L = ln(1 + e^((Vdrive - Vt)/(2 n UT))),
 //                   times 1 + lambda (Vds - Vds at rest)
@@ -82,10 +84,16 @@ module ldo_model (
 
   // ladder taps, in units of the 147-unit ladder from VSS, and trim steps
   localparam real FbTapUnits  = 98.0;
+  localparam real PresetUnits = 90.0;
   localparam real UvTapUnits  = 105.0;
   localparam real OvTapUnits  = 92.0;
   localparam real FbStepUnits = 0.25;
   localparam real PgStepUnits = 0.5;
+
+  // the ladder as FB sees it while the pass devices are held: the preset's
+  // 90-unit node, the total kept
+  localparam real RDownHeldOhm = R_LADDER_DOWN_OHM * PresetUnits / FbTapUnits;
+  localparam real RUpHeldOhm   = R_LADDER_UP_OHM + R_LADDER_DOWN_OHM - RDownHeldOhm;
 
   // ---- sequencer ----------------------------------------------------------
   ldo_seq u_seq (
@@ -229,8 +237,8 @@ module ldo_model (
          * (1.0 + MN_LAMBDA_PER_V * (v_out - VOUT0_V));
 
     // ladder and Miller branches
-    i_up   = (v_out - v_fb) / r_up_ohm;
-    i_down = v_fb / r_down_ohm;
+    i_up   = (v_out - v_fb) / (released ? r_up_ohm : RUpHeldOhm);
+    i_down = v_fb / (released ? r_down_ohm : RDownHeldOhm);
     i_zp   = (v_out - v_gp - v_mp) / R_MILLER_P_OHM;
     i_zn   = (v_out - v_gn - v_mn) / R_MILLER_N_OHM;
 

@@ -22,17 +22,17 @@ localparam real R_LADDER_DOWN_OHM  = 1.266e+06;  // ladder from FB to VSS
 localparam real C_OUT_F            = 1.144e-11;  // VOUT to ground, the macro's own
 localparam real C_BENCH_F          = 5e-12;  // the bench's capacitor on VOUT, read from benches/loadstep.sp
 localparam real C_FF_F             = 2.527e-12;  // VOUT to FB
-localparam real C_FB_F             = 1.013e-12;  // FB to ground
+localparam real C_FB_F             = 1.015e-12;  // FB to ground
 
 // gates and their coupling to VOUT (AC admittances at rest and on, 10-300 MHz)
-localparam real C_GP_F             = 5.618e-13;  // GP to ground, fixed part
+localparam real C_GP_F             = 5.62e-13;  // GP to ground, fixed part
 localparam real C_GP_ON_F          = 3.855e-13;  // GP, change as MP's channel inverts
 localparam real C_GN_F             = 3.331e-13;  // GN to ground, fixed part
 localparam real C_GN_ON_F          = 4.079e-14;  // GN, change as MN's channel inverts
-localparam real C_GD_P_F           = 4.782e-14;  // VOUT to GP, direct
+localparam real C_GD_P_F           = 4.783e-14;  // VOUT to GP, direct
 localparam real C_MILLER_P_F       = 3.382e-12;  // VOUT to GP, Miller capacitor
-localparam real R_MILLER_P_OHM     = 7479;  // in series with it
-localparam real C_GD_N_F           = 6.531e-15;  // VOUT to GN, direct
+localparam real R_MILLER_P_OHM     = 7480;  // in series with it
+localparam real C_GD_N_F           = 6.536e-15;  // VOUT to GN, direct
 localparam real C_MILLER_N_F       = 3.497e-12;  // VOUT to GN, Miller capacitor
 localparam real R_MILLER_N_OHM     = 1551;  // in series with it
 
@@ -69,10 +69,10 @@ localparam real EA_GN_TAU_S        = 3.695e-09;  // each of two into GN
 
 // power-good and wake-up (ramp, step and wake-up transients)
 localparam real PG_UV_FALL_V       = 0.8342;  // PG falls below
-localparam real PG_UV_RISE_V       = 0.8537;  // PG rises again above
+localparam real PG_UV_RISE_V       = 0.8538;  // PG rises again above
 localparam real PG_OV_RISE_V       = 0.9647;  // PG falls above
 localparam real PG_OV_FALL_V       = 0.9438;  // PG rises again below
 localparam real PG_DELAY_S         = 7.404e-07;  // PG edge after VOUT's crossing
-localparam real PG_BLANK_S         = 2.932e-06;  // PG held low after release
+localparam real PG_BLANK_S         = 2.928e-06;  // PG held low after release
 localparam real BIAS_OK_DELAY_S    = 1.197e-06;  // BIAS_OK after EN_BIAS
-localparam real SOFTSTART_TAU_S    = 7.446e-07;  // VOUT's 10-90% rise after release over ln 9
+localparam real SOFTSTART_TAU_S    = 7.423e-07;  // VOUT's 10-90% rise after release over ln 9

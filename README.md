@@ -33,8 +33,8 @@ take the leaves' own extractions.
                           divider of 390 res_high_po units, 88 NMOS selectors: │
                           UV, FB, OV taps by 32 select lines; feed-forward     │
                           from VOUT: 1 pF onto FB, 0.9 pF onto UV and OV       │
-                          gate clamps and RELEASE while EN_PASS or BIAS_OK     │
-                          is low ◄────────────────────────────────────────────┘
+                          gate clamps, RELEASE and FB's PMOS preset while      │
+                          EN_PASS or BIAS_OK is low ◄─────────────────────────┘
                               │ UV, OV
                               ▼
                 ldo_pg: window comparator with hysteresis, PG held low

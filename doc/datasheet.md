@@ -12,7 +12,8 @@ that the replicas see the pass devices' drain voltage at every supply, which fix
 quiescent current of the pass devices whatever the supply. A soft start lets the reference
 rise with a 0.37 us time constant after release. A res_high_po divider sets VOUT = 1.5 x
 VREF, with feed-forward capacitors from VOUT onto its FB tap and its two power-good taps, so
-that the divider follows VOUT's edges. The wake-up into 90 ohm to VSS does not overshoot:
+that the divider follows VOUT's edges, and a preset that holds FB low while the pass devices
+are held. The wake-up into 90 ohm to VSS does not overshoot:
 once VOUT first comes within 1% of its final value, its largest value is 99.2% to 100.0% of
 0.9 V at the four corners. From 90 ohm to 1.8 V VOUT falls through the window and undershoots
 to 88.6% at tt and to 93.8% to 97.7% at the other corners (wakeup bench, whole extraction,
@@ -205,10 +206,27 @@ the comparators see VOUT's edges: on the whole extraction at tt the taps follow 
 1 MHz. PG is also held low from the release of the pass devices (EN_PASS with BIAS_OK) for
 2.8 to 3.3 us (PG_BLANK_S of the model's fit at the four corners in the CI run of section
 4), because in a wake-up from a termination to 1.8 V VOUT crosses the whole window in under
-0.2 us, faster than the comparators follow. In the sequencer's wake-up PG then never rises
-while VOUT lies outside 92% to 108% of 0.9 V (row pg_rise_outside_window, both terminations,
-four corners). In the test state the pass devices stay clamped, so a tester reads PG without
-this hold. Below the supply range PG can rise early (section 9).
+0.2 us, faster than the comparators follow.
+
+While the pass devices are held (EN_PASS or BIAS_OK low: in power-down, in a wake-up until
+release and in the test state), a PMOS preset ties FB to the divider's node 90 units from VSS,
+8% below its code-0 tap. With VOUT pulled to a 1.8 V termination the taps lie beyond what the
+NMOS selectors pass (about 0.92 V at ss, -40 C, 1.62 V), and FB would otherwise keep what
+Cff coupled onto it when VOUT last moved, up to 1.65 V, so that the loop would sink VOUT far
+below the window after release. Held on the preset, FB reads low at release; the preset is
+off once the pass devices are released. UV and OV have no preset: while VOUT lies above
+about 1.4 V they float, and they follow their taps again once VOUT comes down (design notes,
+section 3).
+
+In the sequencer's wake-up PG then never rises while VOUT lies outside 92% to 108% of 0.9 V:
+into either termination (row pg_rise_outside_window), after the 1.8 V rail was switched on
+from 0 V while the macro was powered down (row pg_rise_outside_rail_first), with VIN, VDD and
+the rail brought up together 3 us before en, with VIN and VDD ramped over 2 us under the rail,
+and for a second wake-up after a power-down (recorded runs of `make review-runs`); each at the
+four corners, and the rail-first cases also at the eight crossings of `make crossings`. VIN
+ramps longer than 2 us before en were not run. In the test state the pass devices stay
+clamped, so a tester reads PG without the hold after release. Below the supply range PG can
+rise early (section 9).
 
 ## 8. Faults of the references
 
@@ -269,7 +287,9 @@ doc/plots/layout_png.py.
   units under its VSS edge, two rows of 65 placed point-symmetric so that every code-0 ratio
   is common-centroid; then the trim segment, 64 quarter-units in four rows in one serpentine
   with the two half-units at its end, each tap's selector beside it and the 8 x 8 tree's
-  second switches in the channel under each row. Over the upper trim rows, above their
+  second switches in the channel under each row. Over the MIM's north-east corner, beside
+  the corridor where FB leaves the trim rows, stands FB's preset, a PMOS in its n-tap ring,
+  RELEASE reaching it on metal2 from the gate column. Over the upper trim rows, above their
   select lines, stand the two 0.9 pF feed-forward MIMs, each over the selector of its
   code-0 power-good tap, which its top plate meets on metal4; their bottom plates reach
   VOUT on a metal4 bus. GP, GN, FB, UV, OV, RELEASE, EN_PASS and
@@ -312,7 +332,8 @@ charge balance of VOUT, GP, GN, FB and the two Miller capacitors every 0.1 ns: t
 devices' currents from their gate voltages, 15 pF at VOUT (10 pF on chip and 5 pF of load),
 the divider, the amplifier's transconductance with its peak currents into each gate and its
 lag, the floating pair, the gates' capacitances, power-good with its window, hysteresis,
-delay and hold after release, and the clamps that leave VOUT high-impedance while EN_PASS is low. The gates stay
+delay and hold after release, and the clamps that leave VOUT high-impedance while EN_PASS is
+low, FB then on the preset's 90-unit share of VOUT. The gates stay
 between VSS and VIN. Its equations are in the file's header.
 
 | port | direction | meaning |
@@ -350,7 +371,8 @@ section 4 judges.
 A positive code raises VOUT or the trip. TRIM_VOUT moves the FB tap along 64 quarter-units
 of the divider, VOUT = 0.6 V x 147 / (98 - code/4); TRIM_UV and TRIM_OV move the power-good
 taps by half-units. Single NMOS selectors (L = 1 um) join each tap to the gate it drives, so
-no DC current flows in a switch; their leakage at 85 C moves VOUT by about 51 uV.
+no DC current flows in a switch; their leakage at 85 C, with that of FB's preset (section
+7), moves VOUT by about 51 uV.
 
 **Pins and timing.** The sequencer takes trim_vout, trim_uv and trim_ov on the clock edge that
 raises EN_BIAS, holds them until power-down, and returns its select lines to code 0 two edges

@@ -169,6 +169,66 @@ compatibility mode): without it the load step at ff_hot read 180.2 mV where sign
 177.3 mV. Attempts 1 and 3 ran without it, so their figures are indicative only; attempts 2
 and 4 were run with it, and attempt 4 again through signoff on the drawn layout.
 
+**Power-good rising after the termination rail came up in power-down.** The wakeup bench
+started from its operating point with the 1.8 V rail already up, where FB sits at the
+selectors' reach. With the rail switched on from 0 V at 1 us while the macro is powered
+down and en raised at 3 us (row pg_rise_outside_rail_first, commit 2f3b079), the whole
+extraction gave PG rising with VOUT at 90.8% at ss_cold after VOUT fell to 78.5%, and at
+93.0% at tt after 77.9% (`signoff sim signoff/ldo.toml wakeup --corner ss_cold --at vterm=1.8
+--at term_at=1u --at en_at=3u`, and likewise at tt). Cause: with VOUT at the rail the FB, UV
+and OV taps sit at 1.1 to 1.3 V, beyond what the NMOS selectors pass at 1.62 V (about 0.92 V
+at ss, -40 C), so FB and the comparators' inputs float. VOUT's edge coupled FB to 1.65 V
+through Cff, and it stayed there; at release the amplifier saw FB far above the soft start,
+MN sank hard and VOUT fell to 78%. The UV line, left high, then discharged into its tap, whose
+0.9 pF stretched the recovery, and UV read high while VOUT recovered after the blanking.
+
+Attempts 1 to 3 ran the wakeup deck of a signoff run on the schematic (its netlist copied and
+edited, with signoff's .spiceinit), rail first, at the four corners; attempts 4 to 6 edited
+the whole extraction of the drawn attempt 3 in the same way, at ss_cold first:
+
+1. FB, UV and OV pulled to VSS through two NMOS in series (gates ENPB and BIAS_OK) while the
+   bias is up and the pass devices are held. The lines then read low at release, and the
+   ladder had to recharge Cff and the taps' 0.9 pF capacitors, which the resets had pulled
+   down through the selectors, through about 400 kOhm: VOUT was still above 130% when the
+   blanking ended, and PG rose at 183.7%, 132.9%, 123.1% and 181.8% (ss_cold, tt, ff_hot,
+   ff_hot_low). Not kept.
+2. PMOS presets, gate on RELEASE, from the code-0 taps VT32, VT4 and VT56: count 0 at ss_cold
+   and tt on the schematic, PG rising at 104.0%.
+3. PMOS presets that err the safe way, N90 onto FB and UV and UT0 onto OV, from the two nodes
+   that the corridor beside the trim rows carries: count 0 on the schematic in every case,
+   and drawn. On the whole extraction the rail-first row read 0 at the four corners, but the
+   wakeup with the rail up from the start rose at 91.1% at ss_cold, after VOUT fell to 87.1%
+   (recorded run `make review-runs`, wakeup_rewake). The comparators' tails, off in
+   power-down, charge from 0.2 V for about 6 us after EN_AMP at ss_cold, past release, and
+   through the input pairs' gate capacitance (their wells are on the tail) they carried the
+   floating UV and OV lines from 1.2 and 1.4 V to 1.5 and 1.6 V, where the presets, weak at
+   -40 C on a VIN well, did not hold them. The lines then discharged into VT4 and VT56, inside
+   the FB segment, so FB read high and the loop undershot. Not kept.
+4. The FB and UV presets to VSS instead, OV's to UT0: no undershoot at ss_cold, but FB, held
+   lower, dragged the trim segment down, and at ff_hot_low the taps lagged as VOUT came down
+   from above; PG rose at 108.1% to 108.6%. Attempt 2 on the extraction rose at 88.8% at
+   ss_cold (rail up from the start). A precharge of the comparators' tails to VIN while
+   disabled removed the undershoot, but it conducts through the input pairs in power-down. Not
+   kept.
+5. FB's preset alone, from VT32: count 0 in the sixteen runs below, VOUT down to 85.1%.
+6. FB's preset alone, from N90 (attempt 3 without the UV and OV presets): count 0 in the
+   sixteen runs, rail first and with the supplies coming up with the rail at the four
+   corners, rail up from the start into either termination with a second wake-up. PG rose
+   at 94.3% to 103.4%, VOUT down to 87.6%. Kept and drawn.
+
+On the whole extraction of the drawn preset (`make review-runs`: wakeup_rewake,
+wakeup_rail_with_supplies and wakeup_supply_ramp, four corners) PG never rose outside the
+window: rail first (the row's case, run there with a second wake-up), PG rising with VOUT at
+97.0% to 103.4%, VOUT down to 88.1%; rail up from the start into 90 ohm to 1.8 V, 97.2% to
+103.4%, VOUT down to 88.4%, and to VSS; with VIN, VDD and the rail brought up together 3 us
+before en, 95.2% to 99.8%; with VIN and VDD ramped over 2 us under the rail, 95.2% to 99.8%.
+`make crossings` gave 0 for both rail-first cases at the eight crossings (95.1% to 104.7%,
+schematic core). Longer supply ramps before en were not run. The preset is off once
+released, so the loop in regulation is unchanged: psr_100k read 29.60, 29.57 and 26.69 dB
+at tt, ss_cold and ff_hot_low with attempt 3 drawn, against 29.47, 29.48 and 26.60 dB in the
+CI run of commit 6971be2. The divider's code bench now releases the gates and holds the pass
+devices off from the bench, so that it reads FB as it regulates, with the preset off.
+
 **Power-good in a VIN ramp below the operating range.** With VIN and VDD ramped together
 over 20 us and en high (row pg_rise_outside_startup), PG rises at ss_cold with VOUT at 86.2%
 and VIN at 1.55 V (`signoff sim signoff/ldo.toml vin_ramp --corner ss_cold`); commit
@@ -661,8 +721,9 @@ sequencer's 1.62-1.98 V lines. FB is reached through an 8 x 8 tree: tap t on SVF
 group node, group node g on SVC(g) to FB, so one first-level and one second-level switch are on
 and seven off second-level switches with their group nodes reach FB. No DC current flows in a
 selector: each only joins a tap to a gate. The power-good taps have one level each. At ff,
-85 C, 1.98 V and code 0 the 88 selectors leak 94 pA from their drain and source junctions and
-1e-7 pA through the off channels, which moves the regulated VOUT by 51 uV, 0.02 of a step
+85 C, 1.98 V and code 0 the 88 selectors and FB's preset (section 3) leak 94 pA from
+their drain and source junctions and 1e-7 pA through the off channels, which moves the
+regulated VOUT by 51 uV, 0.02 of a step
 (`signoff sim signoff/ldo_pass.toml ladder_codes --corner ff_hot --samples 0 --schematic --at
 leak_probe=1`, the figure in the generator's comment). The tree doubles FB's capacitance to
 ground, from 0.59 to 1.09 pF in the model's refit on the whole extraction, against Cff's
