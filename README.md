@@ -60,74 +60,75 @@ an estimate of the wiring between them: "extracted bias, core, pass, pg". The mo
 the real-number model, fitted at each corner, against those transistors; the logic rows come
 from the sequencer's benches in Icarus and its OpenROAD flow. "Pending" rows stand in
 signoff/pending with their reason; stretch rows gate nothing.
-The table below was written by doc/results_table.py from the values of the sign-off run of commit 6971be2 on 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`: 58.2 minutes on 8 cores of a shared machine; the last line of every configuration SIGNOFF PASS, except signoff/ldo.toml's SIGNOFF OPEN on its pending row pg_rise_outside_startup). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
+The table below was written by doc/results_table.py from the values of the sign-off run of commit 4a6dbe0 on 2026-12-26 (`.ci/run` on a clean clone, which runs `make test`: 85.6 minutes on 8 cores of a shared machine; the last line of every configuration SIGNOFF PASS, except signoff/ldo.toml's SIGNOFF OPEN on its pending row pg_rise_outside_startup). Each cell is the worst figure at that corner over loads and mismatch samples, with their count in parentheses. The rows from phase_margin_mismatch down are the project's own; the others are the specification's. The supply-current rows count VIN alone; the sequencer's VDD current is not included and was not measured, and it flows whenever the clock runs, power-down included.
 
 | row | limit | tt | ss_cold | ff_hot | ff_hot_low | netlist | status |
 |---|---|---|---|---|---|---|---|
-| vout_accuracy | ≤ 36 mV | 23.63 (30) | 24.69 (30) | 24.72 (30) | 26.1 (30) | extracted macro | met |
-| load_regulation | ≤ 20 mV | 8.497 | 11.42 | 11.49 | 11.6 | extracted macro | met |
-| step_source_deviation | ≤ 200 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
-| step_sink_deviation | ≤ 200 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
-| step_source_settling | ≤ 10 us | 1.029 | 1.171 | 1.025 | 1.121 | extracted macro | met |
-| step_sink_settling | ≤ 10 us | 1.097 | 1.163 | 1.109 | 1.199 | extracted macro | met |
-| phase_margin | ≥ 45 deg | 67.94 (5) | 66.76 (5) | 68.46 (5) | 72.2 (5) | extracted bias, core, pass, pg | met |
+| vout_accuracy | ≤ 36 mV | 29.32 (30) | 30.32 (30) | 30.62 (30) | 31.9 (30) | extracted macro | met |
+| load_regulation | ≤ 20 mV | 8.48 | 11.42 | 11.47 | 11.65 | extracted macro | met |
+| step_source_deviation | ≤ 200 mV | 154.3 | 127.3 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation | ≤ 200 mV | 147.8 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_settling | ≤ 10 us | 1.033 | 1.171 | 1.025 | 1.121 | extracted macro | met |
+| step_sink_settling | ≤ 10 us | 1.093 | 1.163 | 1.109 | 1.199 | extracted macro | met |
+| phase_margin | ≥ 45 deg | 67.93 (5) | 66.75 (5) | 68.45 (5) | 72.19 (5) | extracted bias, core, pass, pg | met |
 | iq_typical | ≤ 20 uA | 19.25 | – | – | – | extracted macro | met |
-| iq_corners | ≤ 60 uA | 24.18 (30) | 21.36 (30) | 24.9 (30) | 24.16 (30) | extracted macro | met |
-| pd_current | ≤ 200 nA | 3.174 | – | – | – | extracted macro | met |
-| wakeup_settle | ≤ 20 us | 9.735 (2) | 11.55 (2) | 8.335 (2) | 10.72 (2) | extracted macro | met |
-| wakeup_pg | ≤ 20 us | 9.179 (2) | 9.616 (2) | 9.068 (2) | 9.906 (2) | extracted macro | met |
-| function_typical | ≤ 36 mV | 4.978 | – | – | – | extracted macro | met |
-| function_corners | ≤ 36 mV | 4.978 | 6.021 | 6.54 | 7.207 | extracted macro | met |
-| model_agreement | ≤ 25 mV | 1.3 | 4.563 | 8.004 | 7.521 | model; extracted bias, core, pass, pg | met |
+| iq_corners | ≤ 60 uA | 23.21 (30) | 18.84 (30) | 24.25 (30) | 23.71 (30) | extracted macro | met |
+| pd_current | ≤ 200 nA | 3.178 | – | – | – | extracted macro | met |
+| wakeup_settle | ≤ 20 us | 9.865 (2) | 11.56 (2) | 8.125 (2) | 10.72 (2) | extracted macro | met |
+| wakeup_pg | ≤ 20 us | 9.177 (2) | 9.619 (2) | 9.066 (2) | 9.905 (2) | extracted macro | met |
+| function_typical | ≤ 36 mV | 4.98 | – | – | – | extracted macro | met |
+| function_corners | ≤ 36 mV | 4.98 | 6.022 | 6.542 | 7.208 | extracted macro | met |
+| model_agreement | ≤ 25 mV | 1.316 | 4.587 | 8.013 | 7.532 | model; extracted bias, core, pass, pg | met |
 | seq_bench | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_reset | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_route | ≤ 0 | 0 | – | – | – | logic | met |
 | seq_setup_slack | ≥ 0 ns | 77.02 | – | – | – | logic | met |
 | seq_hold_slack | ≥ 0 ns | 0.1 | – | – | – | logic | met |
-| psr_100k | ≥ 30 dB | 29.47 | 29.48 | 29.4 | 26.6 | extracted macro | stretch, missed |
+| psr_100k | ≥ 30 dB | 30.15 | 29.52 | 29.47 | 26.63 | extracted macro | stretch, missed |
 | iq_typical_10ua | ≤ 10 uA | 19.25 | – | – | – | extracted macro | stretch, missed |
-| phase_margin_mismatch | ≥ 45 deg | 58.71 (30) | 54.01 (30) | 61.53 (30) | 65.44 (30) | extracted bias, core, pass, pg | met |
-| ready_step_deviation | ≤ 200 mV | 116.1 | 114.4 | 122.4 | 143.4 | extracted macro | met |
-| ready_step_settling | ≤ 10 us | 1.274 | 1.684 | 1.214 | 1.624 | extracted macro | met |
+| phase_margin_mismatch | ≥ 45 deg | 58.32 (30) | 53.4 (30) | 61.23 (30) | 65.13 (30) | extracted bias, core, pass, pg | met |
+| ready_step_deviation | ≤ 200 mV | 116.2 | 114.5 | 122.4 | 143.6 | extracted macro | met |
+| ready_step_settling | ≤ 10 us | 1.284 | 1.7 | 1.214 | 1.624 | extracted macro | met |
 | pg_rise_outside_window | ≤ 0 | 0 (2) | 0 (2) | 0 (2) | 0 (2) | extracted macro | met |
+| pg_rise_outside_rail_first | ≤ 0 | 0 | 0 | 0 | 0 | extracted macro | met |
 | pg_rise_outside_startup | ≤ 0 | 0 | 1 | 0 | 0 | extracted macro | pending |
-| pg_undervoltage_trip | ≥ 92 % | 92.43 (30) | 92.44 (30) | 92.47 (30) | 92.47 (30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip | ≤ 108 % | 107.4 (30) | 107.4 (30) | 107.4 (30) | 107.4 (30) | extracted bias, core, pass, pg | met |
-| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.12 (3sigma, 30) | 92.13 (3sigma, 30) | 92.15 (3sigma, 30) | 92.15 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | 107.7 (3sigma, 30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_low | ≤ 96 % | 95 (30) | 94.88 (30) | 95.09 (30) | 95.09 (30) | extracted bias, core, pass, pg | met |
-| pg_good_in_band_high | ≥ 104 % | 104.7 (30) | 104.9 (30) | 104.6 (30) | 104.6 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip | ≥ 92 % | 92.73 (30) | 92.75 (30) | 92.76 (30) | 92.76 (30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip | ≤ 108 % | 107.7 (30) | 107.7 (30) | 107.7 (30) | 107.7 (30) | extracted bias, core, pass, pg | met |
+| pg_undervoltage_trip_3sigma | ≥ 92 % | 92.49 (3sigma, 30) | 92.51 (3sigma, 30) | 92.52 (3sigma, 30) | 92.53 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_overvoltage_trip_3sigma | ≤ 108 % | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | 107.8 (3sigma, 30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_low | ≤ 96 % | 94.75 (30) | 94.62 (30) | 94.82 (30) | 94.84 (30) | extracted bias, core, pass, pg | met |
+| pg_good_in_band_high | ≥ 104 % | 104.9 (30) | 105.1 (30) | 104.8 (30) | 104.8 (30) | extracted bias, core, pass, pg | met |
 | pg_low_outside | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_undervoltage | ≥ 0.5 % | 1.022 (30) | 0.8798 (30) | 1.093 (30) | 1.099 (30) | extracted bias, core, pass, pg | met |
-| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.132 (30) | 0.9677 (30) | 1.209 (30) | 1.225 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_undervoltage | ≥ 0.5 % | 0.9443 (30) | 0.8178 (30) | 1.067 (30) | 1.06 (30) | extracted bias, core, pass, pg | met |
+| pg_hysteresis_overvoltage | ≥ 0.5 % | 1.128 (30) | 0.9509 (30) | 1.212 (30) | 1.223 (30) | extracted bias, core, pass, pg | met |
 | pg_clean_edges | ≥ 1 | 1 (30) | 1 (30) | 1 (30) | 1 (30) | extracted bias, core, pass, pg | met |
 | sequencer_rtl_cases | ≤ 0 | 0 | – | – | – | logic | met |
-| step_source_deviation_margin | ≤ 180 mV | 154.5 | 127.2 | 177.6 | 175.8 | extracted macro | met |
-| step_sink_deviation_margin | ≤ 180 mV | 147.6 | 128.6 | 176.6 | 178.3 | extracted macro | met |
-| step_source_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 137.1 (10) | 187.3 (10) | 185.1 (10) | extracted macro | met |
-| step_sink_deviation_mismatch | ≤ 200 mV | 156.2 (10) | 134.3 (10) | 186.4 (10) | 187.7 (10) | extracted macro | met |
+| step_source_deviation_margin | ≤ 180 mV | 154.3 | 127.3 | 177.6 | 175.8 | extracted macro | met |
+| step_sink_deviation_margin | ≤ 180 mV | 147.8 | 128.6 | 176.6 | 178.3 | extracted macro | met |
+| step_source_deviation_mismatch | ≤ 200 mV | 164.4 (10) | 136.9 (10) | 186.7 (10) | 184 (10) | extracted macro | met |
+| step_sink_deviation_mismatch | ≤ 200 mV | 157.4 (10) | 136.2 (10) | 187.3 (10) | 188.6 (10) | extracted macro | met |
 | nb_loop_overshoot | ≤ 23 % | 10.15 | 8.176 | 12 | 9.042 | extracted bias, core, pass, pg | met |
 | pb_loop_overshoot | ≤ 23 % | 13.67 | 9.079 | 19.76 | 11.54 | extracted bias, core, pass, pg | met |
-| vbfp_loop_overshoot | ≤ 23 % | 1.937 | 0.6903 | 4.012 | 1.093 | extracted bias, core, pass, pg | met |
-| vbfn_loop_overshoot | ≤ 23 % | 3.463 | 1.389 | 1.146 | 0.5087 | extracted bias, core, pass, pg | met |
-| trimmed_vout_error | ≤ 12 mV | 5.691 (10) | 7.297 (10) | 7.122 (10) | 7.282 (10) | extracted macro | met |
-| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.49 (10) | 93.5 (10) | 93.53 (10) | 93.51 (10) | extracted macro | met |
-| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.7 (10) | 106.7 (10) | 106.7 (10) | 106.7 (10) | extracted macro | met |
-| step_source_deviation_trim_ends | ≤ 200 mV | 154.5 (2) | 127.5 (2) | 178.6 (2) | 176.9 (2) | extracted macro | met |
-| step_sink_deviation_trim_ends | ≤ 200 mV | 147.3 (2) | 128.2 (2) | 176.1 (2) | 177.9 (2) | extracted macro | met |
-| step_source_settling_trim_ends | ≤ 10 us | 1.049 (2) | 1.237 (2) | 1.047 (2) | 1.167 (2) | extracted macro | met |
+| vbfp_loop_overshoot | ≤ 23 % | 1.94 | 0.6908 | 4.019 | 1.1 | extracted bias, core, pass, pg | met |
+| vbfn_loop_overshoot | ≤ 23 % | 3.459 | 1.386 | 1.149 | 0.5072 | extracted bias, core, pass, pg | met |
+| trimmed_vout_error | ≤ 12 mV | 5.234 (10) | 7.734 (10) | 7.364 (10) | 6.941 (10) | extracted macro | met |
+| trimmed_uv_trip | ≥ 92.8 %, ≤ 93.8 % | 93.47 (10) | 93.53 (10) | 93.5 (10) | 93.51 (10) | extracted macro | met |
+| trimmed_ov_trip | ≥ 106 %, ≤ 107 % | 106.8 (10) | 106.7 (10) | 106.8 (10) | 106.8 (10) | extracted macro | met |
+| step_source_deviation_trim_ends | ≤ 200 mV | 154.6 (2) | 127.5 (2) | 178.7 (2) | 177 (2) | extracted macro | met |
+| step_sink_deviation_trim_ends | ≤ 200 mV | 147.3 (2) | 128.2 (2) | 176.1 (2) | 178 (2) | extracted macro | met |
+| step_source_settling_trim_ends | ≤ 10 us | 1.049 (2) | 1.237 (2) | 1.046 (2) | 1.167 (2) | extracted macro | met |
 | step_sink_settling_trim_ends | ≤ 10 us | 1.099 (2) | 1.167 (2) | 1.093 (2) | 1.197 (2) | extracted macro | met |
 | iq_vin_spread | ≤ 15 % | 2.54 | 9.935 | 2.252 | 2.248 | extracted macro | met |
 | clamped_ivin | ≤ 10 uA | 7.354 | 7.187 | 8.615 | 7.348 | extracted macro | met |
 | clamped_gp | ≤ 20 mV | -0.006664 | -0.01282 | 0.9439 | 0.5115 | extracted macro | met |
 | clamped_gn | ≤ 20 mV | 0.008827 | 0.008137 | 0.5422 | 0.2982 | extracted macro | met |
-| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.172 (2) | 1.514 (2) | extracted macro | met |
-| pd_gp | ≤ 20 mV | 0.002833 (2) | 6.537e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
-| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.288e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
-| model_step_deviation | ≤ 200 mV | 152.7 | 125.1 | 176.6 | 177.5 | model; extracted bias, core, pass, pg | met |
+| pd_termination_current | ≤ 5 uA | 1.082 (2) | 1.024 (2) | 1.186 (2) | 1.514 (2) | extracted macro | met |
+| pd_gp | ≤ 20 mV | 0.002832 (2) | 6.563e-06 (2) | 0.9336 (2) | 0.5006 (2) | extracted macro | met |
+| pd_gn | ≤ 20 mV | 0.001485 (2) | -1.269e-05 (2) | 0.5487 (2) | 0.2979 (2) | extracted macro | met |
+| model_step_deviation | ≤ 200 mV | 152.7 | 125.2 | 176.6 | 177.5 | model; extracted bias, core, pass, pg | met |
 | model_parameters_committed | ≤ 0 | 0 | – | – | – | model; extracted bias, core, pass, pg | met |
 
-Every row is met, the specification's and the project's own, the trimmed rows among them, except pg_rise_outside_startup at ss_cold, which stands in signoff/pending with its reason (datasheet, section 9). signoff/pending also holds ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (29.47, 29.48, 29.4, 26.6 at tt, ss_cold, ff_hot, ff_hot_low), at tt and ss_cold since the power-good taps' feed-forward (design notes, section 3); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
+Every row is met, the specification's and the project's own, the trimmed rows among them, except pg_rise_outside_startup at ss_cold, which stands in signoff/pending with its reason (datasheet, section 9). signoff/pending also holds ci:run_time: the whole of CI takes longer than the 30 minutes it should (design notes, section 12.3). Of the stretch rows, which gate nothing: psr_100k missed (30.15, 29.52, 29.47, 26.63 at tt, ss_cold, ff_hot, ff_hot_low: met at tt alone; design notes, section 3); iq_typical_10ua missed (19.25, –, –, – at tt, ss_cold, ff_hot, ff_hot_low).
 
 The assembled macro, ldo_top, measures 458.90 x 291.60 um (133815 um2, the area of signoff/ldo_top.toml in the CI run above). Its leaves measure (each configuration's area in the same run): ldo_core 193.69 x 203.94 um (39552 um2), ldo_pass 240.00 x 108.60 um (26064 um2, with the six-bit trimmed divider), ldo_bias 68.06 x 62.04 um (4223 um2) and ldo_pg 66.70 x 155.04 um (10358 um2, with the start-up blanking). The core grew from 158.6 x 155.3 um when its rows were ordered by function and the load step's nets given quiet tracks (design notes, section 8.1).
 

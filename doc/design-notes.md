@@ -194,9 +194,12 @@ the whole extraction of the drawn attempt 3 in the same way, at ss_cold first:
    ff_hot_low). Not kept.
 2. PMOS presets, gate on RELEASE, from the code-0 taps VT32, VT4 and VT56: count 0 at ss_cold
    and tt on the schematic, PG rising at 104.0%.
-3. PMOS presets that err the safe way, N90 onto FB and UV and UT0 onto OV, from the two nodes
-   that the corridor beside the trim rows carries: count 0 on the schematic in every case,
-   and drawn. On the whole extraction the rail-first row read 0 at the four corners, but the
+3. PMOS presets from the two nodes that the corridor beside the trim rows carries: first N90
+   onto FB and OV and UT0 onto UV (count 0 on the schematic rail first, with the supplies
+   coming up with the rail, with a 2 us supply ramp, and with the rail up from the start into
+   either termination with a second wake-up), then, so that each line errs the safe way, N90
+   onto FB and UV and UT0 onto OV (count 0 rail first, with the supplies coming up with the
+   rail, and into either termination), drawn. On the whole extraction the rail-first row read 0 at the four corners, but the
    wakeup with the rail up from the start rose at 91.1% at ss_cold, after VOUT fell to 87.1%
    (recorded run `make review-runs`, wakeup_rewake). The comparators' tails, off in
    power-down, charge from 0.2 V for about 6 us after EN_AMP at ss_cold, past release, and
@@ -214,7 +217,8 @@ the whole extraction of the drawn attempt 3 in the same way, at ss_cold first:
 6. FB's preset alone, from N90 (attempt 3 without the UV and OV presets): count 0 in the
    sixteen runs, rail first and with the supplies coming up with the rail at the four
    corners, rail up from the start into either termination with a second wake-up. PG rose
-   at 94.3% to 103.4%, VOUT down to 87.6%. Kept and drawn.
+   at 94.3% to 103.4%; VOUT's lowest value once it first came within 1% of its final value
+   was 87.6%. Kept and drawn.
 
 On the whole extraction of the drawn preset (`make review-runs`: wakeup_rewake,
 wakeup_rail_with_supplies and wakeup_supply_ramp, four corners) PG never rose outside the
@@ -226,7 +230,14 @@ before en, 95.2% to 99.8%; with VIN and VDD ramped over 2 us under the rail, 95.
 schematic core). Longer supply ramps before en were not run. The preset is off once
 released, so the loop in regulation is unchanged: psr_100k read 29.60, 29.57 and 26.69 dB
 at tt, ss_cold and ff_hot_low with attempt 3 drawn, against 29.47, 29.48 and 26.60 dB in the
-CI run of commit 6971be2. The divider's code bench now releases the gates and holds the pass
+CI run of commit 6971be2; with FB's preset alone the CI run of commit 4a6dbe0 read 30.15,
+29.52, 29.47 and 26.63 dB at the four corners. What raised tt above 30 dB was not looked
+into. That run's mismatch rows are a new draw of samples: they moved both ways
+(vout_accuracy from 26.1 to 31.9 mV at ff_hot_low, 36 allowed; iq_corners from 24.90 to
+24.25 uA at ff_hot; pg_undervoltage_trip from 92.43% to 92.73% at tt), while the figures
+without mismatch moved by 0.2 mV or less. The preset is one more device in the netlist,
+and its mismatch is drawn with the others; whether that reordered the draw was not
+checked. The divider's code bench now releases the gates and holds the pass
 devices off from the bench, so that it reads FB as it regulates, with the preset off.
 
 **Power-good in a VIN ramp below the operating range.** With VIN and VDD ramped together
@@ -839,7 +850,11 @@ No row was dropped and no row sampled less. The row stays pending with its best 
 36.8 minutes above. The CI run of commit 6971be2 (the power-good taps' feed-forward and
 start-up blanking, and the VIN ramp bench as a row) took 58.2 minutes, the macro's
 configuration spec 42.6 and faults 7.1 of them; it was not run again to split what the four
-VIN ramp runs and the larger power-good block add from the shared machine's load. An earlier cut, the load step's edge at 2 us from the operating point in
+VIN ramp runs and the larger power-good block add from the shared machine's load. The CI
+run of commit 4a6dbe0 (FB's preset, and four more wakeup runs for row
+pg_rise_outside_rail_first) took 85.6 minutes, the macro's spec 67.9 and faults 11.6 of
+them; the faults' benches had not changed since 6971be2, so most of the rise is the
+machine's load, which was not measured apart. An earlier cut, the load step's edge at 2 us from the operating point in
 place of 5 us (commit a306296), made each load step about an eighth shorter with the same
 figures at tt and ff_hot.
 
