@@ -5,8 +5,8 @@
 * preset is off), the pass devices held off by the bench (GP to VIN, GN to
 * VSS through 100 kOhm), and FB, UV and OV loaded as the gates they drive, by
 * capacitors alone. One operating point a code: TRIM_VOUT c = -32..31 takes
-* VT(c+32) to FB through the 8 x 8
-* tree (SVF(t mod 8), SVC(t div 8)); TRIM_UV and TRIM_OV, stepped together
+* VT(c+32) to FB through the 8 x 8 tree (SVF(t mod 8), SVC(t div 8)); TRIM_UV
+* and TRIM_OV, stepped together
 * from -4 to 3, take UV tap u+4 and OV tap o+4 through SUV and SOV. Prints
 * each ratio, each code's step from the code below in nominal steps
 * (0.25/147 of VOUT on FB, 0.5/147 on UV and OV; positive where the code raises

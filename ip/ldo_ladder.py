@@ -74,7 +74,8 @@ while position < UNITS:
 lines += [
     "",
     "* selectors: one NMOS a tap, drain on the tap, body on VSS, gates from 1.62-1.98 V",
-    "* logic; each only joins a tap to a gate, so no DC current flows in any switch.",
+    "* logic; each only joins a tap to a gate, so once released no DC current",
+    "* flows in any switch (while held, FB's preset below joins N90 to the FB tree).",
     "* L = 1 um against subthreshold leakage; W = 1 um: about 12 kOhm on at ss,",
     "* -40 C, 1.62 V with the tap at 0.6 V, small beside the tap's 400 kOhm.",
     "* Leakage at ff, 85 C, 1.98 V, code 0, summed over the 88 selectors and FB's",

@@ -6,8 +6,8 @@
 # West to east: the gate column (the west pins, the release gate, the two
 # clamps beside the gate bars), then MP over the feed-forward capacitor over
 # MN, then the 10 pF MIM with the divider's whole units under its VSS bottom
-# plate, FB's preset over its north-east corner, then the divider's trim
-# rows. VIN runs along the north edge on
+# plate, FB's preset just north of its north-east corner, then the
+# divider's trim rows. VIN runs along the north edge on
 # metal4, VSS along the south edge on metal3, VOUT leaves on a metal4 strip
 # along the east edge. FB, UV and OV run west to their pins in a channel along
 # the south edge, under VSS metal3 all the way; the divider's bottom reaches
@@ -529,8 +529,8 @@ foreach {name net row column cap_x} {XCFO VT56 WU 32 130.0  XCFU VT4 EU 16 178.0
 paint_box metal4 [expr {[lindex $strips 0] - 0.24}] [expr {$cap_bus_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
 paint_box metal4 [expr {$cap_riser_x - 0.2}] [expr {$kelvin_y - 0.2}] [expr {$cap_riser_x + 0.2}] [expr {$cap_bus_y + 0.2}]
 
-# FB's preset while held: a PMOS (W 1, L 1) in its n-tap ring over the MIM's
-# north-east corner beside the corridor. West strip on N90, east strip on FB,
+# FB's preset while held: a PMOS (W 1, L 1) in its n-tap ring just north of
+# the MIM's north-east corner, beside the corridor. West strip on N90, east strip on FB,
 # each by metal2 east to its metal3 column; FB's column goes on up to it. The
 # gate on a metal2 line west of the ring, which RELEASE reaches from the gate
 # column; the ring's VIN on a metal4 column up into the VIN strap.
@@ -859,7 +859,7 @@ dict for {net ends} $columns {
     paint_box metal2 $west [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
 # RELEASE on to FB's preset: up a metal3 column between the first
-# two slots' columns, then east over MP and the MIM on metal2
+# two slots' columns, then east on metal2 just north of MP and the MIM
 set x 4.6
 stack $x [dict get $track RELEASE] 2 3
 column $x [dict get $track RELEASE] $release_y
